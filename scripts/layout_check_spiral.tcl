@@ -21,11 +21,15 @@ source [file join $root scripts lib geometry.tcl]
 source [file join $root blocks spiral layout gds.tcl]
 proc fail {msg} { puts stderr "layout_check_spiral: ERROR: $msg"; exit 1 }
 
-set opt [dict create -gds [file join $root build spiral spiral.gds] -geometry [file join $root geometry spiral.tcl] -topcell spiral]
+set opt [dict create -gds "" -geometry [file join $root geometry spiral.tcl] -topcell spiral_ct -ct auto]
 foreach {k v} $argv {
-    if {![dict exists $opt $k] || $v eq ""} { fail "usage: layout_check_spiral.tcl \[-gds F\] \[-geometry F\] \[-topcell C\]" }
+    if {![dict exists $opt $k] || $v eq ""} { fail "usage: layout_check_spiral.tcl \[-gds F\] \[-geometry F\] \[-topcell C\] \[-ct auto|0|1\]" }
     dict set opt $k $v
 }
+# the tapped cell spiral_ct (design of record) must carry the tap; the 2-terminal cell spiral (-no-ct) must not
+set want_ct [expr {[dict get $opt -ct] eq "auto" ? [dict get $opt -topcell] eq "spiral_ct" : [dict get $opt -ct]}]
+if {$want_ct ni {0 1}} { fail "-ct must be auto, 0 or 1" }
+if {[dict get $opt -gds] eq ""} { dict set opt -gds [file join $root build spiral [dict get $opt -topcell].gds] }
 if {[catch {geometry::load [dict get $opt -geometry]} g]} { fail $g }
 if {[catch {gds::read [dict get $opt -gds]} gd]} { fail $gd }
 set top [dict get $opt -topcell]
@@ -34,7 +38,7 @@ if {[dict get $gd cells $top srefs] > 0} { fail "cell $top has sub-cells; this c
 
 # GDS layer numbers (kit: libs.tech/klayout/tech/sg13g2.lyp)
 set L [dict create TopMetal2 {134 0} TopMetal1 {126 0} TopVia2 {133 0} IND {27 0} Activ {1 0} pSD {14 0} \
-    Cont {6 0} Metal1 {8 0} Metal1_text {8 25}]
+    Cont {6 0} Metal1 {8 0} Metal1_text {8 25} IND_pin {27 2} IND_text {27 25} TEXT {63 0}]
 proc layer {name} { global gd top L; return [gds::rects $gd $top {*}[dict get $L $name]] }
 set tol 0.005          ;# one manufacturing-grid step, um
 set half_grid 0.0025   ;# ray offset, um: half a grid step, never on a shape edge
@@ -129,10 +133,10 @@ puts [format "  %-44s measured %-12.3f (Mohan d_in %.3f; equal only for whole n)
 # ---- underpass and vias
 set tm1 [layer TopMetal1]
 set tv2 [layer TopVia2]
-report "TopVia2 cuts on the inner end" [llength $tv2] "> 0" [expr {[llength $tv2] > 0}]
+report "TopVia2 cuts present" [llength $tv2] "> 0" [expr {[llength $tv2] > 0}]
 if {[llength $tm1]} {
     set tw [tcl::mathfunc::min {*}[lmap r $tm1 {expr {min([lindex $r 2]-[lindex $r 0], [lindex $r 3]-[lindex $r 1])}}]]
-    report "TopMetal1 underpass width, min" [format %.3f $tw] $w_um
+    report "TopMetal1 width (leads, underpass), min" [format %.3f $tw] $w_um
 } else { report "TopMetal1 underpass" none present 0 }
 
 # ---- model vs layout: drawn path length and via cuts against scripts/spiral_model.tcl's figures
@@ -144,7 +148,6 @@ proc mval {key} {
     if {![regexp -line "^$key\\s+=\\s+(\\S+)" $mout -> v]} { fail "spiral_model.tcl printed no $key" }
     return $v
 }
-set nvia_arrays [mval via_arrays]
 proc bbox_of {rects} {
     set b {}
     foreach r $rects {
@@ -154,11 +157,7 @@ proc bbox_of {rects} {
     }
     return $b
 }
-set a_tm2 [expr {[llength $tm2] ? [covered_area $tm2 [bbox_of $tm2]] : 0.0}]
-set a_tm1 [expr {[llength $tm1] ? [covered_area $tm1 [bbox_of $tm1]] : 0.0}]
-set l_tm2 [expr {$a_tm2/$w_um - $nvia_arrays*$w_um/2.0}]
-set l_tm1 [expr {$a_tm1/$w_um - $nvia_arrays*$w_um/2.0}]
-puts [format "  drawn areas: TopMetal2 %.3f um2, TopMetal1 %.3f um2 (w = %s um, %d via landing(s))" $a_tm2 $a_tm1 $w_um $nvia_arrays]
+set path_vias [mval via_arrays]
 set ltol 0.01
 proc mreport {what meas exp} {
     global ltol
@@ -166,12 +165,89 @@ proc mreport {what meas exp} {
     puts [format "  %-44s layout %-12.3f model %-12.3f %s" $what $meas $exp [expr {$ok ? "OK" : "FAIL"}]]
     if {!$ok} { incr ::nbad }
 }
-mreport "path length, TopMetal2 (turns + LA lead)" $l_tm2 [mval length_metal_um]
-mreport "path length, TopMetal1 (underpass + LB)" $l_tm1 [mval length_under_um]
+set n_path_cuts 0
+foreach c [split [mval via_cuts] ,] { incr n_path_cuts $c }
+
+# ---- centre tap: found from the GDS (the IND pin whose IND text is LC), measured, held against the model
+set a_ct_tm2 0.0; set a_ct_tm1 0.0; set n_ct_cuts 0
+set pins {}
+foreach b [layer IND_pin] {
+    set name ""
+    foreach t [gds::texts $gd $top {*}[dict get $L IND_text]] {
+        lassign $t tx ty ts
+        if {$tx >= [lindex $b 0] && $tx <= [lindex $b 2] && $ty >= [lindex $b 1] && $ty <= [lindex $b 3]} { set name $ts }
+    }
+    lappend pins [list $name {*}$b]
+}
+set pins [lsort -real -index 1 $pins]
+set devtext [lmap t [gds::texts $gd $top {*}[dict get $L TEXT]] {lindex $t 2}]
+set lc [lsearch -inline -index 0 $pins LC]
+if {!$want_ct} {
+    report "centre tap (2-terminal cell): LC pin" [expr {$lc eq "" ? "absent" : "present"}] absent [expr {$lc eq ""}]
+    report "device text (TEXT 63/0)" [join $devtext ,] inductor2 [expr {$devtext eq "inductor2"}]
+} elseif {$lc eq ""} {
+    puts "  centre tap missing: no IND pin (27/2) with the IND text LC (the model puts the tap at ([mval ct_x_um], [mval ct_y_um]) um)"
+    incr nbad
+} else {
+    report "device text (TEXT 63/0)" [join $devtext ,] inductor3 [expr {$devtext eq "inductor3"}]
+    # port order along the IND edge (the deck numbers inductor3's terminals by x) and the layer at each pin
+    set order [join [lmap p $pins {lindex $p 0}] ,]
+    set morder [string map {CT LC} [mval ct_port_order]]
+    report "IND pins left to right (model ct_port_order)" $order $morder [expr {$order eq $morder}]
+    foreach p $pins {
+        lassign $p name x0 y0 x1 y1
+        set lay [expr {$name eq "LC" ? "TopMetal2" : "TopMetal1"}]
+        set a [covered_area [layer $lay] [list $x0 $y0 $x1 $y1]]
+        report "IND pin $name on $lay (kit inductor3)" [format %.3f $a] [format %.3f [expr {($x1-$x0)*($y1-$y0)}]] \
+            [expr {abs($a - ($x1-$x0)*($y1-$y0)) < $tol*$tol}]
+    }
+    # the tap lead: the TopMetal1 / TopMetal2 shapes in the LC pin's column
+    lassign $lc - cx0 - cx1 -
+    set col_tm1 [lmap r $tm1 {expr {[lindex $r 0] >= $cx0 - $tol && [lindex $r 2] <= $cx1 + $tol ? $r : [continue]}}]
+    set col_tm2 [lmap r $tm2 {expr {[lindex $r 0] >= $cx0 - $tol && [lindex $r 2] <= $cx1 + $tol && [lindex $r 3] <= $sy0 ? $r : [continue]}}]
+    if {![llength $col_tm1] || ![llength $col_tm2]} {
+        puts "  centre tap lead missing: TopMetal1 [llength $col_tm1] / TopMetal2 [llength $col_tm2] shape(s) above the LC pin"
+        incr nbad
+    } else {
+        lassign [bbox_of $col_tm1] tx0 ty0 tx1 ty1
+        set a_ct_tm1 [covered_area $col_tm1 [bbox_of $col_tm1]]
+        set a_ct_tm2 [covered_area $col_tm2 [bbox_of $col_tm2]]
+        report "tap lead width (TopMetal1)" [format %.3f [expr {$tx1 - $tx0}]] $w_um
+        # the tap point: the lead's top landing is w x w centred on it
+        set px [expr {($tx0 + $tx1)/2.0}]; set py [expr {$ty1 - $w_um/2.0}]
+        report "tap point x (lead's landing centre)" [format %.3f $px] [mval ct_x_um]
+        report "tap point y (lead's landing centre)" [format %.3f $py] [mval ct_y_um]
+        set land [list [expr {$px - $w_um/2}] [expr {$py - $w_um/2}] [expr {$px + $w_um/2}] [expr {$py + $w_um/2}]]
+        report "tap landing lies on the track (TopMetal2 area)" [format %.3f [covered_area $tm2 $land]] [format %.3f [expr {$w_um*$w_um}]]
+        set cuts [lmap r $tv2 {expr {[lindex $r 0] >= [lindex $land 0] && [lindex $r 2] <= [lindex $land 2] && [lindex $r 1] >= [lindex $land 1] && [lindex $r 3] <= [lindex $land 3] ? $r : [continue]}}]
+        lassign [bbox_of $cuts] vx0 vy0 vx1 vy1
+        set mct [split [mval ct_via_cuts] ,]
+        report "TopVia2 cuts on the tap (model ct_via_cuts)" [llength $cuts] [lindex $mct 0] [expr {[llength $cuts] == [lindex $mct 0]}]
+        if {[llength $cuts]} {
+            report "tap TopVia2 array centre x" [format %.3f [expr {($vx0+$vx1)/2.0}]] [mval ct_x_um]
+            report "tap TopVia2 array centre y" [format %.3f [expr {($vy0+$vy1)/2.0}]] [mval ct_y_um]
+        }
+        set n_ct_cuts 0
+        foreach r $tv2 { if {[lindex $r 0] >= $cx0 && [lindex $r 2] <= $cx1 && [lindex $r 3] <= $ty1 + $tol} { incr n_ct_cuts } }
+        set want_cuts [tcl::mathop::+ {*}$mct]
+        report "TopVia2 cuts in the tap lead (model ct_via_cuts)" $n_ct_cuts $want_cuts [expr {$n_ct_cuts == $want_cuts}]
+        # lead lengths: the TopMetal1 part has a w/2 landing at each via, the TopMetal2 part one at its via
+        mreport "tap lead length, TopMetal1" [expr {$a_ct_tm1/$w_um - $w_um}] [mval ct_lead_under_um]
+        mreport "tap lead length, TopMetal2" [expr {$a_ct_tm2/$w_um - $w_um/2.0}] [mval ct_lead_metal_um]
+    }
+}
+
+# ---- model vs layout: the LA-LB path (the tap lead's shapes taken out)
+set a_tm2 [expr {([llength $tm2] ? [covered_area $tm2 [bbox_of $tm2]] : 0.0) - $a_ct_tm2}]
+set a_tm1 [expr {([llength $tm1] ? [covered_area $tm1 [bbox_of $tm1]] : 0.0) - $a_ct_tm1}]
+set l_tm2 [expr {$a_tm2/$w_um - $path_vias*$w_um/2.0}]
+set l_tm1 [expr {$a_tm1/$w_um - $path_vias*$w_um/2.0}]
+puts [format "  drawn areas (path): TopMetal2 %.3f um2, TopMetal1 %.3f um2 (w = %s um, %d via landing(s))" $a_tm2 $a_tm1 $w_um $path_vias]
+mreport "path length, TopMetal2 (turns)" $l_tm2 [mval length_metal_um]
+mreport "path length, TopMetal1 (LA lead, underpass)" $l_tm1 [mval length_under_um]
 mreport "path length, total = model length_um" [expr {$l_tm2 + $l_tm1}] [mval length_um]
-set model_cuts 0
-foreach c [split [mval via_cuts] ,] { incr model_cuts $c }
-report "TopVia2 cuts vs model via_cuts" [llength $tv2] $model_cuts [expr {[llength $tv2] == $model_cuts}]
+set exp_cuts [expr {$n_path_cuts + ($want_ct ? [tcl::mathop::+ {*}[split [mval ct_via_cuts] ,]] : 0)}]
+report "TopVia2 cuts vs model via_cuts (+ ct_via_cuts)" [llength $tv2] $exp_cuts [expr {[llength $tv2] == $exp_cuts}]
 
 # ---- guard frame
 set m1 [layer Metal1]; set act [layer Activ]; set psd [layer pSD]

@@ -1,8 +1,11 @@
 #!/usr/bin/env tclsh
 # scripts/lvs_klayout.tcl — the kit's KLayout LVS deck (run_lvs.py, deep mode) on one cell; generic.
-# Run: tclsh scripts/lvs_klayout.tcl -gds FILE.gds -topcell CELL -netlist REF.spice [-schematic_top NAME] [-run_dir DIR]
+# Run: tclsh scripts/lvs_klayout.tcl -gds FILE.gds -topcell CELL -netlist REF.spice [-schematic_top NAME]
+#                                     [-include SUB.spice] [-run_dir DIR]
 #   -schematic_top NAME: the reference's top subckt is NAME (xschem names it after the .sch file); it is
 #                        compared as CELL (a renamed copy goes into the run dir). Default: CELL.
+#   -include SUB.spice:  appended to the reference copy: the LVS view of a primitive the top instantiates,
+#                        e.g. blocks/spiral/xschem/spiral_ct_lvs.spice for spiral_ct.sym (blocks/spiral/README.md).
 #   (default run_dir build/lvs_klayout/CELL)
 # Prints the device lines of both netlists, and on a mismatch the deck's messages and the unmatched
 # nets/devices/pins from the cross-reference (.lvsdb). Exits 0 only on "netlists match"; 1 otherwise
@@ -10,9 +13,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 proc fail {msg} { puts stderr "lvs_klayout: ERROR: $msg"; exit 1 }
 source [file join [file dirname [info script]] lib signoff.tcl]
-set usage "usage: lvs_klayout.tcl -gds FILE.gds -topcell CELL -netlist REF.spice \[-schematic_top NAME\] \[-run_dir DIR\]"
+set usage "usage: lvs_klayout.tcl -gds FILE.gds -topcell CELL -netlist REF.spice \[-schematic_top NAME\] \[-include SUB.spice\] \[-run_dir DIR\]"
 
-set opt [dict create -gds "" -topcell "" -netlist "" -schematic_top "" -run_dir ""]
+set opt [dict create -gds "" -topcell "" -netlist "" -schematic_top "" -include "" -run_dir ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k] || $v eq ""} { fail $usage }
     dict set opt $k $v
@@ -34,6 +37,13 @@ if {![regexp -nocase -line "^\\s*\\.subckt\\s+[list $stop]\\s" $ref]} { fail "no
 if {$stop ne $top} {
     regsub -nocase -line -all "^(\\s*\\.subckt\\s+)[list $stop](\\s)" $ref "\\1$top\\2" ref
     regsub -nocase -line -all "^(\\s*\\.ends\\s+)[list $stop]\\s*$" $ref "\\1$top" ref
+}
+if {${-include} ne ""} {
+    set inc [file normalize ${-include}]
+    if {![file readable $inc]} { fail "cannot read -include '$inc'" }
+    set f [open $inc]; set inctext [read $f]; close $f
+    regsub -nocase -line {^\s*\.end\s*$} $ref "" ref
+    append ref "\n* ---- -include $inc\n" $inctext "\n"
 }
 set refcopy [file join $run_dir reference.spice]
 set f [open $refcopy w]; puts -nonewline $f $ref; close $f

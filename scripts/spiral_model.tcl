@@ -4,7 +4,7 @@
 # (Osmanaj & Selimaj eq. 3-5), and the pi-model subcircuit.
 # Usage:
 #   tclsh scripts/spiral_model.tcl FILE [--freq HZ] [--fl HZ --fu HZ] [--segments]
-#                                       [--subckt OUT.spice] [--subckt-ct OUT.spice] [--temp C]
+#                                       [--subckt OUT.spice] [--subckt-ct OUT.spice [--ct-ideal]] [--temp C]
 #   FILE: a geometry file (*.tcl, `geom KEY VALUE`, e.g. geometry/spiral.tcl) or a segment-list
 #         case file (*.txt, format in scripts/lib/spiral_segments.tcl, e.g. tests/cases/osmanaj_*).
 #   --freq   frequency of R_ac and of the pi-model's Rs (default 2.4e9 Hz, the oscillator's)
@@ -13,10 +13,15 @@
 #   --subckt writes the pi-model .subckt spiral_pi (geometry files only), via a temp file + rename;
 #            on any error OUT is removed, so no stale model survives a failed run
 #   --subckt-ct writes the centre-tapped .subckt spiral_ct LA LB CT SUB (geometry files only; same
-#            temp-file/removal rules): the path is split at half its length (CT), each half gets its
-#            partial L, R_ac and shunt; the halves' mutual M is a K. Prints L_half1_nH, L_half2_nH,
+#            temp-file/removal rules): the path is split at half its length (the tap point), each half gets
+#            its partial L, R_ac and shunt; the halves' mutual M is a K. Prints L_half1_nH, L_half2_nH,
 #            M_halves_nH, k_halves, L_ct_sum_nH (= L1 + L2 + 2M) and L_ct_diff_pct against L_partial_nH
-#            and fails if that differs by more than CT_TOL_PCT. See docs/spiral_centre_tap.md.
+#            and fails if that differs by more than CT_TOL_PCT. The drawn tap lead (spiral::ct_lead) sits
+#            between the tap point and the port CT: its R, partial L, mutual with each half (K1c, K2c),
+#            its overlap C under the tracks and its own Cox (R_dc_ct_lead_ohm .. Cox_ct_lead_fF lines).
+#            Refused (exit 1) if the geometry's tap lead cannot be drawn. See docs/spiral_centre_tap.md.
+#   --ct-ideal with --subckt-ct: no lead, the tap point is the port CT (for scripts/spiral_ct_cost.tcl)
+# Geometry files also print the tap point and lead (ct_segment .. ct_port_order) whenever it can be drawn.
 # Prints one `key = value unit` line per figure; exits 1 with one message on any bad input.
 set t_start [clock microseconds]
 set libdir [file join [file dirname [file normalize [info script]]] lib]
@@ -44,7 +49,7 @@ proc num {name v} {
 }
 
 # ---------------------------------------------------------------- arguments
-set file ""; set freq 2.4e9; set fl ""; set fu ""; set want_segs 0; set subckt ""; set subckt_ct ""; set temp $T_NOM_C
+set file ""; set freq 2.4e9; set fl ""; set fu ""; set want_segs 0; set subckt ""; set subckt_ct ""; set temp $T_NOM_C; set ct_ideal 0
 for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
@@ -55,6 +60,7 @@ for {set i 0} {$i < $argc} {incr i} {
         --segments { set want_segs 1 }
         --subckt   { set subckt [lindex $argv [incr i]]; if {$subckt eq ""} { die "--subckt needs a file name" } }
         --subckt-ct { set subckt_ct [lindex $argv [incr i]]; if {$subckt_ct eq ""} { die "--subckt-ct needs a file name" } }
+        --ct-ideal { set ct_ideal 1 }
         default {
             if {[string match -* $a]} { die "unknown option '$a'" }
             if {$file ne ""} { die "only one FILE allowed (got '$file' and '$a')" }
@@ -62,7 +68,8 @@ for {set i 0} {$i < $argc} {incr i} {
         }
     }
 }
-if {$file eq ""} { die "usage: spiral_model.tcl FILE \[--freq HZ\] \[--fl HZ --fu HZ\] \[--segments\] \[--subckt OUT\] \[--subckt-ct OUT\] \[--temp C\]" }
+if {$file eq ""} { die "usage: spiral_model.tcl FILE \[--freq HZ\] \[--fl HZ --fu HZ\] \[--segments\] \[--subckt OUT\] \[--subckt-ct OUT \[--ct-ideal\]\] \[--temp C\]" }
+if {$ct_ideal && $subckt_ct eq ""} { die "--ct-ideal needs --subckt-ct OUT" }
 if {$freq <= 0} { die "--freq = $freq must be > 0 Hz" }
 foreach {n v} [list --fl $fl --fu $fu] { if {$v ne "" && $v <= 0} { die "$n = $v must be > 0 Hz" } }
 if {$temp < -273.15} { die "--temp = $temp is below absolute zero (-273.15 C)" }
@@ -98,7 +105,8 @@ proc seg_r {s} {
 set len 0.0; set rdc 0.0; set rac 0.0; set fl0 ""; set fu0 ""
 foreach s $segs {
     lassign [seg_r $s] r ra fls fus
-    if {$fl0 eq ""} { set fl0 $fls; set fu0 $fus }          ;# first segment: the spiral metal's
+    # printed corners: the spiral metal's (first turn; a case file's first segment)
+    if {$fl0 eq "" && (!$is_geom || [dict get $s layer] eq [dict get $g metal])} { set fl0 $fls; set fu0 $fus }
     set len [expr {$len + [dict get $s len_um]}]
     set rdc [expr {$rdc + $r}]
     set rac [expr {$rac + $ra}]
@@ -143,6 +151,30 @@ if {$is_geom} {
     out la_lead_um [format %.3f [dict get [lindex $segs 0] len_um]] um
     out via_arrays [llength $vias] 1
     out via_cuts [join [lmap v $vias {expr {[dict get $v nx]*[dict get $v ny]}}] ,] 1
+    # centre tap: the point (half the path length) and the drawn tap lead (spiral::ct_lead)
+    set ct [dict get [spiral::path $g] ct]
+    if {[dict get $ct ok]} {
+        set ctp [dict get $ct point]
+        out ct_segment [dict get $ctp seg] name
+        out ct_seg_index [dict get $ctp index] 1
+        out ct_seg_frac [format %.4f [dict get $ctp frac]] 1
+        out ct_side "[dict get $ctp side],track[dict get $ctp track]" name
+        out ct_x_um [format %.3f [dict get $ctp x]] um
+        out ct_y_um [format %.3f [dict get $ctp y]] um
+        out ct_path_um [format %.3f [dict get $ctp mid_um]] um
+        set cl {0.0 0.0}
+        foreach c [dict get $ct segs] {
+            set j [expr {[dict get $c layer] eq [dict get $g metal] ? 0 : 1}]
+            lset cl $j [expr {[lindex $cl $j] + [dict get $c len_um]}]
+        }
+        out ct_lead_metal_um [format %.3f [lindex $cl 0]] um
+        out ct_lead_under_um [format %.3f [lindex $cl 1]] um
+        out ct_lead_um [format %.3f [expr {[lindex $cl 0] + [lindex $cl 1]}]] um
+        out ct_via_cuts [join [lmap v [dict get $ct vias] {expr {[dict get $v nx]*[dict get $v ny]}}] ,] 1
+        out ct_port_order [join [lmap p [dict get $ct ports] {lindex $p 0}] ,] name
+    } else {
+        puts "# ct_lead: none: [dict get $ct error]"
+    }
 }
 out temp_c [format %.1f $temp] C
 out R_dc_ohm [format %.5g $rdc] ohm
@@ -209,12 +241,6 @@ if {$is_geom} {
         set Lsum [expr {$L1_nH + $L2_nH + 2.0*$M_nH}]
         set Lp [dict get $P L_nH]
         set dpct [expr {100.0*($Lsum - $Lp)/$Lp}]
-        out ct_segment [dict get $ctinfo seg] name
-        out ct_seg_index [dict get $ctinfo index] 1
-        out ct_seg_frac [format %.4f [dict get $ctinfo frac]] 1
-        out ct_x_um [format %.3f [dict get $ctinfo x]] um
-        out ct_y_um [format %.3f [dict get $ctinfo y]] um
-        out ct_path_um [format %.3f [dict get $ctinfo mid_um]] um
         out L_half1_nH [format %.6g $L1_nH] nH
         out L_half2_nH [format %.6g $L2_nH] nH
         out M_halves_nH [format %.6g $M_nH] nH
@@ -231,11 +257,44 @@ if {$is_geom} {
             out ct_pi_${k}_LA [format %.5g [dict get $v1 $k]] $u
             out ct_pi_${k}_LB [format %.5g [dict get $v2 $k]] $u
         }
+        # ---- the drawn tap lead (spiral::ct_lead): R, L, coupling to the halves, overlap C, oxide C
+        set lead {}
+        if {!$ct_ideal} {
+            if {![dict get $ct ok]} { die "centre tap: [dict get $ct error] (--ct-ideal models a tap without a lead)" }
+            set lsegs [dict get $ct segs]
+            set rl_dc 0.0; set rl_ac 0.0
+            foreach c $lsegs { lassign [seg_r $c] r ra; set rl_dc [expr {$rl_dc + $r}]; set rl_ac [expr {$rl_ac + $ra}] }
+            foreach v [dict get $ct vias] {
+                set rv [expr {[dict get $g rpv_via_ohm]*$rt/([dict get $v nx]*[dict get $v ny])}]
+                set rl_dc [expr {$rl_dc + $rv}]; set rl_ac [expr {$rl_ac + $rv}]
+            }
+            if {[catch {
+                set Lct [dict get [spiral::partial $lsegs] L_nH]
+                set M1c 0.0; set M2c 0.0
+                foreach c $lsegs {
+                    foreach a $h1 { set M1c [expr {$M1c + [spiral::mutual_nH $a $c]}] }
+                    foreach b $h2 { set M2c [expr {$M2c + [spiral::mutual_nH $b $c]}] }
+                }
+            } msg]} { die "centre tap lead: $msg" }
+            set ov [spiral::ct_overlap_caps $g $segs $lsegs [dict get $ct point]]
+            set vl [spiral::pi_values $g $lsegs $Lct $rl_ac 0]
+            out R_dc_ct_lead_ohm [format %.5g $rl_dc] ohm
+            out R_ac_ct_lead_ohm [format %.5g $rl_ac] ohm
+            out L_ct_lead_nH [format %.5g $Lct] nH
+            out M_ct_half1_nH [format %.5g $M1c] nH
+            out M_ct_half2_nH [format %.5g $M2c] nH
+            out C_ct_overlap_fF [format %.5g [dict get $ov C_fF]] fF
+            out C_ct_LA_fF [format %.5g [dict get $ov C_LA_fF]] fF
+            out C_ct_LB_fF [format %.5g [dict get $ov C_LB_fF]] fF
+            out Cox_ct_lead_fF [format %.5g [expr {2.0*[dict get $vl Cox_fF]}]] fF
+            set lead [dict create Lct_nH $Lct Rct_ohm $rl_ac k1c [expr {$M1c/sqrt($L1_nH*$Lct)}] \
+                          k2c [expr {$M2c/sqrt($L2_nH*$Lct)}] C_LA_fF [dict get $ov C_LA_fF] C_LB_fF [dict get $ov C_LB_fF] vl $vl]
+        }
         set tmpfile $subckt_ct.tmp[pid]
-        set origin "from [file tail $file] at temp_c = $temp, R at freq_hz = $freq"
+        set origin "from [file tail $file] at temp_c = $temp, R at freq_hz = $freq[expr {$ct_ideal ? ", IDEAL tap (no lead, --ct-ideal)" : ""}]"
         if {[catch {
             file mkdir [file dirname $subckt_ct]
-            set f [open $tmpfile w]; puts $f [spiral::pi_ct_subckt $v1 $v2 $H $g $origin]; close $f
+            set f [open $tmpfile w]; puts $f [spiral::pi_ct_subckt $v1 $v2 $H $g $origin $lead]; close $f
             file rename -force $tmpfile $subckt_ct
         } msg]} { die "cannot write --subckt-ct $subckt_ct: $msg" }
         out subckt_ct $subckt_ct file

@@ -101,8 +101,10 @@ check spiral_geometry_drawn_path {
     assert_close [kv $::sm_gout la_lead_um] [expr {$guard_clear_um + $guard_w_um + 1.5*$w_um}] 1e-9 "LA lead centre-line, um"
     assert_close [dict get [lindex $segs 1] len_um] [expr {$d_out_um - 1.5*$w_um}] 1e-9 "first side (a0 - w/2), um"
     set per_side [expr {int(floor(($w_um - 2*$via_enc_um + $via_s_um)/($via_w_um + $via_s_um)))}]
-    assert_eq [kv $::sm_gout via_arrays] 1 "TopVia2 arrays"
-    assert_eq [kv $::sm_gout via_cuts] [expr {$per_side*$per_side}] "TopVia2 cuts"
+    # two arrays on the LA-LB path: the LA lead's (TopMetal1, for the kit's inductor3) onto track 0, and the inner end's
+    assert_eq [kv $::sm_gout via_arrays] 2 "TopVia2 arrays"
+    assert_eq [kv $::sm_gout via_cuts] [expr {$per_side*$per_side}],[expr {$per_side*$per_side}] "TopVia2 cuts"
+    assert_eq [dict get [lindex $segs 0] layer] $underpass "LA lead layer"
     set nx [spiral::underpass_crossings $segs]
     puts "   underpass [kv $::sm_gout length_under_um] um, $nx crossings (Cs overlaps)"
     if {$nx < $n - 1} { error "underpass crosses $nx turns, fewer than n - 1 = [expr {$n-1}]" }
@@ -172,7 +174,8 @@ check spiral_ct_halves_sum {
     assert_close [expr {$L1 + $L2 + 2.0*$M}] [kv $::sm_cout L_partial_nH] 1e-3 "L1 + L2 + 2M vs L_partial"
     assert_close [kv $::sm_cout k_halves] [expr {$M/sqrt($L1*$L2)}] 1e-4 "k = M/sqrt(L1 L2)"
     assert_close [expr {[kv $::sm_cout R_ac_half1_ohm] + [kv $::sm_cout R_ac_half2_ohm]}] [kv $::sm_cout R_ac_ohm] 1e-4 "R1 + R2 = R_ac"
-    assert_close [kv $::sm_cout ct_path_um] [expr {[kv $::sm_cout length_um]/2.0}] 1e-9 "CT at half the length"
+    set dmid [expr {abs([kv $::sm_cout ct_path_um] - [kv $::sm_cout length_um]/2.0)}]
+    if {$dmid > 0.0025} { error "CT at [kv $::sm_cout ct_path_um] um, not within half a 5 nm grid step of half the length" }
     set f [open $::sm_ct_sub]; set sp [read $f]; close $f
     assert_match "*.subckt spiral_ct LA LB CT SUB*K12 L1 *L2 *.ends spiral_ct*" $sp "subckt text"
     if {[llength [glob -nocomplain $::sm_ct_sub.tmp*]]} { error "temp file left behind" }
@@ -258,6 +261,54 @@ echo RESULT q_ss \$&q_ss
     assert_close $sm_ctr(q_ss) $sm_ctr(q_pi) 0.01 "differential Q, ct same shunt vs 2-terminal"
     set dq [expr {($sm_ctr(q_ct) - $sm_ctr(q_pi))/$sm_ctr(q_pi)}]
     if {!($dq > 0 && $dq < 0.02)} { error "differential Q, ct vs 2-terminal: dQ/Q = $dq, expected 0 < dQ/Q < 0.02 (less substrate loss with CT grounded)" }
+}
+# the drawn tap lead in the model: hand figures from the printed lead lengths and the geometry's sheet and via
+# resistances, and the subckt's lead elements between the tap point nct and the port CT
+check spiral_ct_lead_in_model {
+    assert_eq $::sm_crc 0 "exit code ($::sm_cout)"
+    set g [geometry::load $::sm_geom]
+    dict with g {}
+    set per_side [expr {int(floor(($w_um - 2*$via_enc_um + $via_s_um)/($via_w_um + $via_s_um)))}]
+    set r [expr {$rsh_under_ohm*[kv $::sm_cout ct_lead_under_um]/$w_um + $rsh_metal_ohm*[kv $::sm_cout ct_lead_metal_um]/$w_um \
+                 + 2.0*$rpv_via_ohm/($per_side*$per_side)}]
+    puts "   tap lead: TopMetal1 [kv $::sm_cout ct_lead_under_um] um + TopMetal2 [kv $::sm_cout ct_lead_metal_um] um, R_dc [kv $::sm_cout R_dc_ct_lead_ohm] ohm (hand $r), L [kv $::sm_cout L_ct_lead_nH] nH, M to halves [kv $::sm_cout M_ct_half1_nH] / [kv $::sm_cout M_ct_half2_nH] nH, overlap C [kv $::sm_cout C_ct_overlap_fF] fF ([kv $::sm_cout C_ct_LA_fF] fF to LA)"
+    assert_close [kv $::sm_cout R_dc_ct_lead_ohm] $r 1e-4 "tap lead R_dc"
+    set lct [kv $::sm_cout L_ct_lead_nH]
+    if {!($lct > 0 && $lct < 0.1*[kv $::sm_cout L_partial_nH])} { error "tap lead L = $lct nH, expected 0 .. 10 % of the spiral's" }
+    set f [open $::sm_ct_sub]; set sp [read $f]; close $f
+    foreach pat {{^R1\s+n1\s+nct\s} {^L2\s+nct\s+n2\s} {^Lct\s+nct\s+nc1\s} {^Rct\s+nc1\s+CT\s} {^K1c\s+L1\s+Lct\s} {^K2c\s+L2\s+Lct\s}} {
+        if {![regexp -line $pat $sp]} { error "no line /$pat/ in the tapped subckt" }
+    }
+    # --ct-ideal: the tap point is the port, no lead
+    set ideal [file join $::sm_tmp spiral_ct_ideal.spice]
+    lassign [run_cmd tclsh $::sm_model $::sm_geom --subckt-ct $ideal --ct-ideal] rc out
+    assert_eq $rc 0 "exit code with --ct-ideal ($out)"
+    set f [open $ideal]; set sp [read $f]; close $f
+    if {[regexp -line {^Lct\s} $sp] || ![regexp -line {^R1\s+n1\s+CT\s} $sp]} { error "--ct-ideal subckt still has a lead" }
+}
+# the lead must not touch the differential mode; its cost is in the halves and the common mode (printed)
+check spiral_ct_lead_cost {
+    lassign [run_cmd tclsh [file join $::t::root scripts spiral_ct_cost.tcl] $::sm_geom --out [file join $::sm_tmp ct_cost]] rc out
+    puts [join [lsearch -all -inline -not -regexp [split $out \n] {^ct_cost }] \n]
+    assert_eq $rc 0 "spiral_ct_cost exit code"
+    foreach k {diff_L diff_Q} {
+        if {![regexp -line "^ct_cost ${k}_delta_pct = (\\S+)" $out -> d]} { error "no ct_cost ${k}_delta_pct line" }
+        puts "   $k: drawn vs ideal tap [format %+.3f $d] %, limit +-0.5 %"
+        if {abs($d) > 0.5} { error "$k changes by $d % with the drawn tap lead (differential mode should not see it)" }
+    }
+}
+check spiral_ct_undrawable_tap_refused {
+    # tap on track 0's left side (n = 2): no lead can leave straight down beside the LA lead
+    set bad [file join $::t::root tests cases bad_layout_ct_beside_la.tcl]
+    set sub [file join $::sm_tmp bad_tap_ct.spice]
+    set f [open $sub w]; puts $f "* stale"; close $f
+    lassign [run_cmd tclsh $::sm_model $bad --subckt-ct $sub] rc out
+    if {$rc == 0} { error "exit code 0 with --subckt-ct on a geometry whose tap cannot be drawn" }
+    assert_match "*centre tap*overlap the LA lead*--ct-ideal*" $out "message"
+    if {[file exists $sub]} { error "--subckt-ct file left behind after a failure" }
+    lassign [run_cmd tclsh $::sm_model $bad] rc out
+    assert_eq $rc 0 "plain model run on the same geometry (2-terminal figures stay available)"
+    assert_match "*# ct_lead: none: geometry: the centre tap*" $out "tap note"
 }
 check spiral_ct_case_file_refused {
     set sub [file join $::sm_tmp bad_ct.spice]

@@ -3,6 +3,7 @@
 #   spiral::self_nH L_UM W_UM T_UM        Grover thin-film self inductance (paper eq. 9)
 #   spiral::gmd_um D_UM W_UM              GMD of two parallel tracks (paper eq. 12)
 #   spiral::mfil_nH L_UM GMD_UM           equal parallel filaments M = 2 l Q (paper eq. 10-11)
+#   spiral::gmd_rect_um DX DZ W1 T1 W2 T2 GMD of two rectangles by quadrature (stacked tracks on two layers)
 #   spiral::mutual_nH S1 S2               signed mutual of two segments (Greenhouse combination)
 #   spiral::partial SEGS                  dict L0_nH Mplus_nH Mminus_nH L_nH
 #   spiral::currentsheet_nH N D_OUT D_IN  Mohan et al. 1999 current sheet, square coefficients
@@ -38,6 +39,33 @@ proc spiral::mfil_nH {l_um gmd_um} {
     return [expr {2.0*($l_um/$um_per_cm)*$q}]
 }
 
+# GMD of two rectangular cross-sections (widths W1, W2 along the lateral axis, thicknesses T1, T2),
+# centres DX apart laterally and DZ vertically: ln GMD = mean of ln r over both areas (Maxwell's
+# definition), by 10 x 4 Gauss-Legendre points per rectangle. Needs the rectangles apart (r > 0).
+namespace eval spiral {
+    # 10-point Gauss-Legendre nodes/weights on [-1, 1] (Abramowitz & Stegun table 25.4), and 4-point
+    variable gl10 {-0.9739065285171717 0.0666713443086881 -0.8650633666889845 0.1494513491505806
+                   -0.6794095682990244 0.2190863625159820 -0.4333953941292472 0.2692667193099963
+                   -0.1488743389816312 0.2955242247147529  0.1488743389816312 0.2955242247147529
+                    0.4333953941292472 0.2692667193099963  0.6794095682990244 0.2190863625159820
+                    0.8650633666889845 0.1494513491505806  0.9739065285171717 0.0666713443086881}
+    variable gl4  {-0.8611363115940526 0.3478548451374538 -0.3399810435848563 0.6521451548625461
+                    0.3399810435848563 0.6521451548625461  0.8611363115940526 0.3478548451374538}
+}
+proc spiral::gmd_rect_um {dx dz w1 t1 w2 t2} {
+    variable gl10; variable gl4
+    set p1 {}; set p2 {}
+    foreach {u wu} $gl10 { foreach {v wv} $gl4 {
+        lappend p1 [expr {$u*$w1/2.0}] [expr {$v*$t1/2.0}] [expr {$wu*$wv/4.0}]
+        lappend p2 [expr {$dx + $u*$w2/2.0}] [expr {$dz + $v*$t2/2.0}] [expr {$wu*$wv/4.0}]
+    } }
+    set acc 0.0
+    foreach {x1 z1 a} $p1 { foreach {x2 z2 b} $p2 {
+        set acc [expr {$acc + $a*$b*0.5*log(($x1-$x2)**2 + ($z1-$z2)**2)}]
+    } }
+    return [expr {exp($acc)}]
+}
+
 # Signed mutual of two axis-parallel segments. With axial intervals [a1,b1], [a2,b2] the
 # Greenhouse combination of equal-filament terms M(l) is
 #   M12 = 1/2 [M(b1-a2) + M(b2-a1) - M(b1-b2) - M(a1-a2)]
@@ -64,6 +92,10 @@ proc spiral::mutual_nH {s1 s2} {
     } elseif {$b1 <= $a2 || $b2 <= $a1} {
         # collinear, end to end: the GMD is that of the cross-section itself (0.2235 (w+t), Grover)
         set g [expr {0.2235*($w + ($A(t_um)+$B(t_um))/2.0)}]
+    } elseif {abs($A(z_um) - $B(z_um)) >= ($A(t_um) + $B(t_um))/2.0 || abs($dt) >= $w} {
+        # stacked on two layers (the tap lead under its own track): cross-sections apart but closer than
+        # w, where eq. 12's series does not hold; GMD of the two rectangles by Gauss-Legendre quadrature
+        set g [gmd_rect_um $dt [expr {$A(z_um) - $B(z_um)}] $A(w_um) $A(t_um) $B(w_um) $B(t_um)]
     } else {
         error "mutual: segments [dict get $s1 name] and [dict get $s2 name] overlap (centre spacing $d um <= width $w um)"
     }
@@ -100,35 +132,34 @@ proc spiral::currentsheet_nH {n d_out_um d_in_um} {
 
 # ---- centre tap: split the segment list at half its total length and split the partial sum.
 #   spiral::split_half SEGS [FRAC]  {H1 H2 INFO}: segments LA..CT and CT..LB, CT at FRAC (default
-#                               0.5) of the total length; the segment holding that point is cut in two (names NAMEa / NAMEb). INFO is a dict
+#                               0.5) of the total length, on the 5 nm grid (spiral::path_point, shared with
+#                               the layout's tap lead); the segment holding that point is cut in two (names NAMEa / NAMEb). INFO is a dict
 #                               mid_um seg index frac x y layer (the CT point on the centre-line)
 #   spiral::halves H1 H2        dict L1_nH L2_nH M_nH: L1, L2 the partial inductance of each half
 #                               (self + signed mutual terms within it), M the signed cross terms
 #                               (sum over i in H1, j in H2 of M_ij), so L1 + L2 + 2M = partial(H1+H2)
 proc spiral::split_half {segs {frac 0.5}} {
-    set tot 0.0
-    foreach s $segs { set tot [expr {$tot + [dict get $s len_um]}] }
-    set mid [expr {$tot*$frac}]
-    set acc 0.0; set h1 {}; set h2 {}; set info {}
+    # the tap point comes from spiral::path_point (scripts/lib/spiral_path.tcl), the same call the layout's
+    # tap lead uses, so model and layout cut the path at one point (on the 5 nm grid)
+    set pp [path_point $segs $frac]
+    set h1 {}; set h2 {}
     set i 0
     foreach s $segs {
-        set l [dict get $s len_um]
-        if {$info ne ""} { lappend h2 $s; incr i; continue }
-        if {$acc + $l < $mid - 1e-9} { lappend h1 $s; set acc [expr {$acc + $l}]; incr i; continue }
-        set d [expr {$mid - $acc}]          ;# distance from this segment's start to the midpoint
+        incr i
+        if {$i < [dict get $pp index]} { lappend h1 $s; continue }
+        if {$i > [dict get $pp index]} { lappend h2 $s; continue }
         dict with s {}
-        if {$x0 eq ""} { error "split_half: segment $name has no position (a case file without DIR)" }
-        set fr [expr {$d/$l}]
-        set xm [expr {$x0 + ($x1-$x0)*$fr}]; set ym [expr {$y0 + ($y1-$y0)*$fr}]
+        set xm [dict get $pp x]; set ym [dict get $pp y]
+        set d [expr {[dict get $pp frac]*$len_um}]
         if {$d > 1e-9} {
             lappend h1 [mkseg ${name}a $layer $x0 $y0 $xm $ym $z_um $w_um $t_um $rsh_ohm]
         }
-        if {$l - $d > 1e-9} {
+        if {$len_um - $d > 1e-9} {
             lappend h2 [mkseg ${name}b $layer $xm $ym $x1 $y1 $z_um $w_um $t_um $rsh_ohm]
         }
-        set info [dict create mid_um $mid seg $name index [expr {$i+1}] frac $fr x $xm y $ym layer $layer]
-        incr i
     }
+    set info [dict create mid_um [dict get $pp mid_um] seg [dict get $pp seg] index [dict get $pp index] \
+                  frac [dict get $pp frac] x [dict get $pp x] y [dict get $pp y] layer [dict get $pp layer]]
     return [list $h1 $h2 $info]
 }
 

@@ -5,12 +5,15 @@
 #   gds::read FILE            -> dict {dbu_um X cells {NAME {boundaries {{L D {x y x y ...}} ...} texts {{L D x y STRING} ...} srefs N}}}
 #                                (coordinates in database units; dbu_um = database unit in micrometres)
 #   gds::add_elements IN OUT CELL ELEMS   copies IN to OUT inserting ELEMS before CELL's ENDSTR;
-#                                ELEMS: {box L D x0 y0 x1 y1} / {text L D x y STRING}, coordinates in um.
+#                                ELEMS: {box L D x0 y0 x1 y1} / {text L D x y STRING} / {sref CELL x y},
+#                                coordinates in um.
+#   gds::add_cell IN OUT NEWCELL ELEMS    copies IN to OUT with a new cell NEWCELL holding ELEMS (e.g. an
+#                                sref of a cell of IN plus labels: a wrapper top cell).
 # GDSII record layout: 2-byte length (incl. header), 1-byte record type, 1-byte data type, big-endian.
 namespace eval gds {
     # record type codes (GDSII stream format, Calma spec)
     # (decimal, because switch compares strings)
-    variable rt_units 3  rt_bgnstr 5  rt_strname 6  rt_endstr 7
+    variable rt_endlib 4  rt_units 3  rt_bgnstr 5  rt_strname 6  rt_endstr 7  rt_sname 18
     variable rt_boundary 8  rt_path 9  rt_sref 10  rt_aref 11  rt_text 12
     variable rt_layer 13  rt_datatype 14  rt_xy 16  rt_endel 17  rt_texttype 22  rt_string 25
     variable rt_box 45
@@ -147,6 +150,12 @@ proc gds::_encode {elems dbu_um} {
                 [_rec $rt_texttype 2 [binary format S $D]] \
                 [_rec $rt_xy 3 [binary format I2 [list [expr {round($x/$dbu_um)}] [expr {round($y/$dbu_um)}]]]] \
                 [_rec $rt_string 6 [_str $s]] [_rec $rt_endel 0 ""]
+        } elseif {$kind eq "sref"} {
+            variable rt_sref; variable rt_sname
+            lassign $e - name x y
+            append out [_rec $rt_sref 0 ""] [_rec $rt_sname 6 [_str $name]] \
+                [_rec $rt_xy 3 [binary format I2 [list [expr {round($x/$dbu_um)}] [expr {round($y/$dbu_um)}]]]] \
+                [_rec $rt_endel 0 ""]
         } else {
             error "gds: unknown element kind '$kind'"
         }
@@ -171,5 +180,27 @@ proc gds::add_elements {in out cell elems} {
         append result [string range $data $off [expr {$off+$len-1}]]
     }
     if {!$done} { error "gds: cell '$cell' not found in $in" }
+    set f [open $out wb]; puts -nonewline $f $result; close $f
+}
+
+proc gds::add_cell {in out cell elems} {
+    variable rt_units; variable rt_strname; variable rt_endlib; variable rt_bgnstr; variable rt_endstr
+    set data [_slurp $in]
+    set dbu_um 0; set done 0
+    set result ""
+    foreach r [_records $data] {
+        lassign $r off len type dtype pl
+        if {$type == $rt_units} { set dbu_um [expr {[_real8 [string range $pl 8 15]] * 1e6}] }
+        if {$type == $rt_strname && [string trimright $pl "\0"] eq $cell} { error "gds: cell '$cell' already in $in" }
+        if {$type == $rt_endlib} {
+            if {$dbu_um <= 0} { error "gds: no UNITS record in $in" }
+            # BGNSTR: creation and modification dates, 12 x int16 (left at zero)
+            append result [_rec $rt_bgnstr 2 [binary format S12 {0 0 0 0 0 0 0 0 0 0 0 0}]] \
+                [_rec $rt_strname 6 [_str $cell]] [_encode $elems $dbu_um] [_rec $rt_endstr 0 ""]
+            set done 1
+        }
+        append result [string range $data $off [expr {$off+$len-1}]]
+    }
+    if {!$done} { error "gds: no ENDLIB in $in" }
     set f [open $out wb]; puts -nonewline $f $result; close $f
 }

@@ -1,11 +1,11 @@
 # blocks/spiral/layout/spiral_magic.tcl — Magic side of the spiral generator: paints the shapes that
 # spiral_gen.tcl computed and writes the GDS. Not run by hand; spiral_gen.tcl runs, from a scratch dir:
-#   SPIRAL_SHAPES=shapes.tcl SPIRAL_GDS=out.gds magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc spiral_magic.tcl
+#   SPIRAL_SHAPES=shapes.tcl SPIRAL_GDS=out.gds SPIRAL_CELL=spiral_ct magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc spiral_magic.tcl
 # shapes.tcl sets `rects` {{layer x0 y0 x1 y1} ...} and `labels` {{NAME layer x0 y0 x1 y1} ...} in um.
 # Prints "SPIRAL_MAGIC_OK" at the end; any Magic error leaves that line out (spiral_gen.tcl then fails).
 if {[catch {
     source $::env(SPIRAL_SHAPES)
-    load spiral
+    load $::env(SPIRAL_CELL)
     snap internal
     foreach r $rects {
         lassign $r layer x0 y0 x1 y1
