@@ -41,13 +41,14 @@ spiral-model: tools ## print the spiral model's figures for geometry/spiral.tcl 
 spiral-bench: tools ## Y11 bench of the spiral at -40/27/85 C -> build/spiral/results.tsv
 	tclsh scripts/spiral_bench.tcl geometry/spiral.tcl
 
-spiral-layout: tools ## generate the spiral GDS, run both DRCs, the layout check, LVS and extraction
-	tclsh blocks/spiral/layout/spiral_gen.tcl -geometry geometry/spiral.tcl -out $(BUILD)/spiral/spiral.gds
-	tclsh scripts/drc_klayout.tcl -gds $(BUILD)/spiral/spiral.gds -topcell spiral
-	tclsh scripts/drc_magic.tcl -gds $(BUILD)/spiral/spiral.gds -topcell spiral
-	tclsh scripts/layout_check_spiral.tcl -gds $(BUILD)/spiral/spiral.gds -geometry geometry/spiral.tcl
-	tclsh scripts/lvs_klayout.tcl -gds $(BUILD)/spiral/spiral.gds -topcell spiral -netlist blocks/spiral/xschem/spiral_lvs.spice -schematic_top spiral_lvs
-	tclsh scripts/extract_spiral.tcl
+spiral-layout: tools ## generate the tapped spiral GDS (cell spiral_ct), run both DRCs, the layout check, LVS (inductor3) and extraction
+	tclsh blocks/spiral/layout/spiral_gen.tcl -geometry geometry/spiral.tcl -out $(BUILD)/spiral/spiral_ct.gds
+	tclsh scripts/drc_klayout.tcl -gds $(BUILD)/spiral/spiral_ct.gds -topcell spiral_ct
+	tclsh scripts/drc_magic.tcl -gds $(BUILD)/spiral/spiral_ct.gds -topcell spiral_ct
+	tclsh scripts/layout_check_spiral.tcl -gds $(BUILD)/spiral/spiral_ct.gds -geometry geometry/spiral.tcl
+	tclsh scripts/lvs_klayout.tcl -gds $(BUILD)/spiral/spiral_ct.gds -topcell spiral_ct -netlist blocks/spiral/xschem/spiral_ct_lvs.spice
+	tclsh scripts/extract_spiral.tcl -gds $(BUILD)/spiral/spiral_ct.gds -topcell spiral_ct
+	tclsh scripts/spiral_ct_cost.tcl geometry/spiral.tcl
 
 datasheet: tools venv ## the main job: run every bench of record and write docs/datasheet.md
 	tclsh scripts/make_datasheet.tcl

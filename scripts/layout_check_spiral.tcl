@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
 # scripts/layout_check_spiral.tcl — measures the spiral GDS and holds it against the geometry file.
-# Run: tclsh scripts/layout_check_spiral.tcl [-gds build/spiral/spiral.gds] [-geometry geometry/spiral.tcl] [-topcell spiral]
+# Run: tclsh scripts/layout_check_spiral.tcl [-topcell spiral_ct] [-gds build/spiral/TOPCELL.gds] [-geometry geometry/spiral.tcl]
+#                                            [-ct auto|0|1]
+#   -ct auto (default): the tapped cell spiral_ct must carry the centre tap, the 2-terminal cell spiral must not
 # Reads the GDS with plain Tcl (blocks/spiral/layout/gds.tcl) and measures, independently of the generator:
 #   - turns, track widths and spacings: four rays from the IND marker's centre (offset half a grid step so
 #     that no ray runs along a shape edge) cross the TopMetal2 tracks; turns = crossings / 4 (each quarter
@@ -9,10 +11,16 @@
 #     the spiral's outer edge and the frame width; the frame is closed if Metal1, Activ and pSD each cover
 #     the whole expected ring (4 sides and corners, area union); it is substrate-tied if every side holds
 #     contacts (Cont) and a SUB label sits on its Metal1;
-#   - the TopVia2 array and the TopMetal1 underpass width;
+#   - the TopVia2 arrays and the TopMetal1 width (LA lead, underpass, tap lead);
+#   - the centre tap (tapped cell): found from the GDS alone (the IND pin 27/2 holding the IND text LC), the
+#     lead in that pin's column: its width, its top landing's centre and its TopVia2 array's centre = the tap
+#     point, held against the model's ct_x_um / ct_y_um; the landing lies on the track; cut counts and the
+#     lead's TopMetal1 / TopMetal2 lengths against ct_via_cuts / ct_lead_*_um; the device text inductor3; the
+#     IND pins' order along the edge (the deck numbers inductor3's terminals by x) against ct_port_order,
+#     LA/LB pins on TopMetal1 and LC on TopMetal2 (what the kit's inductor3 needs);
 #   - model vs layout: the drawn conductor's centre-line length from the union areas of TopMetal2 and
-#     TopMetal1 (area / w; with square-joined corners a path of width w covers exactly w x centre-line
-#     length, and each via landing adds w^2/2 on each of the two layers), held against length_um,
+#     TopMetal1 less the tap lead's (area / w; with square-joined corners a path of width w covers exactly
+#     w x centre-line length, and each via landing adds w^2/2 on each of the two layers), held against length_um,
 #     length_metal_um and length_under_um printed by scripts/spiral_model.tcl on the same geometry file
 #     (run as a child process: the model's own output, not a re-computation). TopVia2 cuts vs via_cuts.
 # Prints every figure as "measured vs geometry"; exits 1 if any differs (tolerance: one 5 nm grid step).

@@ -20,11 +20,6 @@ proc sl_tcl {script args} {
     puts [format "   -> exit %d in %.1f s" $rc [expr {([clock milliseconds]-$t0)/1000.0}]]
     return [list $rc $out]
 }
-proc sl_gen {geom dir args} {
-    lassign [sl_tcl {blocks spiral layout spiral_gen.tcl} -geometry $geom -out [file join $dir spiral.gds] {*}$args] rc out
-    assert_eq $rc 0 "spiral_gen exit code"
-    if {![file exists [file join $dir spiral.gds]]} { error "spiral_gen exited 0 but wrote no $dir/spiral.gds" }
-}
 proc sl_pass {what script args} {
     lassign [sl_tcl $script {*}$args] rc out
     assert_eq $rc 0 "$what exit code"

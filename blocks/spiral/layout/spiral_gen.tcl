@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
-# blocks/spiral/layout/spiral_gen.tcl — generates the spiral layout (cell `spiral`) from the geometry file.
+# blocks/spiral/layout/spiral_gen.tcl — generates the spiral layout (cell `spiral_ct`, or `spiral` with -no-ct) from the geometry file.
 # Run from anywhere:
-#   tclsh blocks/spiral/layout/spiral_gen.tcl [-geometry geometry/spiral.tcl] [-out build/spiral/spiral.gds]
-#         [-no-guard] [-cut-spacing-um X]
+#   tclsh blocks/spiral/layout/spiral_gen.tcl [-geometry geometry/spiral.tcl] [-out build/spiral/CELL.gds]
+#         [-no-ct] [-no-guard] [-cut-spacing-um X]
+#   default            the tapped spiral, cell spiral_ct (design of record; the kit's inductor3 in LVS)
+#   -no-ct             the 2-terminal spiral, cell spiral (the kit's inductor in LVS), same LA-LB conductor
 #   -no-guard          planted fault: omit the guard frame            (faults/guard_frame_removed)
 #   -cut-spacing-um X  planted fault: track 1's right side moved so its gap to track 0 is X um (faults/spiral_spacing_cut)
 # Reads the geometry through scripts/lib/geometry.tcl (bad input: one "geometry: ..." error, exit 1, no GDS),

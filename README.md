@@ -38,15 +38,16 @@ served under its own name at the pinned version; no substitute package was neede
 |---|---|
 | specification table, hand analysis (milestone 1) | `spec/ablo_spec.tcl`, `docs/hand_analysis.md` |
 | spec checker | `scripts/check_spec.tcl` (results format in its header) |
-| spiral: model, π-model (+ centre-tapped), Y11 bench (CACE + plain ngspice), layout, DRC (KLayout + Magic), layout check, LVS (spiral as the kit's `inductor` device), RC extraction, 3 planted faults | `scripts/spiral_model.tcl`, `blocks/spiral/` (its README says how each step runs) |
+| spiral: model, π-model (+ centre-tapped), Y11 bench (CACE + plain ngspice), layout, DRC (KLayout + Magic), layout with the centre tap drawn (cell `spiral_ct`), layout check, LVS (the kit's 3-terminal `inductor3` device), 3-terminal RC extraction, top-level symbol `spiral_ct.sym`, 3 planted faults | `scripts/spiral_model.tcl`, `blocks/spiral/` (its README says how each step runs) |
 | core + bank (`blocks/core`, `blocks/bank`) | schematics and a short-form tank bench (`scripts/run_core_benches.tcl`): band, step, core current and swing pass at typical + extremes with the centre-tapped spiral model; not yet on the datasheet |
 | bias + sequencer (`blocks/bias`, `blocks/seq`) | schematics, PVT bench (135 points) and XSPICE-vs-transistor equivalence (`scripts/run_bias_benches.tcl`) |
 | clock buffer (`blocks/clkbuf`) | schematic and duty benches; **duty not met yet** (tt 47.0 %, ff 44.5 %, MC min 42.9 %): a known-open check in `make test` |
 | ablo_top, layout of the blocks | not yet (issues 4 and 5); rows without a bench of record show hand estimates, marked as such |
 
 The spiral at the design point (n 3, w 12 µm, s 5 µm, d_out 196 µm, TopMetal2 over a TopMetal1
-underpass): L 2.13 nH, Q 13.7 at 27 °C and 11.6 at 85 °C, SRF 28 GHz (Y11 bench), 256 × 268 µm
-with its guard frame. `docs/datasheet.md` has the measured rows.
+underpass and leads, centre tap drawn): L 2.13 nH, Q 13.3 at 27 °C and 11.3 at 85 °C, SRF 28 GHz (Y11
+bench), 256 × 268 µm with its guard frame. `docs/datasheet.md` has the measured rows (regenerate it with
+`make datasheet` after a spiral change).
 
 ## Re-running one piece by hand
 ```
