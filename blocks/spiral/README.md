@@ -41,7 +41,7 @@ tclsh scripts/lvs_klayout.tcl -gds build/spiral/spiral_ct.gds -topcell spiral_ct
 tclsh scripts/extract_spiral.tcl                           # ~4 s (default cell spiral_ct)
 tclsh scripts/spiral_ct_cost.tcl [--temp 85]               # <1 s: tap lead vs ideal tap
 make spiral-layout                                         # all of the above, ~85 s
-tclsh tests/run_tests.tcl spiral                           # ~4.5 min on 8 shared cores, 53 checks (model + layout)
+tclsh tests/run_tests.tcl spiral                           # 231 s measured (8 shared cores), 53 checks (model + layout)
 tclsh faults/run_faults.tcl spiral_width_halved spiral_spacing_cut guard_frame_removed   # ~60 s
 ```
 The 2-terminal option: `spiral_gen.tcl -no-ct` (cell `spiral`), `layout_check_spiral.tcl -topcell spiral`,
