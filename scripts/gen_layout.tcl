@@ -4,7 +4,8 @@
 #   -gen   generator (default blocks/<block>/layout/<block>_layout.tcl), sourced inside batch Magic after
 #          scripts/lib/layout.tcl; it must end with `lay::write_gds $::env(LAYOUT_GDS)`.
 #   -fault NAME  sets env LAYOUT_FAULT=NAME for the generator (planted faults, see faults/); default none.
-# Magic runs in build/<block>/magic (scratch: the gencell .mag files land there). The GDS is written to a
+# GDS-only boxes the generator asked for (lay::marker) are inserted into their cells afterwards
+# (blocks/spiral/layout/gds.tcl). Magic runs in build/<block>/magic (scratch: the gencell .mag files land there). The GDS is written to a
 # temp name and renamed at the end, so a failed run leaves no GDS (an older one is deleted first).
 # Prints the generator's own lines (those starting with "seq:"-style "<block>:" tags) and the run time.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -42,6 +43,17 @@ quit -noprompt
 close $f
 lassign [signoff::run_magic $run_dir gen.tcl $rc GEN_DONE GENFAIL] out dt
 if {![file exists $tmp]} { fail "the generator wrote no GDS (log $run_dir/magic.log)" }
+# GDS-only marker boxes (lay::marker, e.g. EXTBlock over rppd) into their cells
+if {![file exists $tmp.markers]} { fail "the generator wrote no marker list $tmp.markers" }
+set f [open $tmp.markers]; set markers [read $f]; close $f
+file delete $tmp.markers
+set bycell [dict create]
+foreach m $markers { lassign $m cell e; dict lappend bycell $cell $e }
+if {[dict size $bycell]} { source [file join $root blocks spiral layout gds.tcl] }
+dict for {cell elems} $bycell {
+    gds::add_elements $tmp $tmp.2 $cell $elems
+    file rename -force $tmp.2 $tmp
+}
 file rename -force $tmp $gds
 foreach line [split $out \n] { if {[string match "${block}:*" $line]} { puts $line } }
-puts "gen_layout: wrote $gds ([file size $gds] bytes), $dt s"
+puts "gen_layout: wrote $gds ([file size $gds] bytes, [llength $markers] marker box(es)), $dt s"

@@ -42,8 +42,10 @@ set t0 [clock milliseconds]
 set code [catch {exec $py $deck --layout=$gds --netlist=$refcopy --topcell=$top --run_dir=$run_dir --run_mode=deep 2>@1} out]
 set f [open [file join $run_dir run_lvs.log] w]; puts $f $out; close $f
 set dt [expr {([clock milliseconds]-$t0)/1000.0}]
-set lvsdb [file join $run_dir $top.lvsdb]
-set ext [file join $run_dir ${top}_extracted.cir]
+# the kit's run_lvs.py names its outputs after the GDS file (not the cell)
+set stem [file rootname [file tail $gds]]
+set lvsdb [file join $run_dir $stem.lvsdb]
+set ext [file join $run_dir ${stem}_extracted.cir]
 if {$code || ![file exists $lvsdb] || ![file exists $ext]} {
     fail "the deck did not finish (exit $code, log $run_dir/run_lvs.log):\n[join [lsearch -all -inline -regexp [split $out \n] {ERROR}] \n]"
 }

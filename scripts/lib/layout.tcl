@@ -29,6 +29,8 @@
 #   lay::ntap_ring X0 Y0 X1 Y1 ?W? ?GAPS?  the same in n+ inside an n-well covering the ring and its inside
 #   lay::pin NAME LAYER X0 Y0 X1 Y1 INDEX DIR   label + port on LAYER (metal1..metal7); INDEX = position in
 #                                      the schematic's pin list (1-based); DIR in|out|inout|power|ground
+#   lay::marker L D X0 Y0 X1 Y1 ?CELL? a GDS-only box on layer L/D in CELL (default top; layers Magic cannot
+#                                      write; lay::device adds EXTBlock 111/0 to every rppd cell by itself)
 #   lay::write_gds PATH                write the edit cell (with its gencell children) to PATH, and save the
 #                                      Magic database (.mag) of every cell in Magic's current directory
 # Any error stops the generator (gen_layout.tcl prints it and writes no GDS).
@@ -41,6 +43,7 @@ namespace eval lay {
         m1 {metal1 rmetal1 ndiffc pdiffc polycont psubdiffcont nsubdiffcont ptapdiffcont ntapdiffcont via1} \
         m2 {metal2 rmetal2 via1 via2} m3 {metal3 rmetal3 via2 via3} m4 {metal4 rmetal4 via3 via4} \
         m5 {metal5 rmetal5 via4 via5 mimcap} m6 {metal6 rmetal6 via5 via6 mimcapcontact}]
+    variable markers {}     ;# GDS-only boxes {L D x0 y0 x1 y1} added by gen_layout.tcl after Magic
     variable metal_name [dict create 1 metal1 2 metal2 3 metal3 4 metal4 5 metal5 6 metal6 7 metal7]
 }
 
@@ -60,6 +63,7 @@ proc lay::cy {b} { return [expr {([lindex $b 1]+[lindex $b 3])/2.0}] }
 proc lay::begin {cell} {
     variable top $cell
     variable devs {}
+    variable markers {}
     variable pins
     array unset pins
     load $cell
@@ -244,7 +248,27 @@ proc lay::device {name gencell x y orient params} {
     }
     set cols [lsort -command lay::by_pt $cols]
     set gates [lsort -command lay::by_pt $gates]
+    # rppd/rsil/rhigh: Magic's GDS output omits EXTBlock (111/0), which both the KLayout LVS deck and Magic's
+    # own GDS reader need to recognise the resistor: add it as the kit's cifout rule means it (the
+    # resistor's poly, body and heads, grown 0.18 um; neighbouring segments merge)
+    if {[string match *::rppd $gencell] || [string match *::rsil $gencell] || [string match *::rhigh $gencell]} {
+        set ps {}
+        foreach r $rects { if {[lindex $r 0] in {poly polycont ppolyres npolyres xpolyres}} { lappend ps [lrange $r 1 4] } }
+        if {![llength $ps]} { error "lay::device $name: no poly found in the $gencell cell" }
+        set b0 1e9; set b1 1e9; set b2 -1e9; set b3 -1e9
+        foreach r $ps { lassign $r a b c d; set b0 [expr {min($b0,$a)}]; set b1 [expr {min($b1,$b)}]; set b2 [expr {max($b2,$c)}]; set b3 [expr {max($b3,$d)}] }
+        # in the resistor's own cell: Magic's GDS reader builds the resistor type per cell
+        marker 111 0 [expr {$b0-0.18}] [expr {$b1-0.18}] [expr {$b2+0.18}] [expr {$b3+0.18}] $cell
+    }
     return [dict create name $name cell $cell bbox $want term $term orient $orient cols $cols gates $gates]
+}
+# a GDS-only box (layer L datatype D) in CELL (default the top cell; coordinates of that cell), for
+# mask/marker layers Magic's cifout does not write
+proc lay::marker {L D x0 y0 x1 y1 {cell ""}} {
+    variable markers; variable top
+    if {$cell eq ""} { set cell $top }
+    set e [list box $L $D [g $x0] [g $y0] [g $x1] [g $y1]]
+    if {[lsearch -exact $markers [list $cell $e]] < 0} { lappend markers [list $cell $e] }
 }
 # order of terminal dicts: by x of the point, then by y
 proc lay::by_pt {a b} {
@@ -437,6 +461,9 @@ proc lay::write_gds {path} {
     file mkdir [file dirname $path]
     gds write $path
     if {![file exists $path]} { error "lay::write_gds: Magic wrote no $path" }
+    # GDS-only boxes: written beside the GDS for gen_layout.tcl to insert into the top cell
+    variable markers
+    set f [open $path.markers w]; puts $f $markers; close $f
     # the Magic database as well (in Magic's current directory, the generator's scratch run dir):
     # scripts/drc_magic.tcl -mag checks it
     writeall force

@@ -1,0 +1,90 @@
+#!/usr/bin/env tclsh
+# scripts/pex_magic.tcl — Magic R/C extraction of one block's GDS into a post-layout netlist; generic.
+# Run: tclsh scripts/pex_magic.tcl -gds FILE.gds -topcell CELL -pins "P1 P2 ..." -out FILE.spice [-run_dir DIR]
+#   -pins: the schematic's pin order; the netlist's .subckt must be CELL with exactly these pins in this
+#          order (the generator numbers its ports so), else the script fails naming both lists.
+#   (default run_dir build/pex/CELL)
+# Steps (Magic): read the GDS, flatten the top cell (labels kept: a flatten -nolabels also drops the top
+# cell's port labels, measured), extract all, ext2sim, extresist on every net (tolerance 10), ext2spice
+# with extresist on, cthresh 0.01 fF. R and C only: devices come out with their drawn parameters (the
+# kit's models), wires as resistor networks plus capacitance to substrate and coupling capacitance; no
+# inductance (the spiral's L comes from its own model). Magic names the flattened cell CELL_flat; the
+# .subckt line is renamed to CELL. Prints the number of devices, resistors, capacitors and the total
+# capacitance, and the time. Exits 1 on any failure.
+set root [file normalize [file join [file dirname [info script]] ..]]
+proc fail {msg} { puts stderr "pex_magic: ERROR: $msg"; exit 1 }
+source [file join [file dirname [info script]] lib signoff.tcl]
+set usage "usage: pex_magic.tcl -gds FILE.gds -topcell CELL -pins \"P1 P2 ...\" -out FILE.spice \[-run_dir DIR\]"
+set opt [dict create -gds "" -topcell "" -pins "" -out "" -run_dir ""]
+foreach {k v} $argv {
+    if {![dict exists $opt $k] || $v eq ""} { fail $usage }
+    dict set opt $k $v
+}
+dict with opt {}
+if {${-gds} eq "" || ${-topcell} eq "" || ${-pins} eq "" || ${-out} eq ""} { fail $usage }
+set gds [file normalize ${-gds}]; set top ${-topcell}; set out [file normalize ${-out}]
+if {![file readable $gds]} { fail "cannot read '$gds'" }
+file delete -force $out
+set run_dir [signoff::fresh_dir ${-run_dir} $root pex $top]
+set rc [signoff::kit_file "Magic rc file" magic ihp-sg13g2.magicrc]
+
+set f [open [file join $run_dir pex.tcl] w]
+puts $f [string map [list @GDS@ $gds @TOP@ $top] {
+if {[catch {
+    gds read {@GDS@}
+    if {[lsearch -exact [cellname list allcells] {@TOP@}] < 0} { error "cell @TOP@ not in the GDS" }
+    load {@TOP@}
+    flatten {@TOP@_flat}
+    load {@TOP@_flat}
+    select top cell
+    extract path .
+    extract all
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    ext2spice lvs
+    ext2spice cthresh 0.01
+    ext2spice extresist on
+    ext2spice format ngspice
+    ext2spice -o {@TOP@_flat.spice}
+} msg]} { puts "PEX_FAIL $msg" }
+puts "PEX_DONE"
+quit -noprompt
+}]
+close $f
+lassign [signoff::run_magic $run_dir pex.tcl $rc PEX_DONE PEX_FAIL] mout dt
+set raw [file join $run_dir ${top}_flat.spice]
+if {![file exists $raw]} { fail "Magic wrote no $raw" }
+set f [open $raw]; set txt [read $f]; close $f
+if {![regexp -line -nocase "^\\.subckt\\s+${top}_flat\\s+(.*)$" $txt -> pl]} { fail "no .subckt ${top}_flat in $raw" }
+# continuation lines of the .subckt header
+set pins [regexp -all -inline {\S+} $pl]
+set after [string range $txt [expr {[string first $pl $txt] + [string length $pl]}] end]
+while {[regexp {^\n\+([^\n]*)(.*)$} $after -> more after]} { lappend pins {*}[regexp -all -inline {\S+} $more] }
+if {$pins ne ${-pins}} { fail "extracted pins {$pins} differ from the schematic's {${-pins}} (order matters)" }
+regsub -line -nocase "^\\.subckt\\s+${top}_flat\\s" $txt ".subckt $top " txt
+regsub -line -nocase "^\\.ends\\s+${top}_flat\\s*$" $txt ".ends $top" txt
+set nx 0; set nr 0; set nc 0; set ctot 0.0
+proc si {v} {
+    if {![regexp -nocase {^([-+0-9.eE]+)(meg|[afpnumkgt])?} $v -> n s]} { return 0.0 }
+    set m [dict create "" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12]
+    return [expr {$n * [dict get $m [string tolower $s]]}]
+}
+foreach line [split $txt \n] {
+    switch -regexp -- $line {
+        {^[Xx]} { incr nx }
+        {^[Rr]} { incr nr }
+        {^[Cc]} { incr nc; set ctot [expr {$ctot + [si [lindex $line 3]]}] }
+    }
+}
+if {$nx == 0} { fail "no device in the extracted netlist $raw" }
+file mkdir [file dirname $out]
+set f [open $out w]
+puts $f "* $top post-layout netlist (R and C), Magic extraction of $gds by scripts/pex_magic.tcl"
+puts -nonewline $f $txt
+close $f
+puts "pex_magic: $gds cell $top -> $out, $dt s"
+puts [format "  devices = %d, resistors = %d, capacitors = %d, total C = %.1f fF" $nx $nr $nc [expr {$ctot*1e15}]]
+puts "  .subckt $top $pins"
+puts "pex_magic: PASS"
