@@ -65,18 +65,48 @@ while {[regexp {^\n\+([^\n]*)(.*)$} $after -> more after]} { lappend pins {*}[re
 if {$pins ne ${-pins}} { fail "extracted pins {$pins} differ from the schematic's {${-pins}} (order matters)" }
 regsub -line -nocase "^\\.subckt\\s+${top}_flat\\s" $txt ".subckt $top " txt
 regsub -line -nocase "^\\.ends\\s+${top}_flat\\s*$" $txt ".ends $top" txt
-set nx 0; set nr 0; set nc 0; set ctot 0.0
 proc si {v} {
     if {![regexp -nocase {^([-+0-9.eE]+)(meg|[afpnumkgt])?} $v -> n s]} { return 0.0 }
     set m [dict create "" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12]
     return [expr {$n * [dict get $m [string tolower $s]]}]
 }
+# Floating nodes: Magic extracts each poly resistor's body as a node of its own, joined to nothing but
+# capacitors (ext2spice marks them "**FLOATING"); they make the DC operating point singular. The kit's rppd
+# model already contains the body's capacitance to substrate (cax/cpx, postsim = 0), so the capacitors on
+# such nodes are removed (counted and printed); any other floating node is an error.
+set conn [dict create]
+foreach p $pins { dict set conn $p 1 }
 foreach line [split $txt \n] {
-    switch -regexp -- $line {
-        {^[Xx]} { incr nx }
-        {^[Rr]} { incr nr }
-        {^[Cc]} { incr nc; set ctot [expr {$ctot + [si [lindex $line 3]]}] }
+    if {[regexp {^[Xx]} $line]} {
+        set toks [lrange $line 1 end]
+        set first_eq [lsearch -regexp $toks {=}]
+        set nodes [lrange $toks 0 [expr {($first_eq < 0 ? [llength $toks] : $first_eq) - 2}]]
+        foreach n $nodes { dict set conn $n 1 }
+    } elseif {[regexp {^[RrVv]} $line]} {
+        foreach n [lrange $line 1 2] { dict set conn $n 1 }
     }
+}
+set nx 0; set nr 0; set nc 0; set ctot 0.0; set ndrop 0; set cdrop 0.0; set floating {}
+set keep {}
+foreach line [split $txt \n] {
+    if {[regexp {^[Cc]} $line]} {
+        lassign $line - a b v
+        set fl {}
+        foreach n [list $a $b] { if {![dict exists $conn $n]} { lappend fl $n } }
+        if {[llength $fl]} {
+            incr ndrop; set cdrop [expr {$cdrop + [si $v]}]
+            foreach n $fl { if {$n ni $floating} { lappend floating $n } }
+            continue
+        }
+        incr nc; set ctot [expr {$ctot + [si $v]}]
+    } elseif {[regexp {^[Xx]} $line]} { incr nx } elseif {[regexp {^[Rr]} $line]} { incr nr }
+    lappend keep $line
+}
+set txt [join $keep \n]
+# the floating nodes must be resistor bodies: inside an rppd/rsil/rhigh area, i.e. named after it by Magic
+# (a_X_Y#, no label) and not a named net
+foreach n $floating {
+    if {![regexp {^a_-?\d+_-?\d+#$} $n]} { fail "net '$n' is connected to nothing but capacitors (an open in the layout?)" }
 }
 if {$nx == 0} { fail "no device in the extracted netlist $raw" }
 file mkdir [file dirname $out]
@@ -86,5 +116,6 @@ puts -nonewline $f $txt
 close $f
 puts "pex_magic: $gds cell $top -> $out, $dt s"
 puts [format "  devices = %d, resistors = %d, capacitors = %d, total C = %.1f fF" $nx $nr $nc [expr {$ctot*1e15}]]
+if {$ndrop} { puts [format "  removed %d capacitors (%.1f fF) on %d floating resistor-body nodes (in the rppd model already)" $ndrop [expr {$cdrop*1e15}] [llength $floating]] }
 puts "  .subckt $top $pins"
 puts "pex_magic: PASS"

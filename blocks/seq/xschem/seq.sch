@@ -1,12 +1,13 @@
 v {xschem version=3.4.7 file_version=1.2
 * blocks/seq/xschem/seq.sch — Ablo enable sequencer, transistor level (pins VDD VSS EN EN_B EN_TAIL).
-* EN rising: I1/I2 buffer EN to EN_B at once (bias on); EN_B charges C1 (cap_cmim 29.5 x 45.15 um, ~2 pF)
+* EN rising: I1/I2 buffer EN to EN_B at once (bias on); EN_B charges C1 (cap_cmim 29.5 x 44.2 um, ~2 pF)
 * through R1 (rppd 0.5 x 200 um, ~104 kohm); the slow node rc drives a long-L inverter I3 (0.5/1) and I4;
 * NAND (NP1/NP2/NN1/NN2) of EN_B and d2 plus I5 releases EN_TAIL after about 105 ns (tt, 27 C).
 * EN falling: EN_B and, through the NAND, EN_TAIL fall at once; MRN (gate enn) discharges C1 so the next
 * EN starts from a clean pre-charge delay. Static CMOS: no static current in either state once rc settles.
-* C1 was 36.5 x 36.5 um; made 29.5 x 45.15 um (same area within 0.03 %, C within 0.1 %) for the layout:
-* Magic's DRC flags TopMetal1 wider than 30 um (Slt.c) on the cap's top plate.
+* C1 was 36.5 x 36.5 um; for the layout it is 29.5 um wide (Magic's DRC flags TopMetal1 wider than 30 um,
+* Slt.c, on the cap's top plate) and 44.2 um long: 2 % less C than before, which re-centres the pre-charge
+* delay for the extracted parasitics (+2.8 .. 3.3 %, blocks/seq/README.md, Layout).
 * Drawn by build/bias/gen/gen_sch.tcl (one lab_pin per terminal). Behavioural reference:
 * blocks/seq/xspice/seq_ref.spice; equivalence bench tb_seq_equiv.sch (scripts/run_bias_benches.tcl).
 }
@@ -77,7 +78,7 @@ C {lab_pin.sym} 960 30 2 0 {name=l_R1_M sig_type=std_logic lab=rc}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C1
 model=cap_cmim
 w=29.5e-6
-l=45.15e-6
+l=44.2e-6
 m=1
 spiceprefix=X
 }
