@@ -12,7 +12,7 @@ REFS_SRC ?= ../shared/refs
 TOOLS    := ngspice xschem magic netgen klayout tclsh
 
 .DEFAULT_GOAL := datasheet
-.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout faults clean
+.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq faults clean
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-15s %s\n", $$1, $$2}'
@@ -48,6 +48,13 @@ spiral-layout: tools ## generate the spiral GDS, run both DRCs, the layout check
 	tclsh scripts/layout_check_spiral.tcl -gds $(BUILD)/spiral/spiral.gds -geometry geometry/spiral.tcl
 	tclsh scripts/lvs_klayout.tcl -gds $(BUILD)/spiral/spiral.gds -topcell spiral -netlist blocks/spiral/xschem/spiral_lvs.spice -schematic_top spiral_lvs
 	tclsh scripts/extract_spiral.tcl
+
+BLOCK ?= seq
+layout: tools ## lay out BLOCK (default seq) and sign it off: GDS, KLayout+Magic DRC, KLayout+Netgen LVS, R/C extraction -> build/BLOCK/
+	tclsh scripts/signoff_block.tcl -block $(BLOCK)
+
+postlayout-seq: tools ## sequencer pre-charge delay before vs after layout (typ + 2 extremes; needs make layout BLOCK=seq)
+	tclsh scripts/postlayout_seq.tcl
 
 datasheet: tools venv ## the main job: run every bench of record and write docs/datasheet.md
 	tclsh scripts/make_datasheet.tcl

@@ -5,7 +5,8 @@
 #          scripts/lib/layout.tcl; it must end with `lay::write_gds $::env(LAYOUT_GDS)`.
 #   -fault NAME  sets env LAYOUT_FAULT=NAME for the generator (planted faults, see faults/); default none.
 # GDS-only boxes the generator asked for (lay::marker) are inserted into their cells afterwards
-# (blocks/spiral/layout/gds.tcl). Magic runs in build/<block>/magic (scratch: the gencell .mag files land there). The GDS is written to a
+# (blocks/spiral/layout/gds.tcl). Magic runs in the folder magic/ beside the GDS (scratch: the gencell .mag
+# files and the Magic database of the block land there; scripts/drc_magic.tcl -mag checks it). The GDS is written to a
 # temp name and renamed at the end, so a failed run leaves no GDS (an older one is deleted first).
 # Prints the generator's own lines (those starting with "seq:"-style "<block>:" tags) and the run time.
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -23,7 +24,7 @@ set gen [expr {${-gen} ne "" ? [file normalize ${-gen}] : [file join $root block
 if {![file readable $gen]} { fail "no generator '$gen' for block '$block'" }
 set gds [expr {${-out} ne "" ? [file normalize ${-out}] : [file join $root build $block $block.gds]}]
 file delete -force $gds
-set run_dir [signoff::fresh_dir "" $root $block magic]
+set run_dir [signoff::fresh_dir [file join [file dirname $gds] magic] $root $block magic]
 set rc [signoff::kit_file "Magic rc file" magic ihp-sg13g2.magicrc]
 set tmp $gds.tmp
 file delete -force $tmp

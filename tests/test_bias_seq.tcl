@@ -25,7 +25,7 @@ check bias_seq_tt_values {
     if {![regexp -line {^tt_typ_typ_1.2V_27C\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+\S+\s+\S+\s+\S+$} $::bs_log -> dly ref]} {
         error "no tt row in the sequencer table"
     }
-    assert_close $dly 104.1 0.05 "pre-charge delay at tt/27 C, ns"
+    assert_close $dly 101.9 0.05 "pre-charge delay at tt/27 C, ns (C1 29.5 x 44.2 um, blocks/seq/README.md)"
     assert_close $ref 105.0 1e-3 "XSPICE reference delay, ns"
 }
 foreach line [split $bs_log \n] {
