@@ -445,6 +445,8 @@ proc lay::pin {name layer x0 y0 x1 y1 index dir} {
     if {![dict exists $cls $dir]} { error "lay::pin $name: direction '$dir' (in, out, inout, power, ground)" }
     if {[info exists pins($index)]} { error "lay::pin $name: port index $index already used by $pins($index)" }
     set pins($index) $name
+    variable top
+    puts [format "%s: pin %d %-8s %-7s %-6s %.3f %.3f %.3f %.3f" $top $index $name $dir $layer $x0 $y0 $x1 $y1]
     setbox $x0 $y0 $x1 $y1
     label $name c $layer
     select area label

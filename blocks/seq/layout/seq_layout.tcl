@@ -15,8 +15,8 @@
 # Channel tracks (bottom up): k0 metal2 stage-to-stage links + metal3 EN, k1 metal2 NAND nt link + metal3 EN_TAIL,
 # k2 metal3 EN_B, k3 metal3 rc. Gate inputs arrive on the stage's left-column x (free in the channel)
 # and jog on metal1 to the gate line.
-# Pins: EN (left edge), EN_B and EN_TAIL (right edge) on metal3; VDD and VSS on metal2 over their rails
-# (VSS: bottom side of the ring; VDD: top side of the n-well ring), each spanning the block's width.
+# Pins: EN (left edge), EN_B and EN_TAIL (right edge) on metal3; VDD and VSS on metal2 rails spanning the
+# block's width (VSS over the bottom side of the p+ ring, VDD over the top side of the n-well ring).
 # LAYOUT_FAULT (planted faults, faults/seq_*): open_en_b — the EN_B link to the NAND gate is left out;
 # i5n_narrow — I5N drawn 1.5 um wide instead of the schematic's width.
 
@@ -219,13 +219,15 @@ lay::via 1 5 $xs $ys
 
 # ---- rails on metal2 over the ring sides, and pins
 lay::rect metal2 0 0 $W $ring_w
-lay::rect metal2 $nr_x0 [expr {$nr_y1 - $ring_w}] $nr_x1 $nr_y1
+# VDD rail: metal2 over the n-well ring's top side, run out to both block edges (over R1's body, where
+# there is no metal2) so that the top level reaches it from either side, like VSS
+lay::rect metal2 0 [expr {$nr_y1 - $ring_w}] $W $nr_y1
 for {set xv [expr {$nr_x0 + 0.5}]} {$xv < $nr_x1 - 0.4} {set xv [expr {$xv + 2.0}]} { lay::via 1 2 $xv [expr {$nr_y1 - $ring_w/2}] }
 for {set xv 0.5} {$xv < $W - 0.4} {set xv [expr {$xv + 2.0}]} { lay::via 1 2 $xv [expr {$ring_w/2}] }
 lay::wire metal3 $w_m3 $xe $ky(2) $W $ky(2)
 lay::wire metal3 $w_m3 [colx $N(I5) 1] $ky(1) $W $ky(1)
 # pin order = the schematic's: VDD VSS EN EN_B EN_TAIL
-lay::pin VDD metal2 $nr_x0 [expr {$nr_y1 - $ring_w}] $nr_x1 $nr_y1 1 power
+lay::pin VDD metal2 0 [expr {$nr_y1 - $ring_w}] $W $nr_y1 1 power
 lay::pin VSS metal2 0 0 $W $ring_w 2 ground
 lay::pin EN metal3 0 [expr {$ky(0)-$w_m3/2}] 0.6 [expr {$ky(0)+$w_m3/2}] 3 in
 lay::pin EN_B metal3 [expr {$W-0.6}] [expr {$ky(2)-$w_m3/2}] $W [expr {$ky(2)+$w_m3/2}] 4 out

@@ -42,7 +42,8 @@ served under its own name at the pinned version; no substitute package was neede
 | core + bank (`blocks/core`, `blocks/bank`) | schematics and a short-form tank bench (`scripts/run_core_benches.tcl`): band, step, core current and swing pass at typical + extremes with the centre-tapped spiral model; not yet on the datasheet |
 | bias + sequencer (`blocks/bias`, `blocks/seq`) | schematics, PVT bench (135 points) and XSPICE-vs-transistor equivalence (`scripts/run_bias_benches.tcl`) |
 | clock buffer (`blocks/clkbuf`) | schematic and duty benches; **duty not met yet** (tt 47.0 %, ff 44.5 %, MC min 42.9 %): a known-open check in `make test` |
-| ablo_top, layout of the blocks | not yet (issues 4 and 5); rows without a bench of record show hand estimates, marked as such |
+| layout flow + sequencer layout | `scripts/lib/layout.tcl`, `scripts/signoff_block.tcl` (`make layout BLOCK=seq`: GDS, KLayout + Magic DRC, KLayout + Netgen LVS, R/C extraction), `docs/layout_flow.md`; `blocks/seq` laid out and signed off, post-layout delay in its window (`blocks/seq/README.md`, Layout) |
+| ablo_top, layout of bias, core, bank, clkbuf | not yet (issues 4 and 5); rows without a bench of record show hand estimates, marked as such |
 
 The spiral at the design point (n 3, w 12 µm, s 5 µm, d_out 196 µm, TopMetal2 over a TopMetal1
 underpass): L 2.13 nH, Q 13.7 at 27 °C and 11.6 at 85 °C, SRF 28 GHz (Y11 bench), 256 × 268 µm
@@ -54,6 +55,7 @@ tclsh scripts/spiral_model.tcl geometry/spiral.tcl --segments     # model figure
 tclsh scripts/spiral_bench.tcl                                     # Y11 bench at -40/27/85 C
 tclsh scripts/check_spec.tcl build/spiral/results.tsv --rows spiral_L,spiral_Q,spiral_SRF
 make spiral-layout                                                 # GDS, both DRCs, layout check, LVS, extraction
+make layout BLOCK=seq                                              # a block's layout sign-off (docs/layout_flow.md)
 make faults                                                        # every planted fault must be caught
 tclsh tests/run_tests.tcl spiral                                   # the tests whose file name contains "spiral"
 ```
