@@ -22,8 +22,8 @@
 #   lay::cx BOX / lay::cy BOX          centre of a box
 #   lay::rect LAYER X0 Y0 X1 Y1        paint one rectangle (any Magic type)
 #   lay::wire LAYER W X0 Y0 X1 Y1 ...  Manhattan path of width W through the points (ends extended W/2)
-#   lay::via FROM TO X Y               via stack centred at (X,Y) from metal FROM to metal TO (1..5),
-#                                      one 0.2 um cut per level with 0.4 um pads on every metal
+#   lay::via FROM TO X Y               via stack centred at (X,Y) from metal FROM to metal TO (1..7,
+#                                      6 = TopMetal1, 7 = TopMetal2); one cut per level, pads sized per level
 #   lay::ptap_ring X0 Y0 X1 Y1 ?W? ?GAPS?  closed p+ substrate-tap ring (psd + contacts + metal1), outer
 #                                      edge given, W default 0.6 um; GAPS: bottom-side x intervals without metal1
 #   lay::ntap_ring X0 Y0 X1 Y1 ?W? ?GAPS?  the same in n+ inside an n-well covering the ring and its inside
@@ -88,18 +88,28 @@ proc lay::wire {layer w args} {
     }
 }
 
-# via stack from metal FROM to metal TO (integers 1..5): cut box 0.2 um (Magic draws the 0.19 um cut),
-# 0.4 um pad on each metal (0.1 um enclosure all round covers the one-direction rules V1.c1, M2.c1, ...;
-# 0.16 um2 meets the minimum areas M1.d 0.09 and Mx.d 0.144 um2 of a pad on its own)
+# via stack from metal FROM to metal TO (1..7; 6 = TopMetal1, 7 = TopMetal2). Per cut level l (via l joins
+# metal l and l+1): Magic's cut box and the pads it needs below and above. Levels 1-4: 0.2 um box (Magic
+# draws the 0.19 um cut), 0.4 um pads (0.1 um all round covers V1.c1, M2.c1 ..., and 0.16 um2 the minimum
+# areas). Level 5 (TopVia1): 0.62 um box, TopMetal1 pad 1.64 um (TM1.a; TV1.d asks 0.32 um round the box).
+# Level 6 (TopVia2): 1.9 um box, TopMetal2 pad 2.0 um (TM2.a). Each metal's pad is the largest it needs.
 proc lay::via {from to x y} {
     variable metal_name
     if {$from > $to} { lassign [list $to $from] from to }
-    if {$from < 1 || $to > 5 || $from == $to} { error "lay::via: metals $from..$to, need 1 <= from < to <= 5" }
+    if {$from < 1 || $to > 7 || $from == $to} { error "lay::via: metals $from..$to, need 1 <= from < to <= 7" }
+    set box   {- 0.2 0.2 0.2 0.2 0.62 1.9}
+    set below {- 0.4 0.4 0.4 0.4 0.62 1.9}
+    set above {- 0.4 0.4 0.4 0.4 1.64 2.0}
     for {set m $from} {$m <= $to} {incr m} {
-        rect [dict get $metal_name $m] [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+        set p 0.0
+        if {$m < $to} { set p [expr {max($p, [lindex $below $m])}] }
+        if {$m > $from} { set p [expr {max($p, [lindex $above [expr {$m-1}]])}] }
+        set h [expr {$p/2.0}]
+        rect [dict get $metal_name $m] [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
     }
-    for {set m $from} {$m < $to} {incr m} {
-        rect via$m [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    for {set l $from} {$l < $to} {incr l} {
+        set h [expr {[lindex $box $l]/2.0}]
+        rect via$l [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
     }
 }
 

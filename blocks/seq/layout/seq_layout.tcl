@@ -194,14 +194,13 @@ set xp [expr {[lindex $top_plate 0] - 1.64 - 1.0}]     ;# TopMetal1 pad centre (
 if {$xp - 1.0 < $x_riser - 0.82} { error "seq_layout: no room for the rc TopMetal1 pad left of C1" }
 lay::via 3 4 $x_riser $ky(3)
 lay::wire metal4 0.3 $x_riser $ky(3) $x_riser $yv
-lay::via 4 5 $x_riser $yv
-lay::rect metal5 [expr {$x_riser-0.31}] [expr {$yv-0.31}] [expr {$x_riser+0.31}] [expr {$yv+0.31}]
-lay::rect via5 [expr {$x_riser-0.31}] [expr {$yv-0.31}] [expr {$x_riser+0.31}] [expr {$yv+0.31}]
+lay::via 4 6 $x_riser $yv
 set yb [expr {$yv + 2.5}]                               ;# TopVia2 row, above the TopVia1
+set xc1 [expr {[lindex $top_plate 0] + 1.5}]            ;# TopVia2 on the plate
 lay::rect metal6 [expr {$x_riser-0.82}] [expr {$yv-0.82}] [expr {$xp+1.0}] [expr {$yb+1.0}]
-set xc1 [expr {[lindex $top_plate 0] + 1.5}]
-foreach xv [list $xp $xc1] { lay::rect via6 [expr {$xv-0.95}] [expr {$yb-0.95}] [expr {$xv+0.95}] [expr {$yb+0.95}] }
-lay::rect metal7 [expr {$xp-1.0}] [expr {$yb-1.0}] [expr {$xc1+1.0}] [expr {$yb+1.0}]
+lay::via 6 7 $xp $yb
+lay::via 6 7 $xc1 $yb
+lay::wire metal7 2.0 $xp $yb $xc1 $yb
 
 # ---- outer p+ ring (VSS) and the block size
 set W [expr {max([lindex $cb 2], $nr_x1 + 0.31) + $ring_gap + $ring_w}]

@@ -84,8 +84,12 @@ stage loads are alike.
   slow ramp with a tiny current, so 3.4 fF of wiring on d1 costs 1.9 ns at sf/-40 C (measured by
   deleting those capacitors from the extracted netlist). The four R1 segments add 0.7 ns (three more
   contact pairs).
-- Pre-layout delay after the change (short form): tt 101.9 ns, longest 139.4 ns (sf/wcs/wcs/1.08 V/-40 C),
-  delay - bias settle >= 17.0 ns. The 135-point table above was measured with the old C1.
+- Pre-layout figures after the change, from the full 135-point run (`scripts/run_bias_benches.tcl`,
+  5 min 48 s, all checks pass). The table above is for the old C1.
+  - Delay: 76.1 to 139.4 ns (tt 101.9 ns). The extremes are the same corners as before:
+    fs/bcs/bcs/1.32 V/85 C and sf/wcs/wcs/1.08 V/-40 C.
+  - Delay - bias settle: at least 17.0 ns (fs/bcs/bcs/1.08 V/85 C).
+  - Edges vs reference: within 0.42 ns. Off current at 27 C: at most 5.6 nA.
 
 **Sign-off figures** (all from `signoff_block.tcl`, design as committed):
 | check | result |
