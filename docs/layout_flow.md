@@ -96,7 +96,8 @@ lay::write_gds $::env(LAYOUT_GDS)                ;# last line of every generator
 - **Caps (cap_cmim).** Keep one side of the plate ≤ 30 µm: Magic flags TopMetal1 wider than 30 µm
   (Slt.c). Do not run TopMetal1 out of the plate: Magic's MIM.e rejects any TopMetal1 leaving the MIM,
   even the kit's own arrayed caps. Connect the top plate with TopVia2 → a TopMetal2 bridge → TopVia2 down
-  onto a TopMetal1 pad at least 1.64 µm from the plate, then TopVia1/Via4… down. Take the bottom plate
+  onto a TopMetal1 pad at least 1.64 µm from the plate, then TopVia1/Via4… down (`lay::via 6 7` at both
+  ends, a 2 µm `metal7` wire, `lay::via 4 6` under the pad; see `seq_layout.tcl`). Take the bottom plate
   (Metal5) out with a Metal5 tab.
 - **Resistors (rppd).** Long rppd go as `nx` series segments of one gencell, joined by metal1 (and
   metal2) jumpers. Both KLayout and Netgen merge series segments back into the schematic's single
