@@ -10,8 +10,9 @@
 #                          with a measured error of about +3 dB (so the check is what catches it);
 #   noise_bad_argument     -j 0 is refused with a message naming -j, exit 2, nothing written;
 #   noise_psd_estimator    scripts/lib/psd.tcl: a sine's power and white noise's density come out right.
-# Wall time (measured): about 90 s with the runner's 2 jobs on the shared machine, plus about 20 s
-# for the mis-sized case (it reuses the core tank bench of the first run).
+# Wall time (measured, taskset -c 0,1 = 2 cores, shared machine at load 4-6): 111 s and 139 s in
+# two runs — the short form 95-121 s (3 core-bench transients + 3 static cases, 2 jobs), the
+# mis-sized case 16-18 s (it reuses the first run's core tank bench).
 # Run: tclsh tests/run_tests.tcl noise
 set nb_out [file join $::t::root build noise]
 set nb_runner [file join $::t::root scripts run_noise_bench.tcl]
