@@ -12,7 +12,7 @@ REFS_SRC ?= ../shared/refs
 TOOLS    := ngspice xschem magic netgen klayout tclsh
 
 .DEFAULT_GOAL := datasheet
-.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq faults clean
+.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq postlayout-bias mc-bias faults clean
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-15s %s\n", $$1, $$2}'
@@ -56,6 +56,12 @@ layout: tools ## lay out BLOCK (default seq) and sign it off: GDS, KLayout+Magic
 
 postlayout-seq: tools ## sequencer pre-charge delay before vs after layout (typ + 2 extremes; needs make layout BLOCK=seq)
 	tclsh scripts/postlayout_seq.tcl
+
+postlayout-bias: tools ## bias I_tail/IBIAS_OUT/settle/off current before vs after layout (typ + 85 C window ends; needs make layout BLOCK=bias)
+	tclsh scripts/postlayout_bias.tcl
+
+mc-bias: tools ## bias mismatch Monte Carlo on the schematic, 5 seeds at typ and the 85 C window ends
+	tclsh scripts/mc_bias.tcl
 
 datasheet: tools venv ## the main job: run every bench of record and write docs/datasheet.md
 	tclsh scripts/make_datasheet.tcl

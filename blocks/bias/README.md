@@ -1,6 +1,6 @@
 # blocks/bias — tail-current reference (constant-gm, start-up kick)
 
-Files: `xschem/bias.sch` + `bias.sym` (pins VDD VSS EN_B IBIAS_OUT), bench `xschem/tb_bias.sch`,
+Files: `xschem/bias.sch` + `bias.sym` (pins VDD VSS EN_B IBIAS_OUT), layout generator `layout/bias_layout.tcl`, bench `xschem/tb_bias.sch`,
 runner `scripts/run_bias_benches.tcl`, test `tests/test_bias_seq.tcl`. Devices: sg13_lv_nmos/pmos,
 rppd only (no ideal element in the block). The schematic was drawn by a throwaway helper
 (build/bias/gen/gen_sch.tcl, not kept in the tree) from the prototype deck. Each terminal has a lab_pin, no wires.
@@ -97,6 +97,105 @@ no design that closes with the 5 % margin. If the spiral's Q drops again, the ch
   Q staying ≥ about 10.9 at 85 °C (2.4 GHz). A 2-bit trim of R1 remains the lever if it does not.
 - Core engineer: adopt ≈ 81 µA (tt/27 °C) and this block's PVT table instead of 107.5 µA; rerun with the
   oscillating core (mean tail VDS) to replace the static stand-in.
-- Layout, LVS and PEX have not been done. M2 (8 × 20/0.5) needs a common-centroid array with M1; MTR sits
-  beside R1 and shares its temperature.
-- Monte Carlo (mismatch of M1/M2, the pmos mirror, R1, MTR) has not been run.
+- Layout is done and signed off (section "Layout" below). The extracted parasitics add 8–27 ns to the
+  settle time. At fs/bcs/1.08 V/85 °C that leaves 6.1 ns between the sequencer's post-layout pre-charge
+  delay and the bias settle (17 ns before layout).
+- A short mismatch Monte Carlo has been run (section "Mismatch Monte Carlo" below): σ(I_tail) ≈ 1.5–1.9 %.
+  That is as large as the 2.1 % post-layout ceiling margin at ff/bcs/1.32 V/85 °C, and 1 sample of 5 goes
+  over 2.35 mA. The level or the spread needs work (circuit owner).
+
+## Layout (blocks/bias/layout/bias_layout.tcl)
+
+`make layout BLOCK=bias` (= `tclsh scripts/signoff_block.tcl -block bias`) → `build/bias/bias.gds`, DRC,
+LVS and `build/bias/pex/bias_pex.spice`. `make postlayout-bias` gives pre vs post. The test is
+`tclsh tests/run_tests.tcl layout_bias`. The generator reads every W/L/m from `xschem/bias.sch`. Each
+device with m > 1 is drawn as m unit transistors. It stops with a message if M2/M2C has an odd m or if MO/MOC
+has an even m: the arrays below need those.
+
+**Floorplan, 66.67 × 75.62 µm = 0.00504 mm²**, origin at the lower-left of the outer p+ ring.
+- NMOS half (bottom):
+  - R1 (rppd 1 × 24 µm, one straight body) with MTR directly beside it, then MSW.
+  - The core in its own p+ guard ring (VSS). Row A (20/0.5 units): `Dp M2 M2 M2 M2 M1 M2 M2 M2 M2 Dp MNC`.
+    M1 sits at the centroid of the eight M2 units, and the left and right halves are mirrored (source
+    column outside). Row B (10/0.5 units): `Dp M2C×4 M1C M2C×4 Dp`. Each cascode stands directly above
+    its row-A unit, and the drain-to-source link is a straight metal2 line. The eight b2 nodes are tied
+    on metal3.
+  - Dp is a dummy gate poly line at the unit pitch on each end, continuous through both rows and tied to
+    the core ring. These are not dummy transistors: LVS has no way to ignore one.
+  - Right of the core ring: a riser lane (8 metal4 risers), MSW2, and RS. RS is 10 series segments of
+    20 µm, both ends at the bottom. The small start-up and power-down NMOS sit in row B.
+- PMOS half (top), in one n-well tap ring (VDD):
+  - Row P1 (gate pg): `Dp MS1 MO×4 M3 MO M4 MO×4 MB1 Dp`. The centroid of the nine MO units is the centroid
+    of M3/M4. The halves are mirrored and the sources run to the VDD rail.
+  - Row P2 (gate pc, the cascodes): `Dp MS1C MOC×4 M3C MOC M4C MOC×4 MB1C Dp`, unit for unit under P1.
+  - The small PMOS sit to the right (MPC, MIP, MIP2, MKE, MK1, MK3, MEP, MD1, MD3).
+- Routing: four channels of metal3 tracks (C0 under row A, C1 between rows A and B, C2 between the
+  halves, Cp between P2 and P1), reached by metal2 verticals. Gates use a metal1 jog and a via1. A
+  matched row's gates share one metal1 bar. Nets that span channels use metal4 risers. The generator
+  checks metal2 of different nets for 0.21 µm spacing before drawing, and it fails on a dangling track.
+- Pins (metal3 signals, metal2 rails; µm):
+
+| pin | layer | box |
+|---|---|---|
+| VDD | metal2 | 0, 72.81 – 66.67, 73.41 (rail over the n-well ring, full width) |
+| VSS | metal2 | 0, 0 – 66.67, 0.60 (rail over the outer ring, full width) |
+| EN_B | metal3 | left edge, y 27.70 – 28.00 |
+| IBIAS_OUT | metal3 | **right edge** (the edge that faces the core), y 47.10 – 47.40 |
+
+  No metal4 or higher leaves the block. TopMetal1/TopMetal2 are not used.
+
+**Sign-off** (`signoff_block.tcl`, measured in this session):
+- KLayout full deck (no density): 0 violations (862 rules). Magic drc(full): 0 errors.
+- KLayout LVS (deep): match. Netgen: "Circuits match uniquely", 38 devices and 25 nets, no property error.
+  The 66 unit transistors and the RS segments merge into the schematic's devices.
+- PEX: 66 MOS + 11 rppd segments, 2850 R, 622 C, 841.5 fF in total. 52 C (29.5 fF) on 11 floating
+  rppd body nodes were dropped, because the rppd model already holds them.
+- Run times: total 41–48 s, of which KLayout DRC 38–45 s runs in the background. Also gen 3 s,
+  KLayout LVS 9 s, Netgen 4.4 s, PEX 2 s.
+
+**Pre vs post layout**, from `tb_bias.sch` with the extracted netlist in place of `bias.sch`
+(`scripts/postlayout_bias.tcl`). floor(T) comes from the spiral as measured today: 1.340 mA at 27 °C and
+1.538 mA at 85 °C. The spiral's 85 °C Q is now 11.32, so the floor is higher than in addendum A.
+
+| corner | I_tail mA pre / post | IBIAS_OUT µA pre / post | settle ns pre / post | I_off nA pre / post | window |
+|---|---|---|---|---|---|
+| tt/typ/1.2 V/27 °C | 1.6600 / 1.6564 | 80.95 / 80.77 | 42.9 / 50.9 | 1.61 / 1.61 | 1.340–2.35 |
+| ss/wcs/1.08 V/85 °C | 1.5957 / 1.5928 (+3.6 % over floor) | 80.83 / 80.67 | 61.9 / 72.7 | 3.26 / 3.26 | 1.538–2.35 |
+| ff/bcs/1.32 V/85 °C | 2.3062 / 2.3009 (−2.1 % under ceiling) | 110.66 / 110.39 | 42.9 / 69.5 | 70.1 / 70.1 | 1.538–2.35 |
+| ff/wcs/1.32 V/27 °C (`-pts`) | 1.6233 / 1.6201 | 75.88 / 75.72 | 44.1 / 63.5 | 9.09 / 9.09 (limit 10) | 1.340–2.35 |
+
+- Supply current post layout: at most 0.1766 mA (ff/bcs/1.32 V/85 °C), limit 0.20 mA. All 20 checks pass.
+- I_tail falls by 0.2 % after layout, from the wiring resistance in series with R1.
+- The static off current does not change. The "2 µs" off current is still decaying at that time, so it
+  moves by ±35 %. It is not a static figure.
+- The settle time grows by 17–62 %. Removing extracted capacitance one net at a time (ff/bcs/1.32 V/85 °C)
+  shows where it comes from: pc −8 ns, st −5.5 ns, sti −4 ns, nc −3.5 ns, pg −2.8 ns. With all C
+  removed the settle is back to the schematic's 43 ns, so the cause is distributed routing and device
+  wiring capacitance, not one net.
+- Sequencer margin at the matched corners, both post-layout. The sequencer's delay comes from its own
+  extracted netlist:
+  - fs/bcs/1.08 V/85 °C: seq delay 79.7 ns against bias settle 73.6 ns, margin **6.1 ns** (17.0 ns before
+    layout).
+  - fs/bcs/1.32 V/85 °C: 78.7 ns against 69.2 ns, margin 9.5 ns.
+  - The slowest bias settle, ss/bcs/1.08 V/85 °C, is 78.1 ns post-layout, still under the 150 ns limit.
+    The seq delay at that corner was not measured.
+- Wall times: post-layout bench 47–62 s for 6 ngspice runs at 2 at once. `taskset -c 0,1 tclsh
+  tests/run_tests.tcl layout_bias` took 111 s on the shared machine (load ≈ 5.5): 32 checks, sign-off
+  48 s plus post-layout 62 s.
+
+## Mismatch Monte Carlo (scripts/mc_bias.tcl, `make mc-bias`)
+
+Schematic bench, kit mismatch libraries (`mos_<c>_mismatch` + `res_<r>_mismatch`) on the global corner,
+`.option seed=1..5`. The same seed reproduces the same sample (checked). The draws also hit the stand-in's
+core mirror (MR/MT). IBIAS_OUT is the bias block alone. 33 s for 18 runs.
+
+| corner | nominal I_tail | 5 seeds I_tail mA | σ(I_tail) | σ(IBIAS_OUT) | window |
+|---|---|---|---|---|---|
+| tt/typ/1.2 V/27 °C | 1.6600 | 1.624 – 1.713 | 1.92 % | 1.83 % | inside |
+| ss/wcs/1.08 V/85 °C | 1.5957 | 1.567 – 1.641 | 1.66 % | 1.57 % | inside (min 1.9 % over 1.538) |
+| ff/bcs/1.32 V/85 °C | 2.3062 | 2.270 – 2.369 | 1.53 % | 1.58 % | **seed 1: 2.369 mA > 2.35 mA** |
+
+σ of IBIAS_OUT is about equal to σ of I_tail, so the bias block dominates: the M1 and M3/M4 offsets in
+weak inversion. Five seeds give σ only to about ±35 %. The conclusion holds anyway: at 85 °C the window
+has ≈ 2 % at each edge after layout, about 1σ of mismatch. A trim of R1, or larger M1/M3/M4, is the
+circuit owner's call.
