@@ -4,6 +4,10 @@ v {xschem version=3.4.7 file_version=1.2
 * tail capacitor, and the tail release switch: EN_TAIL high passes the mirror gate through a
 * transmission gate (MGN/MGP); EN_TAIL low pulls the tail gate to VSS (MPD). ENB from MIP/MIN.
 * The tank (centre-tapped spiral to VDD, bank) is outside: TANKP/TANKN are the pair drains.
+* Layout forced two changes (blocks/core/README.md, Layout): CT is 45.06 x 29.5 um (same 2.0 pF as the
+* 36.46 um square: one plate side must stay under Magic's 30 um TopMetal1 slot rule), and the layout's
+* dummies are drawn here as MDP (pair row ends, 8 x one finger of the pair's finger width) and MDM (mirror
+* row ends, 2 x one finger of the mirror's), every terminal on VSS, so that LVS sees them.
 * IBIAS: mirror reference current IN (nominal 107.5 uA -> 2.15 mA tail). Netlist with xschem,
 * see scripts/run_core_benches.tcl; the hand analysis is docs/hand_analysis.md sections 2 and 4.
 }
@@ -38,7 +42,7 @@ C {lab_pin.sym} -180 170 0 0 {name=l19 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} -220 200 0 0 {name=l20 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} -180 230 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 200 0 0 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=CT model=cap_cmim w=36.46u l=36.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=CT model=cap_cmim w=45.06u l=29.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 0 {name=l23 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 400 230 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 400 0 0 {name=MGN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -66,3 +70,13 @@ C {lab_pin.sym} 620 370 0 0 {name=l41 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 580 400 0 0 {name=l42 sig_type=std_logic lab=EN_TAIL}
 C {lab_pin.sym} 620 430 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 400 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 200 0 0 {name=MDP l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 170 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 200 0 0 {name=l46 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 230 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 200 0 0 {name=l48 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MDM l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 170 0 0 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 200 0 0 {name=l50 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 230 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 200 0 0 {name=l52 sig_type=std_logic lab=VSS}
