@@ -59,7 +59,8 @@ set trk_s   0.5     ;# track spacing
 set riser_w 8.0     ;# Metal5 riser / TopMetal1 pin width: 16 mA at JMAXM5 2 mA/um (>= 15 mA asked)
 set pin_h   8.0     ;# TopMetal1 pin height at the top edge
 set tbar_w  2.0     ;# TAIL side bars (Metal2 + Metal3), 4 mA each at 2 mA/um (tail current 2.2 mA)
-set dstrap  0.86    ;# Metal3 strap height on the gencell's Metal2 columns (drain or TAIL half)
+set dstrap  0.85    ;# Metal3 strap height on the gencell's Metal2 columns (drain or TAIL half; 0.24 um
+                    ;# between the two: M3.e, wide Metal3)
 set drise_w 0.5     ;# Metal3 drain riser width
 set w_m1    0.26    ;# gate lines / risers on Metal1
 set ma_tv1  1.4     ;# mA per TopVia1, JMAXTVIA1 (SG13G2 process spec 2.15)
@@ -365,9 +366,7 @@ foreach {a b} [list $tb_l0 $tb_l1 $tb_r0 $tb_r1] {
 }
 # the Metal2 bars must not touch the dummies' Metal1-only VSS straps (different layers) nor any column:
 # Via2 along the bars, in the stretches between the rows' straps (metal2 only joins metal3 there)
-foreach {a b} [list $tb_l0 $tb_l1 $tb_r0 $tb_r1] {
-    V 2 [expr {$a + 0.1}] [expr {$ytb0 + 0.1}] [expr {$b - 0.1}] [expr {$ytb1 - 0.1}]
-}
+# (the Via2 region of each bar is drawn once, below, from the mirror's TAIL strap up)
 # risers (Metal5) from the top edge down to the lowest track
 set yrs0 [expr {$tk(1,N) - $trk_w/2}]
 
@@ -432,7 +431,7 @@ R metal1 [expr {$mx1 - 0.3}] [expr {$ym - 0.3}] $W [expr {$ym + 0.3}]
 # mirror straps: VSS (Metal3, half of the columns next to the gates = bottom) and TAIL (top half)
 set s0 [dict get [lindex [dict get $MTa cols] 0] m2]
 set mb0 [lindex $s0 1]; set mb1 [lindex $s0 3]
-set mh [expr {($mb1 - $mb0 - 0.22) / 2.0}]
+set mh [expr {($mb1 - $mb0 - 0.24) / 2.0}]   ;# 0.24 um between the straps (M3.e)
 set vy0 $mb0; set vy1 [expr {$mb0 + $mh}]; set ty0m [expr {$mb1 - $mh}]; set ty1m $mb1
 R metal3 $mx0 $vy0 $mx1 $vy1
 R metal3 $tb_l0 $ty0m $tb_r1 $ty1m
@@ -440,7 +439,7 @@ R metal3 $tb_l0 $ty0m $tb_r1 $ty1m
 foreach {a b} [list $tb_l0 $tb_l1 $tb_r0 $tb_r1] {
     R metal3 $a $ty0m $b $ytb0
     R metal2 $a $ty0m $b $ytb0
-    V 2 [expr {$a + 0.1}] [expr {$ty0m + 0.1}] [expr {$b - 0.1}] [expr {$ytb0 - 0.1}]
+    V 2 [expr {$a + 0.1}] [expr {$ty0m + 0.1}] [expr {$b - 0.1}] [expr {$ytb1 - 0.1}]
 }
 # VSS strap down to the mirror ring's sides (Via stacks on the ring's Metal1)
 foreach {xa xb} [list $mx0 [expr {$mx0 + $ring_w}] [expr {$mx1 - $ring_w}] $mx1] {
@@ -489,8 +488,8 @@ set mrc1 [dict get [lindex [dict get $MRd cols] 1] m2]
 set x_ibm [lay::cx $mrc1]
 lay::wire metal2 0.3 $x_ibm [lindex $mrc1 1] $x_ibm $yIB
 set gmr [lay::gate $MRd 0 m1]
-R metal1 [lindex $gmr 0] [expr {$yIB + 0.5}] [lindex $gmr 2] [lindex $gmr 3]
-lay::wire metal1 0.3 [lay::cx $gmr] [expr {$yIB + 0.65}] $x_ibm [expr {$yIB + 0.65}]
+R metal1 [lindex $gmr 0] [expr {$yIB + 0.45}] [lindex $gmr 2] [lindex $gmr 3]
+R metal1 [lindex $gmr 0] [expr {$yIB + 0.45}] [expr {$x_ibm + 0.2}] [expr {$yIB + 0.85}]
 lay::via 1 2 $x_ibm [expr {$yIB + 0.65}]
 # logic -> mirror: IBIAS (k3) and GT (k2) along Metal3, up on Metal3 beside the logic
 set x_ib_up $x_ibm
