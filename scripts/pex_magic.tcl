@@ -1,6 +1,10 @@
 #!/usr/bin/env tclsh
 # scripts/pex_magic.tcl — Magic R/C extraction of one block's GDS into a post-layout netlist; generic.
-# Run: tclsh scripts/pex_magic.tcl -gds FILE.gds -topcell CELL -pins "P1 P2 ..." -out FILE.spice [-run_dir DIR]
+# Run: tclsh scripts/pex_magic.tcl -gds FILE.gds -topcell CELL -pins "P1 P2 ..." -out FILE.spice [-run_dir DIR] [-rc 1|0]
+#   -rc 0: C only (no extresist): one node per net with its lumped wiring C, parallel device fingers merged by
+#          ext2spice (merge conservative; Magic keeps the first finger's ad/as/pd/ps for the merged device).
+#          Much faster to simulate (a multi-finger block extracts as hundreds of single-finger devices with
+#          -rc 1). Default -rc 1 (the R/C extraction described below).
 #   -pins: the schematic's pin order; the netlist's .subckt must be CELL with exactly these pins in this
 #          order (the generator numbers its ports so), else the script fails naming both lists.
 #   (default run_dir build/pex/CELL)
@@ -14,14 +18,15 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 proc fail {msg} { puts stderr "pex_magic: ERROR: $msg"; exit 1 }
 source [file join [file dirname [info script]] lib signoff.tcl]
-set usage "usage: pex_magic.tcl -gds FILE.gds -topcell CELL -pins \"P1 P2 ...\" -out FILE.spice \[-run_dir DIR\]"
-set opt [dict create -gds "" -topcell "" -pins "" -out "" -run_dir ""]
+set usage "usage: pex_magic.tcl -gds FILE.gds -topcell CELL -pins \"P1 P2 ...\" -out FILE.spice \[-run_dir DIR\] \[-rc 1|0\]"
+set opt [dict create -gds "" -topcell "" -pins "" -out "" -run_dir "" -rc 1]
 foreach {k v} $argv {
     if {![dict exists $opt $k] || $v eq ""} { fail $usage }
     dict set opt $k $v
 }
 dict with opt {}
 if {${-gds} eq "" || ${-topcell} eq "" || ${-pins} eq "" || ${-out} eq ""} { fail $usage }
+if {${-rc} ni {0 1}} { fail "-rc must be 1 (R and C) or 0 (C only), got '${-rc}'" }
 set gds [file normalize ${-gds}]; set top ${-topcell}; set out [file normalize ${-out}]
 if {![file readable $gds]} { fail "cannot read '$gds'" }
 file delete -force $out
@@ -29,7 +34,18 @@ set run_dir [signoff::fresh_dir ${-run_dir} $root pex $top]
 set rc [signoff::kit_file "Magic rc file" magic ihp-sg13g2.magicrc]
 
 set f [open [file join $run_dir pex.tcl] w]
-puts $f [string map [list @GDS@ $gds @TOP@ $top] {
+set rc_cmds [expr {${-rc} ? {
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    ext2spice lvs
+    ext2spice cthresh 0.01
+    ext2spice extresist on} : {
+    ext2spice lvs
+    ext2spice cthresh 0.01
+    ext2spice merge conservative}}]
+puts $f [string map [list @GDS@ $gds @TOP@ $top @RC@ $rc_cmds] {
 if {[catch {
     gds read {@GDS@}
     if {[lsearch -exact [cellname list allcells] {@TOP@}] < 0} { error "cell @TOP@ not in the GDS" }
@@ -39,13 +55,7 @@ if {[catch {
     select top cell
     extract path .
     extract all
-    ext2sim labels on
-    ext2sim
-    extresist tolerance 10
-    extresist all
-    ext2spice lvs
-    ext2spice cthresh 0.01
-    ext2spice extresist on
+    @RC@
     ext2spice format ngspice
     ext2spice -o {@TOP@_flat.spice}
 } msg]} { puts "PEX_FAIL $msg" }

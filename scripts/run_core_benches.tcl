@@ -6,13 +6,17 @@
 # parallel background jobs, parses the RESULT lines and writes OUT/results.tsv
 # (`row_id corner value unit`, the format of scripts/check_spec.tcl), printing measured vs limit.
 # Usage: tclsh scripts/run_core_benches.tcl [--short|--full] [--out DIR] [--core-dir DIR]
-#          [--jobs N] [--standin] [--only CORNER]
+#          [--jobs N] [--standin] [--only CORNER] [--codes "C1 C2 .."] [--core-netlist FILE]
 #   --short    (default) the CI set: typ (codes 0 6 7 8 9 15) + one worst corner per row, see
 #              the corner table below for the reasons. --full: all 16 codes at every corner.
 #   --core-dir a folder holding core.sch/core.sym to use instead of blocks/core/xschem (faults).
 #   --standin  if scripts/spiral_model.tcl has no --subckt-ct yet, use a TEMPORARY centre-tapped
 #              stand-in built in OUT from --subckt (two coupled halves, k = 0.5, Rs split in two);
 #              without it the runner stops with a message. Results are then marked STAND-IN.
+#   --only     one corner name, or a list of them (quoted)
+#   --codes    run only these band codes at every selected corner (short post-layout checks).
+#   --core-netlist  a SPICE file with `.subckt core` (same pins) that replaces the schematic's core in
+#              the bench, e.g. the extracted layout build/core/pex/core_pex.spice (post-layout).
 # Corner names: MOS_CAP_RES_VDD_T[_Lx] (Lx = spiral L scaled by x, the +/-5 % model margin of
 # hand_analysis section 3). Exit 1 if xschem/ngspice fails, a measure is missing, or the core
 # did not start (message "core did not start"). Frequency: zero crossings of V(TANKP)-V(TANKN),
@@ -20,6 +24,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build core]
 set form short; set coredir [file join $root blocks core xschem]; set jobs 0; set standin 0; set only ""
+set codes_only ""; set core_netlist ""
 proc die {msg} { puts stderr "run_core_benches: FAIL: $msg"; exit 1 }
 for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
@@ -31,6 +36,8 @@ for {set i 0} {$i < $argc} {incr i} {
         --jobs     { set jobs [lindex $argv [incr i]] }
         --standin  { set standin 1 }
         --only     { set only [lindex $argv [incr i]] }
+        --codes    { set codes_only [lindex $argv [incr i]] }
+        --core-netlist { set core_netlist [file normalize [lindex $argv [incr i]]] }
         default    { die "unknown argument '$a'" }
     }
 }
@@ -65,8 +72,12 @@ if {$form eq "full"} {
 set runs {}
 foreach c $corners {
     lassign $c name mos cap res vdd tc ls codes
-    if {$only ne "" && $name ne $only} continue
+    if {$only ne "" && $name ni $only} continue
     if {$form eq "full"} { set codes $all_codes }
+    if {$codes_only ne ""} {
+        foreach cc $codes_only { if {$cc ni $all_codes} { die "--codes: '$cc' is not a band code (0..15)" } }
+        set codes $codes_only
+    }
     foreach code $codes { lappend runs [list $name $mos $cap $res $vdd $tc $ls $code] }
 }
 if {![llength $runs]} { die "no runs selected" }
@@ -87,6 +98,20 @@ if {![file exists $net]} { die "xschem wrote no netlist $net" }
 set f [open $net]; set nettext [read $f]; close $f
 if {[regexp {IS MISSING} $nettext]} { die "xschem: a symbol is missing in $net" }
 if {![regexp {sch_path: (\S+/core\.sch)} $nettext -> used_core]} { die "netlist has no core.sch" }
+if {$core_netlist ne ""} {
+    # post-layout: the schematic's .subckt core ... .ends replaced by an include of the given netlist
+    if {![file readable $core_netlist]} { die "--core-netlist: cannot read $core_netlist" }
+    set f [open $core_netlist]; set ct [read $f]; close $f
+    if {![regexp -line -nocase {^\.subckt\s+core\s+TANKP\s+TANKN\s+VDD\s+VSS\s+IBIAS\s+EN_TAIL\s*$} $ct]} {
+        die "--core-netlist: $core_netlist has no '.subckt core TANKP TANKN VDD VSS IBIAS EN_TAIL'"
+    }
+    # (the first quantifier is non-greedy, so the whole match is: Tcl takes the RE's greediness from it)
+    set re {\n\.subckt core .*?\n\.ends[^\n]*?\n}
+    if {[regexp -all {\n\.subckt core } $nettext] != 1 || ![regexp $re $nettext]} { die "bench netlist: expected exactly one '.subckt core' definition" }
+    regsub $re $nettext "\n.include $core_netlist\n" nettext
+    set f [open $net w]; puts -nonewline $f $nettext; close $f
+    set used_core $core_netlist
+}
 puts "bench netlist $net (core from $used_core)"
 
 # ---- spiral model per temperature (centre-tapped)
@@ -198,7 +223,7 @@ foreach r $runs {
 set lines {}
 foreach c $corners {
     set name [lindex $c 0]
-    if {$only ne "" && $name ne $only} continue
+    if {$only ne "" && $name ni $only} continue
     set codes {}; foreach r $runs { if {[lindex $r 0] eq $name} { lappend codes [lindex $r 7] } }
     if {[info exists F($name,15)]} { lappend lines [list band_lo $name [format %.5f $F($name,15)] GHz]; puts "band_lo   $name: f(code 15) [format %.4f $F($name,15)] GHz, limit <= $band_lo_ghz" }
     if {[info exists F($name,0)]}  { lappend lines [list band_hi $name [format %.5f $F($name,0)] GHz];  puts "band_hi   $name: f(code 0) [format %.4f $F($name,0)] GHz, limit >= $band_hi_ghz" }
