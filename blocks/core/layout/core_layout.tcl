@@ -38,12 +38,12 @@
 #            whose top side carries the VDD rail.
 # Pins: TANKP TANKN on TopMetal1 (top edge), VDD VSS on full-width Metal2 rails, IBIAS EN_TAIL on Metal3
 # at the left edge. Port order = the schematic's .subckt line.
-# LAYOUT_FAULT (planted faults): pair_narrow — one M1 group drawn with fingers 0.5 um narrower than the
-# schematic's (LVS must fail, Netgen names w).
+# LAYOUT_FAULT (planted faults): pair_missized — one M1 group (row 1, group 0) drawn with 2 fingers fewer
+# than the schematic's (M1 236 um instead of 240 um); LVS must fail and Netgen name w.
 
 set root [file normalize [file join [file dirname [info script]] .. .. ..]]
 set fault [expr {[info exists ::env(LAYOUT_FAULT)] ? $::env(LAYOUT_FAULT) : ""}]
-if {$fault ni {"" pair_narrow}} { error "core_layout: unknown LAYOUT_FAULT '$fault' (pair_narrow)" }
+if {$fault ni {"" pair_missized}} { error "core_layout: unknown LAYOUT_FAULT '$fault' (pair_missized)" }
 set sch [lay::sch_devices [file join $root blocks core xschem core.sch]]
 proc P {name key} { return [dict get $::sch $name $key] }
 proc G {v} { return [lay::g $v] }
@@ -232,9 +232,9 @@ proc place_row {r y orient pat} {
     set i 0
     foreach t $pat {
         set dn [expr {$t eq "A" ? "M1" : "M2"}]
-        set wf $wf_pair
-        if {$fault eq "pair_narrow" && $r == 1 && $i == 0} { set wf [expr {$wf_pair - 0.5}] }
-        set d [lay::mos ${dn}_R${r}G$i nmos $x $y $orient w [expr {$wf*$nf_grp}] l [P $dn l_um] ng $nf_grp gate $gate]
+        set nf $nf_grp
+        if {$fault eq "pair_missized" && $r == 1 && $i == 0} { set nf [expr {$nf_grp - 2}] }
+        set d [lay::mos ${dn}_R${r}G$i nmos $x $y $orient w [expr {$wf_pair*$nf}] l [P $dn l_um] ng $nf gate $gate]
         lappend devs [list $t $d]
         set x [expr {[lindex [dict get $d bbox] 2] + $grp_gap}]
         incr i
@@ -256,7 +256,8 @@ set y_row3 [expr {$y_row2 + $rh + $spine_h}]
 set row(3) [place_row 3 $y_row3 N $patA]
 set y_row4 [expr {$y_row3 + $rh + $ch_h}]
 set row(4) [place_row 4 $y_row4 FS $patB]
-set ax_r [lindex [dict get [lindex $row(1) end 1] bbox] 2]   ;# right edge of the right dummies
+set ax_r 0.0                                                  ;# right edge of the right dummies (widest row)
+foreach r {1 2 3 4} { set ax_r [expr {max($ax_r, [lindex [dict get [lindex $row($r) end 1] bbox] 2])}] }
 set axis [expr {($ax_dum + $ax_r) / 2.0}]
 set tb_l1 [expr {$ax_dum - 0.6}];            set tb_l0 [expr {$tb_l1 - $tbar_w}]      ;# left TAIL bar
 set tb_r0 [expr {$ax_r + 0.6}];              set tb_r1 [expr {$tb_r0 + $tbar_w}]      ;# right TAIL bar
