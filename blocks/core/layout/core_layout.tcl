@@ -215,9 +215,10 @@ set cap_h [expr {[lindex $cb 3] - [lindex $cb 1]}]
 set cap_wbb [expr {[lindex $cb 2] - [lindex $cb 0]}]
 # TAIL pad zone above the cap: TopMetal1 pad 1.64 um beyond the plate, TopVia2 bridge
 set tp_plate [lay::term $C C1 m6]
-set y_pad [expr {[lindex $tp_plate 3] + 1.64 + 1.25}]       ;# TAIL pad centre (TopMetal1 pad 2.5 um)
+set pad_h 2.5    ;# half-size of the TAIL pad (TopMetal1 5 x 5 um: 2 x 2 TopVia2 cuts, ~0.3 ohm per end)
+set y_pad [expr {[lindex $tp_plate 3] + 1.64 + $pad_h}]     ;# TAIL pad centre
 set y_tbus $y_pad                                             ;# Metal4 TAIL bus centre
-set pr_y0 [expr {max([lindex $cb 3], $y_pad + 1.25) + 1.2}] ;# pair ring outer bottom edge
+set pr_y0 [expr {max([lindex $cb 3], $y_pad + $pad_h) + 1.2}] ;# pair ring outer bottom edge
 set y_row1 [expr {$pr_y0 + $ring_w + $ring_gap + 0.2}]
 
 # one row: dummy, 6 groups, dummy; ORIENT N (channel above) or FS (channel below); PAT list of A/B
@@ -359,7 +360,7 @@ foreach c {1 2} {
 R metal4 $tb_l0 [lindex $tyS(2) 0] $tb_r1 [lindex $tyS(3) 1]
 R metal3 $tb_l0 [lindex $tyS(2) 0] $tb_r1 [lindex $tyS(3) 1]
 # TAIL side bars (Metal2 + Metal3, Via2 array), from the TAIL bus below the array to row 4's strap
-set ytb0 [expr {$y_tbus - 1.0}]
+set ytb0 [expr {$y_tbus - 2.0}]
 set ytb1 [lindex $tyS(4) 1]
 foreach {a b} [list $tb_l0 $tb_l1 $tb_r0 $tb_r1] {
     R metal3 $a $ytb0 $b $ytb1
@@ -396,19 +397,18 @@ set cb [dict get $C bbox]
 if {[lindex $cb 0] < $ring_w + 0.6 || [lindex $cb 2] > $W - $ring_w - 0.6} { error "core_layout: CT ([lindex $cb 0]..[lindex $cb 2]) does not fit between the ring sides (0..$W)" }
 set tp_plate [lay::term $C C1 m6]
 # TAIL bus (Metal4) between the TAIL bars at y_tbus, Via3 into the bars; pad stack at the axis
-R metal4 $tb_l0 [expr {$y_tbus - 1.0}] $tb_r1 [expr {$y_tbus + 1.0}]
-V 3 [expr {$tb_l0 + 0.1}] [expr {$y_tbus - 0.9}] [expr {$tb_l1 - 0.1}] [expr {$y_tbus + 0.9}]
-V 3 [expr {$tb_r0 + 0.1}] [expr {$y_tbus - 0.9}] [expr {$tb_r1 - 0.1}] [expr {$y_tbus + 0.9}]
-set pad_hw 2.0   ;# TopMetal1 pad half-width
-R metal5 [expr {$axis - $pad_hw}] [expr {$y_tbus - 1.0}] [expr {$axis + $pad_hw}] [expr {$y_tbus + 1.0}]
-V 4 [expr {$axis - $pad_hw + 0.1}] [expr {$y_tbus - 0.9}] [expr {$axis + $pad_hw - 0.1}] [expr {$y_tbus + 0.9}]
-R metal6 [expr {$axis - $pad_hw}] [expr {$y_tbus - 1.25}] [expr {$axis + $pad_hw}] [expr {$y_tbus + 1.25}]
-V 5 [expr {$axis - $pad_hw + 0.35}] [expr {$y_tbus - 0.9}] [expr {$axis + $pad_hw - 0.35}] [expr {$y_tbus + 0.9}]
-# bridge: TopVia2 on the pad and on the plate, TopMetal2 between
-set yv2 [expr {[lindex $tp_plate 3] - 1.6}]
-V 6 [expr {$axis - 1.9}] [expr {$y_tbus - 0.95}] [expr {$axis + 1.9}] [expr {$y_tbus + 0.95}]
-V 6 [expr {$axis - 1.9}] [expr {$yv2 - 0.95}] [expr {$axis + 1.9}] [expr {$yv2 + 0.95}]
-R metal7 [expr {$axis - 2.0}] [expr {$yv2 - 1.05}] [expr {$axis + 2.0}] [expr {$y_tbus + 1.05}]
+R metal4 $tb_l0 [expr {$y_tbus - 2.0}] $tb_r1 [expr {$y_tbus + 2.0}]
+V 3 [expr {$tb_l0 + 0.1}] [expr {$y_tbus - 1.9}] [expr {$tb_l1 - 0.1}] [expr {$y_tbus + 1.9}]
+V 3 [expr {$tb_r0 + 0.1}] [expr {$y_tbus - 1.9}] [expr {$tb_r1 - 0.1}] [expr {$y_tbus + 1.9}]
+R metal5 [expr {$axis - $pad_h}] [expr {$y_tbus - 2.0}] [expr {$axis + $pad_h}] [expr {$y_tbus + 2.0}]
+V 4 [expr {$axis - $pad_h + 0.1}] [expr {$y_tbus - 1.9}] [expr {$axis + $pad_h - 0.1}] [expr {$y_tbus + 1.9}]
+R metal6 [expr {$axis - $pad_h}] [expr {$y_tbus - $pad_h}] [expr {$axis + $pad_h}] [expr {$y_tbus + $pad_h}]
+V 5 [expr {$axis - $pad_h + 0.35}] [expr {$y_tbus - 1.9}] [expr {$axis + $pad_h - 0.35}] [expr {$y_tbus + 1.9}]
+# bridge: TopVia2 (4 x 4 um regions: 2 x 2 cuts) on the pad and on the plate, TopMetal2 between
+set yv2 [expr {[lindex $tp_plate 3] - 2.6}]
+V 6 [expr {$axis - 2.0}] [expr {$y_tbus - 2.0}] [expr {$axis + 2.0}] [expr {$y_tbus + 2.0}]
+V 6 [expr {$axis - 2.0}] [expr {$yv2 - 2.0}] [expr {$axis + 2.0}] [expr {$yv2 + 2.0}]
+R metal7 [expr {$axis - 2.1}] [expr {$yv2 - 2.1}] [expr {$axis + 2.1}] [expr {$y_tbus + 2.1}]
 # CT bottom plate (Metal5) = VSS: tab to the right ring side, Via stack down to its Metal1
 set bp [lay::term $C C2 m5]
 set xs [expr {$W - $ring_w/2}]
