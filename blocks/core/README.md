@@ -129,9 +129,10 @@ post-layout short form 39 s: C extraction, symmetry, tt codes 0 and 15, post onl
 
 **Planted fault** `core_pair_missized` (LAYOUT_FAULT=pair_missized): one M1 group drawn with 8 fingers
 (M1 236 µm): KLayout LVS "netlists do NOT match", Netgen `w circuit1: 0.000236 circuit2: 0.00024
-(delta=1.68%, cutoff=1%)`. Netgen's cutoff is 1 %: a single finger missing from the pair (0.8 %) would pass
-Netgen's property check; KLayout LVS is the gate for that.
+(delta=1.68%, cutoff=1%)`. Netgen's property cutoff is 1 %, i.e. a clean one-finger cut (0.8 %) would pass
+that check; tried by hand with a 9-finger group, both LVS tools failed, but through the odd group's unstrapped
+end column (a connection error), so the clean sub-1 % case is not demonstrated.
 
-Open / fragile: the 1-finger case above is not tested; the TAIL coupling (103.6 fF per tank net) comes
+Open / fragile: see the 1-finger remark above; the generator needs M1/M2 ng a multiple of 24; the TAIL coupling (103.6 fF per tank net) comes
 mostly from the gencell's full-height source/drain Metal2 columns and could be cut with shorter source
 stubs; the tank pins are 47.4 µm apart, not at the spiral's 28 µm lead pitch.
