@@ -1,32 +1,49 @@
 #!/usr/bin/env tclsh
 # scripts/pex_magic.tcl — Magic R/C extraction of one block's GDS into a post-layout netlist; generic.
-# Run: tclsh scripts/pex_magic.tcl -gds FILE.gds -topcell CELL -pins "P1 P2 ..." -out FILE.spice [-run_dir DIR] [-rc 1|0]
-#   -rc 0: C only (no extresist): one node per net with its lumped wiring C, parallel device fingers merged by
-#          ext2spice (merge conservative; Magic keeps the first finger's ad/as/pd/ps for the merged device).
-#          Much faster to simulate (a multi-finger block extracts as hundreds of single-finger devices with
-#          -rc 1). Default -rc 1 (the R/C extraction described below).
+# Run: tclsh scripts/pex_magic.tcl -gds FILE.gds -topcell CELL -pins "P1 P2 ..." -out FILE.spice [-run_dir DIR]
+#        [-rc 1|0] [-rmin OHM] [-merge rows|all|none] [-rtol T] [-rskip "NET ..."]
+#   -rc 1 (default): R and C. Each net as a resistor network (extresist) with its capacitance to substrate
+#          spread over the network's nodes, plus coupling capacitors between nets (lumped on the nets'
+#          main nodes). -rc 0: C only, one node per net (no extresist). Both give the same capacitance on
+#          every net (checked, below).
+#   -rmin  (-rc 1) resistors below OHM are shorted, their nodes merged (default 1 ohm: measured on the core
+#          tank bench identical to all resistors at 2.6x the speed; 0 keeps every resistor). docs/pex.md.
+#   -merge rows (default): the fingers of one diffusion row (one kit gencell) are written as ONE device,
+#          ng = finger count, w = total, ad/as/pd/ps = the drawn geometry (sums of Magic's per-finger
+#          values); all: rows on the same four nodes are one device too (C only: all rows of a schematic
+#          device -> the schematic's form; faster, the kit's per-device fringe C then counted once);
+#          none: Magic's one device per finger (ng = 1, pessimistic with the kit's models).
+#   -rtol  extresist tolerance (default 10); -rskip nets left without R (extresist ignore), default none.
 #   -pins: the schematic's pin order; the netlist's .subckt must be CELL with exactly these pins in this
 #          order (the generator numbers its ports so), else the script fails naming both lists.
 #   (default run_dir build/pex/CELL)
 # Steps (Magic): read the GDS, flatten the top cell (labels kept: a flatten -nolabels also drops the top
-# cell's port labels, measured), extract all, ext2sim, extresist on every net (tolerance 10), ext2spice
-# with extresist on, cthresh 0.01 fF. R and C only: devices come out with their drawn parameters (the
-# kit's models), wires as resistor networks plus capacitance to substrate and coupling capacitance; no
-# inductance (the spiral's L comes from its own model). Magic names the flattened cell CELL_flat; the
-# .subckt line is renamed to CELL. Prints the number of devices, resistors, capacitors and the total
-# capacitance, and the time. Exits 1 on any failure.
+# cell's port labels, measured), extract all; -rc 1: the .ext extresist reads gets each net's substrate C
+# instead of its coupling caps (Magic 8.3's extresist otherwise adds every coupling C to ground on top of
+# the coupling capacitors: the 155.8 fF vs 21.1 fF of the core's tank nets), extresist all, the .ext for
+# ext2spice with those nets' lumped substrate C set to 0 (now on the rnodes), ext2spice extresist on;
+# cthresh 0 (nothing dropped). Then (Tcl, scripts/lib/pex_fix.tcl): fingers merged (-merge), small
+# resistors shorted (-rmin), capacitors on floating rppd bodies removed (below), and the check: every
+# net's total C in the netlist equals Magic's .ext (node C + couplings) within 1 %, else exit 1.
+# R and C only: devices with their drawn parameters (the kit's models); no inductance (the spiral's L
+# comes from its own model). Magic names the flattened cell CELL_flat; the .subckt line is renamed to
+# CELL. Prints the number of devices, resistors, capacitors, the total capacitance, the net C check and
+# the time. Exits 1 on any failure.
 set root [file normalize [file join [file dirname [info script]] ..]]
 proc fail {msg} { puts stderr "pex_magic: ERROR: $msg"; exit 1 }
 source [file join [file dirname [info script]] lib signoff.tcl]
-set usage "usage: pex_magic.tcl -gds FILE.gds -topcell CELL -pins \"P1 P2 ...\" -out FILE.spice \[-run_dir DIR\] \[-rc 1|0\]"
-set opt [dict create -gds "" -topcell "" -pins "" -out "" -run_dir "" -rc 1]
+set usage "usage: pex_magic.tcl -gds FILE.gds -topcell CELL -pins \"P1 P2 ...\" -out FILE.spice \[-run_dir DIR\] \[-rc 1|0\] \[-rtol T\] \[-merge all|rows|none\] \[-rmin OHM\] \[-rskip \"NET ...\"\]"
+set opt [dict create -gds "" -topcell "" -pins "" -out "" -run_dir "" -rc 1 -rtol 10 -merge rows -rmin 1 -rskip ""]
 foreach {k v} $argv {
-    if {![dict exists $opt $k] || $v eq ""} { fail $usage }
+    if {![dict exists $opt $k] || ($v eq "" && $k ne "-rskip")} { fail $usage }
     dict set opt $k $v
 }
 dict with opt {}
 if {${-gds} eq "" || ${-topcell} eq "" || ${-pins} eq "" || ${-out} eq ""} { fail $usage }
 if {${-rc} ni {0 1}} { fail "-rc must be 1 (R and C) or 0 (C only), got '${-rc}'" }
+if {![string is double -strict ${-rtol}] || ${-rtol} <= 0} { fail "-rtol must be a number > 0 (extresist tolerance), got '${-rtol}'" }
+if {![string is double -strict ${-rmin}] || ${-rmin} < 0} { fail "-rmin must be a resistance >= 0 ohm, got '${-rmin}'" }
+if {${-merge} ni {all rows none}} { fail "-merge must be all, rows or none (see the header), got '${-merge}'" }
 set gds [file normalize ${-gds}]; set top ${-topcell}; set out [file normalize ${-out}]
 if {![file readable $gds]} { fail "cannot read '$gds'" }
 file delete -force $out
@@ -35,18 +52,21 @@ set rc [signoff::kit_file "Magic rc file" magic ihp-sg13g2.magicrc]
 
 set f [open [file join $run_dir pex.tcl] w]
 set rc_cmds [expr {${-rc} ? {
-    ext2sim labels on
-    ext2sim
-    extresist tolerance 10
+    # extresist must see each net's substrate C only (not its couplings): pex_fix.tcl, docs/pex.md
+    lassign [pexfix::ext_for_extresist {@TOP@_flat.ext}] ncoup nsub
+    puts "PEX_EXTRESIST_INPUT couplings_removed=$ncoup substrate_caps=$nsub"
+    extresist tolerance @TOL@
+    foreach n {@SKIP@} { extresist ignore $n }
     extresist all
+    puts "PEX_RESTORED zeroed=[pexfix::ext_restore {@TOP@_flat.ext} {@TOP@_flat.res.ext}]"
     ext2spice lvs
-    ext2spice cthresh 0.01
+    ext2spice cthresh 0
     ext2spice extresist on} : {
     ext2spice lvs
-    ext2spice cthresh 0.01
-    ext2spice merge conservative}}]
-puts $f [string map [list @GDS@ $gds @TOP@ $top @RC@ $rc_cmds] {
+    ext2spice cthresh 0}}]
+puts $f [string map [list @GDS@ $gds @TOP@ $top @FIX@ [file join $root scripts lib pex_fix.tcl] @TOL@ ${-rtol} @SKIP@ [list {*}${-rskip}]] [string map [list @RC@ $rc_cmds] {
 if {[catch {
+    source {@FIX@}
     gds read {@GDS@}
     if {[lsearch -exact [cellname list allcells] {@TOP@}] < 0} { error "cell @TOP@ not in the GDS" }
     load {@TOP@}
@@ -61,7 +81,7 @@ if {[catch {
 } msg]} { puts "PEX_FAIL $msg" }
 puts "PEX_DONE"
 quit -noprompt
-}]
+}]]
 close $f
 lassign [signoff::run_magic $run_dir pex.tcl $rc PEX_DONE PEX_FAIL] mout dt
 set raw [file join $run_dir ${top}_flat.spice]
@@ -74,6 +94,20 @@ set after [string range $txt [expr {[string first $pl $txt] + [string length $pl
 while {[regexp {^\n\+([^\n]*)(.*)$} $after -> more after]} { lappend pins {*}[regexp -all -inline {\S+} $more] }
 if {$pins ne ${-pins}} { fail "extracted pins {$pins} differ from the schematic's {${-pins}} (order matters)" }
 regsub -line -nocase "^\\.subckt\\s+${top}_flat\\s" $txt ".subckt $top " txt
+# fingers back into multi-finger devices (docs/pex.md)
+source [file join $root scripts lib pex_fix.tcl]
+set nfing 0; set nmos 0; set nrows 0
+if {${-merge} ne "none"} {
+    if {[catch {pexfix::merge_fingers $txt [file join $run_dir ${top}_flat.ext] \
+            [expr {${-rc} ? [file join $run_dir ${top}_flat.res.ext] : ""}] [expr {${-merge} eq "all"}]} r]} { fail "finger merge: $r" }
+    lassign $r txt nfing nmos nrows
+}
+# resistors below -rmin shorted (simulation speed, docs/pex.md)
+set nr_magic 0; set nmerged 0
+if {${-rc} && ${-rmin} > 0} {
+    if {[catch {pexfix::collapse_r $txt ${-rmin} $pins} r]} { fail "resistor collapse: $r" }
+    lassign $r txt nr_magic - nmerged
+}
 regsub -line -nocase "^\\.ends\\s+${top}_flat\\s*$" $txt ".ends $top" txt
 proc si {v} {
     if {![regexp -nocase {^([-+0-9.eE]+)(meg|[afpnumkgt])?} $v -> n s]} { return 0.0 }
@@ -119,12 +153,50 @@ foreach n $floating {
     if {![regexp {^a_-?\d+_-?\d+#$} $n]} { fail "net '$n' is connected to nothing but capacitors (an open in the layout?)" }
 }
 if {$nx == 0} { fail "no device in the extracted netlist $raw" }
+# Net capacitance check: for every net, the total capacitance on it in the netlist (all its nodes, to
+# substrate and to other nets) against the same sum from Magic's .ext (node C + couplings): catches C lost
+# or counted twice by extresist/ext2spice or the steps above (ext2spice cthresh 0: nothing dropped; the
+# resistor collapse merges the small ones).
+set extf [file join $run_dir ${top}_flat.ext[expr {${-rc} ? ".orig" : ""}]]
+set f [open $extf]; set et [read $f]; close $f
+set subs ""; regexp -line {^substrate "([^"]+)"} $et -> subs
+set alias [dict create]; set ref [dict create]
+proc addc {dv n c} { upvar 1 $dv d; dict set d $n [expr {([dict exists $d $n] ? [dict get $d $n] : 0.0) + $c}] }
+foreach line [split $et \n] {
+    if {[regexp {^node "([^"]+)" \S+ (\S+) } $line -> n c]} { addc ref $n [expr {$c*1e-18}] }
+    if {[regexp {^equiv "([^"]+)" "([^"]+)"} $line -> a b]} { dict set alias $b $a }
+    if {[regexp {^cap "([^"]+)" "([^"]+)" (\S+)} $line -> a b c]} {
+        if {$a in $floating || $b in $floating} continue   ;# removed above (rppd bodies)
+        foreach n [list $a $b] { addc ref $n [expr {$c*1e-18}] }
+    }
+}
+set got [dict create]
+foreach line [split $txt \n] {
+    if {![regexp {^[Cc]\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b v]} continue
+    foreach n [list $a $b] {
+        regsub {\.[tn]\d+$} $n {} n
+        while {[dict exists $alias $n] && [dict get $alias $n] ne $n} { set n [dict get $alias $n] }
+        addc got $n [si $v]
+    }
+}
+set worst 0.0; set worst_net ""; set cmin 1e-15
+dict for {n c} $ref {
+    if {$n eq $subs || $n in $floating || $c < $cmin} continue
+    set g [expr {[dict exists $got $n] ? [dict get $got $n] : 0.0}]
+    set d [expr {abs($g-$c)/$c}]
+    if {$d > $worst} { set worst $d; set worst_net [format "%s (%.2f fF, .ext %.2f fF)" $n [expr {$g*1e15}] [expr {$c*1e15}]] }
+}
+set cnet_tol 0.01   ;# 1 %: rounding of the written values; a double count of couplings is >> that
+if {$worst > $cnet_tol} { fail [format "net capacitance differs from the .ext by %.1f %% on %s (limit %.0f %%)" [expr {$worst*100}] $worst_net [expr {$cnet_tol*100}]] }
 file mkdir [file dirname $out]
 set f [open $out w]
-puts $f "* $top post-layout netlist (R and C), Magic extraction of $gds by scripts/pex_magic.tcl"
+puts $f "* $top post-layout netlist ([expr {${-rc} ? "R and C, -rmin ${-rmin} ohm" : "C only"}], -merge ${-merge}), Magic extraction of $gds by scripts/pex_magic.tcl"
 puts -nonewline $f $txt
 close $f
 puts "pex_magic: $gds cell $top -> $out, $dt s"
+if {$nmerged} { puts [format "  resistors below %s ohm shorted: %d -> %d resistors, %d nodes merged" ${-rmin} $nr_magic $nr $nmerged] }
+puts [format "  net C vs .ext: worst %.2f %% %s (limit %.0f %%)" [expr {$worst*100}] $worst_net [expr {$cnet_tol*100}]]
+if {${-merge} ne "none"} { puts [format "  MOS: %d fingers written as %d devices (%d multi-finger rows)" $nfing $nmos $nrows] }
 puts [format "  devices = %d, resistors = %d, capacitors = %d, total C = %.1f fF" $nx $nr $nc [expr {$ctot*1e15}]]
 if {$ndrop} { puts [format "  removed %d capacitors (%.1f fF) on %d floating resistor-body nodes (in the rppd model already)" $ndrop [expr {$cdrop*1e15}] [llength $floating]] }
 puts "  .subckt $top $pins"
