@@ -21,7 +21,7 @@ tclsh scripts/signoff_block.tcl -block seq -steps gen,lvs   # quick loop while r
 | drc_magic | Magic `drc(full)` on the generator's Magic database (`drc_magic.tcl -mag`) | 0 errors |
 | lvs_klayout | the kit's LVS, `--run_mode=deep` (sign-off) | "netlists match", nothing unpaired |
 | lvs_netgen | Magic extraction of the GDS + Netgen with the kit's setup file (second opinion) | "Circuits match uniquely" and no property error; otherwise Netgen's lines naming the net or the device, the parameter and both values are printed |
-| pex | Magic R/C extraction → `build/B/pex/B_pex.spice` | `.subckt B` with the schematic's pins in the schematic's order |
+| pex | Magic R/C extraction → `build/B/pex/B_pex.spice` (what it extracts, fixes, options: docs/pex.md) | `.subckt B` with the schematic's pins in the schematic's order, net C equal to Magic's .ext within 1 % |
 
 The driver exits 1 on any failure and prints a table with the wall time of each step. Measured on the
 sequencer (8-core machine, shared): gen 1.0–1.4 s, netlist 0.2 s, Magic DRC 1.5 s, KLayout LVS 7–11 s,
