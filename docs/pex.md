@@ -41,7 +41,8 @@ so it spreads exactly the substrate C; ext2spice then reads the original `.ext` 
 the resistively extracted nets set to 0 (it is on their resistor nodes now). `ext2spice cthresh 0`.
 **Self-check** in every run: each net's total C in the written netlist (all its nodes, to substrate and
 to other nets) must equal Magic's `.ext` sum (node C + couplings) within 1 %, else pex_magic exits 1
-(worst measured: 0.03 % on seq, 0.00 % core, 1.17 % → 0 % after cthresh 0 on bias).
+(worst measured: seq 0.03 %, bias 0.03 %, core 0.00 %; with the former cthresh 0.01 fF the R-node
+netlists lost up to 1.2 %).
 
 | net C, fF (GDS of this session) | `-rc 0` | `-rc 1` before | `-rc 1` now |
 |---|---|---|---|
@@ -122,9 +123,18 @@ from these 110 ns: ≈ 5.5 min with `-rc 1`.
 The remaining −105 MHz is the wiring (TANKP–TAIL 103.6 fF, the gencell's full-height columns) and the
 drawn device form (+4.5 fF per device over the schematic, kit fringe term).
 
-Other blocks with the new flow (`-rc 1` default, as the sign-off writes it): seq pre-charge delay post
-104.37 / 142.47 / 78.17 ns (tt / sf −40 °C / fs 85 °C; was 105.04 / 143.33 / 78.73), bias
-`postlayout_bias.tcl` all checks pass, settle ss 85 °C 68.45 ns (was 72.7), ff 85 °C 45.60 ns (was 69.5).
+Other blocks with the new flow (`-rc 1` default, as the sign-off writes it; old figures from their
+READMEs): seq pre-charge delay post 104.37 / 142.47 / 78.17 ns (tt / sf −40 °C / fs 85 °C; was
+105.04 / 143.33 / 78.73); bias settle post 50.11 / 68.47 / 45.61 ns (tt / ss 85 °C / ff 85 °C; was
+50.9 / 72.7 / 69.5), every postlayout_bias check passes.
+
+## Run times
+
+`tclsh tests/run_tests.tcl pex`: 18 s under `taskset -c 0,1` (2 generators, 8 extractions). Extraction
+itself: 1–3 s per block. `tclsh tests/run_tests.tcl layout` (layout_bias, layout_core, layout_seq,
+spiral_layout) under `taskset -c 0,1`: 103 passed, 0 failed, 451 s (bias 68 s, core 112 s, seq 44 s,
+spiral 227 s); the core's short post-layout form takes 75 s now (39 s before: `-merge rows` has 24 pair
+devices instead of 2; `-merge all` would bring it back at +10 MHz).
 
 ## Limits
 
