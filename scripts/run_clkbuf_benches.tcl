@@ -1,22 +1,30 @@
 #!/usr/bin/env tclsh
-# scripts/run_clkbuf_benches.tcl — clock-buffer duty and current benches (blocks/clkbuf/xschem/tb_duty.sch),
-# plain ngspice. Netlists the bench with xschem once, then one ngspice -b run per case, each in its own
-# folder under OUT with its own clkbuf_run.inc (.lib corner lines, .temp, .param, .control measures).
-#   duty_corner: nominal devices, mos tt/ss/ff/sf/fs x VDD 1.08/1.2/1.32 V x -40/27/85 C at 2.4 GHz, 0.15 V
-#                single-ended amplitude (swing floor), plus tt 27 C 1.2 V at 2.30/2.55 GHz and 0.40 V.
-#   duty_mc:     30 runs of mos_tt_mismatch + res/cap_typ_mismatch, tt 27 C 1.2 V, 2.4 GHz, 0.15 V; run N is
-#                its own deck with `setseed N` then `reset` (mismatch re-drawn), so each seed is reproducible.
-# Short form (--short): duty_corner at tt/27/1.2 (typical), ss/-40/1.08 and ff/85/1.32 (slowest / fastest
-#   devices, the two extremes of gain and trip point), sf/85/1.08 and fs/-40/1.32 (the two skews that move an
-#   inverter's trip point most); duty_mc seeds 1..5.
-# Duty = sum over 8 periods (after 20 ns settling of the duty-correction loop) of (fall - rise) at VDD/2,
-# divided by the 8 periods. Current = average VDD current over the same window (whole buffer incl. CLK load).
-# Writes OUT/results.tsv (`row_id corner value unit`, spec checker format) and OUT/current.tsv; prints
-# every figure against its limit. Exit 1 if xschem or any ngspice run fails (crash = failure).
-# Skip check: in the window [20 ns, 20 ns + 8 periods] the number of CLK rising edges (VDD/2) must equal the number
-#   of input cycles (rising zero crossings of TANKP-TANKN) and both must be 8; otherwise the case is written as
-#   duty 0 % with a "# SKIPPED CYCLES" comment (fails the row). A case whose CLK does not toggle 8 times after
-#   settling is written as duty 0 % with a "# NO TOGGLE" comment (fails the row).
+# scripts/run_clkbuf_benches.tcl — clock-buffer benches (blocks/clkbuf/xschem/tb_duty.sch), plain ngspice.
+# Netlists the bench with xschem once, then one ngspice -b run per case, each in its own folder under OUT with
+# its own clkbuf_run.inc (.lib corner lines, .temp, .param vdd_v amp_v f_hz en_on, .control measures).
+#   duty_corner: nominal devices, mos tt/ss/ff/sf/fs x VDD 1.08/1.2/1.32 V x -40/27/85 C (45 corners), each at the
+#                tank's range of inputs: single-ended amplitude 0.15 V (swing floor) at 2.40, 2.25 and 2.85 GHz,
+#                and 0.6 V at 2.25 and 2.85 GHz (225 runs).
+#   duty_mc:     30 runs of mos_tt_mismatch + res/cap_typ_mismatch, tt 27 C 1.2 V, 0.15 V, 2.4 GHz; run N is its own
+#                deck with `setseed N` then `reset` (mismatch re-drawn), so each seed is reproducible bit for bit.
+#   off:         EN low, DC operating point, supply current (ff 27 C 1.32 V is the judged case: <= 10 nA).
+# Short form (--short, CI): tt 27 C 1.2 V 0.15 V 2.4 GHz (typical); ss -40 C 1.08 V 0.15 V 2.85 GHz (least gain:
+#   slowest devices, lowest VDD, smallest input at the highest frequency); ff -40 C 1.32 V 0.6 V 2.85 GHz (most
+#   current: fastest devices, highest VDD, largest input at the highest frequency); sf 85 C 1.08 V and fs -40 C
+#   1.32 V at 0.15 V 2.4 GHz (the two skews); fs -40 C 1.08 V 0.15 V 2.85 GHz (the worst case of the full form,
+#   known to fail: blocks/clkbuf/README.md); MC seeds 1..5; the off case.
+# Per transient case, over 8 periods from the first CLK rise after 50 ns (the duty loop settles in the first 50 ns):
+#   duty  = sum of (fall - rise) of CLK at VDD/2 over the 8 periods / 8 periods;
+#   I     = average VDD current (whole buffer incl. the 20 fF CLK load);
+#   skip check: CLK rising edges (VDD/2) must equal the input cycles (rising zero crossings of TANKP-TANKN) and
+#   both must be 8 (each counted over 8 periods starting half a period before its own first edge), else the case
+#   is written as duty 0 % with "# SKIPPED CYCLES" (fails the row);
+#   tank load per side: fundamental of the source current, C = (2/T_w) int(i cos wt) / (A w), G = (2/T_w) int(i sin wt) / A
+#   (A = +amp for TANKP, -amp for TANKN); written as C in fF and the parallel loss resistance 1/G in kOhm.
+# Writes OUT/results.tsv (`row_id corner value unit`, spec checker format: duty_corner, duty_mc), OUT/current.tsv
+# (clkbuf_current case mA), OUT/tankload.tsv (clkbuf_tank case Cp_fF Cn_fF Rp_kohm Rn_kohm) and OUT/offcurrent.tsv
+# (clkbuf_off case nA); prints every figure against its limit. Exit 1 if xschem or any ngspice run fails (a crash is
+# a failure; the limits themselves are judged by scripts/check_spec.tcl and tests/test_clkbuf.tcl).
 # Usage: tclsh scripts/run_clkbuf_benches.tcl [--short] [--seeds N1,N2,..] [--only-mc] [--out DIR] [-j JOBS]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out  [file join $root build clkbuf]
@@ -26,32 +34,37 @@ for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
         --short   { set short 1 }
-        --seeds   { set seeds [split [lindex $argv [incr i]] ,] }
+        --seeds   { set seeds [split [lindex $argv [incr i]] ,]
+                    foreach s $seeds { if {![string is integer -strict $s] || $s < 1} { die "--seeds: '$s' is not a positive integer" } } }
         --only-mc { set only_mc 1 }
         --out     { set out [file normalize [lindex $argv [incr i]]] }
-        -j        { set jobs [lindex $argv [incr i]] }
+        -j        { set jobs [lindex $argv [incr i]]
+                    if {![string is integer -strict $jobs] || $jobs < 1} { die "-j: '$jobs' is not a positive integer" } }
         default   { die "unknown option '$a'" }
     }
 }
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set env(PDK) ihp-sg13g2
-set settle_ns 20.0
+set settle_ns 50.0      ;# duty loop settling before the measurement window (slowest corner: ~25 ns to 0.5 %)
 set nper 8
-set duty_min_pct 47.0; set duty_max_pct 53.0; set i_max_ma 0.30
+set tstep 5p            ;# transient step: duty within 0.01 % of a 1 ps run (tt, measured), 4x faster
+set duty_min_pct 47.0; set duty_max_pct 53.0; set i_max_ma 0.30; set ioff_max_na 10.0
+set cload_max_ff 10.0; set rload_min_kohm 5.0   ;# 2 x 5 kOhm adds 2.2 % to the 1/Rp_diff of the worst tank (221 Ohm, hand_analysis section 4)
 
-# ---- cases: {label lib_suffix_kind mos T_C vdd_V amp_V f_Hz seed}
+# ---- cases: {kind mos T_C vdd_V amp_V f_Hz seed}
 set cases {}
 if {!$only_mc} {
     if {$short} {
-        set pvt {{tt 27 1.2} {ss -40 1.08} {ff 85 1.32} {sf 85 1.08} {fs -40 1.32}}
+        lappend cases {corner tt 27 1.2 0.15 2.4e9 0} {corner ss -40 1.08 0.15 2.85e9 0} {corner ff -40 1.32 0.6 2.85e9 0} \
+                      {corner sf 85 1.08 0.15 2.4e9 0} {corner fs -40 1.32 0.15 2.4e9 0} {corner fs -40 1.08 0.15 2.85e9 0}
     } else {
-        set pvt {}
-        foreach c {tt ss ff sf fs} { foreach v {1.08 1.2 1.32} { foreach t {-40 27 85} { lappend pvt [list $c $t $v] } } }
+        foreach c {tt ss ff sf fs} { foreach v {1.08 1.2 1.32} { foreach t {-40 27 85} {
+            foreach {a f} {0.15 2.4e9 0.15 2.25e9 0.15 2.85e9 0.6 2.25e9 0.6 2.85e9} {
+                lappend cases [list corner $c $t $v $a $f 0]
+            }
+        } } }
     }
-    foreach p $pvt { lassign $p c t v; lappend cases [list corner $c $t $v 0.15 2.4e9 0] }
-    if {!$short} {
-        foreach {a f} {0.15 2.30e9 0.15 2.55e9 0.40 2.4e9} { lappend cases [list corner tt 27 1.2 $a $f 0] }
-    }
+    lappend cases {off ff 27 1.32 0 2.4e9 0}
 }
 if {![llength $seeds]} {
     set n [expr {$short ? 5 : 30}]
@@ -63,6 +76,7 @@ proc tag {x} { string map {- m . p} $x }
 proc label {c} {
     lassign $c kind m t v a f s
     if {$kind eq "mc"} { return seed$s }
+    if {$kind eq "off"} { return "off_${m}_[tag $t]C_[tag $v]V" }
     return "${m}_[tag $t]C_[tag $v]V_[tag [format %g [expr {$f/1e9}]]]G_[tag $a]V"
 }
 
@@ -81,24 +95,42 @@ if {[regexp {IS MISSING} $nettext]} { die "xschem: a symbol is missing in $net" 
 proc inc_text {c} {
     lassign $c kind m t v a f s
     set mm [expr {$kind eq "mc" ? "_mismatch" : ""}]
+    set d "* generated by scripts/run_clkbuf_benches.tcl: [label $c]\n"
+    append d ".lib cornerMOSlv.lib mos_$m$mm\n.lib cornerCAP.lib cap_typ$mm\n.lib cornerRES.lib res_typ$mm\n"
+    append d ".temp $t\n.param vdd_v=$v amp_v=$a f_hz=$f en_on=[expr {$kind eq "off" ? 0 : 1}]\n"
+    append d ".option seed=[expr {$s ? $s : 1}]\n.control\n"
+    if {$kind eq "off"} {
+        # EN low: DC operating point with the tank at rest (both pins at VDD); current drawn from VDD in nA
+        append d "op\nlet ioff=-1e9*i(vdd)\necho \"RESULT ioff_na \$&ioff\"\n.endc\n"
+        return $d
+    }
+    if {$kind eq "mc"} { append d "setseed $s\nreset\n" }
     set per [expr {1.0/$f}]
     set t0 [expr {$::settle_ns*1e-9}]
     set t1 [expr {$t0 + $::nper*$per}]
     set h [expr {$v/2.0}]
-    set d "* generated by scripts/run_clkbuf_benches.tcl: [label $c]\n"
-    append d ".lib cornerMOSlv.lib mos_$m$mm\n.lib cornerCAP.lib cap_typ$mm\n.lib cornerRES.lib res_typ$mm\n"
-    append d ".temp $t\n.param vdd_v=$v amp_v=$a f_hz=$f\n.option seed=[expr {$s ? $s : 1}]\n.control\n"
-    if {$kind eq "mc"} { append d "setseed $s\nreset\n" }
-    append d "tran 1p [expr {$t1 + 1.5*$per}] 0\n"
+    append d "tran $::tstep [expr {$t1 + 1.5*$per}] 0\n"
     append d "meas tran ta when v(clk)=$h rise=1 td=$t0\nmeas tran tb when v(clk)=$h rise=[expr {$::nper+1}] td=$t0\n"
     append d "let hsum=0\nlet k=1\ndowhile k <= $::nper\nmeas tran r when v(clk)=$h rise=\$&k td=$t0\n"
     append d "meas tran fl when v(clk)=$h fall=1 td=\$&r\nlet hsum=hsum+fl-r\nlet k=k+1\nend\n"
     append d "meas tran iavg avg i(vdd) from=\$&ta to=\$&tb\nlet duty=100*hsum/(tb-ta)\nlet ima=-1000*iavg\n"
-    # explicit skip check: CLK rising edges vs input (TANKP-TANKN) rising zero crossings in [t0, t0+nper*per]
-    append d "let nv=length(time)\nlet nm=nv-1\nlet nm2=nv-2\nlet ac=v(clk) gt $h\nlet ai=(v(tankp)-v(tankn)) gt 0\n"
-    append d "let w=(time gt $t0) * (time le $t1)\n"
-    append d "let rc=ac\[1,\$&nm\]*(1-ac\[0,\$&nm2\])*w\[1,\$&nm\]\nlet ri=ai\[1,\$&nm\]*(1-ai\[0,\$&nm2\])*w\[1,\$&nm\]\n"
+    # explicit skip check: CLK rising edges vs input (TANKP-TANKN) rising zero crossings in [t0, t1]
+    # each count runs over 8 periods starting half a period before its own first edge after t0, so that no edge
+    # sits at a window boundary (a sampled edge there could be counted on either side)
+    append d "let vd=v(tankp)-v(tankn)\nmeas tran ti when vd=0 rise=1 td=$t0\n"
+    append d "let nv=length(time)\nlet nm=nv-1\nlet nm2=nv-2\nlet ac=v(clk) gt $h\nlet ai=vd gt 0\n"
+    append d "let wc=(time gt ta-[expr {$per/2}]) * (time le ta+[expr {($::nper-0.5)*$per}])\n"
+    append d "let wi=(time gt ti-[expr {$per/2}]) * (time le ti+[expr {($::nper-0.5)*$per}])\n"
+    append d "let rc=ac\[1,\$&nm\]*(1-ac\[0,\$&nm2\])*wc\[1,\$&nm\]\nlet ri=ai\[1,\$&nm\]*(1-ai\[0,\$&nm2\])*wi\[1,\$&nm\]\n"
     append d "let nclk=mean(rc)*length(rc)\nlet nin=mean(ri)*length(ri)\necho \"RESULT edges \$&nclk \$&nin\"\n"
+    # tank load per side from the fundamental of the source currents over the same whole-period window
+    append d "let om=2*3.14159265358979*$f\nlet tw=[expr {$t1-$t0}]\n"
+    foreach {side src sgn} {p vp 1 n vn -1} {
+        append d "let ic$side=-i($src)*cos(om*time)\nlet is$side=-i($src)*sin(om*time)\n"
+        append d "meas tran qc$side integ ic$side from=$t0 to=$t1\nmeas tran qs$side integ is$side from=$t0 to=$t1\n"
+        append d "let c$side=1e15*2*qc$side/tw/($sgn*$a*om)\nlet r$side=1e-3*($sgn*$a)*tw/(2*qs$side)\n"
+    }
+    append d "echo \"RESULT tank \$&cp \$&cn \$&rp \$&rn\"\n"
     append d "echo \"RESULT duty_pct \$&duty\"\necho \"RESULT i_ma \$&ima\"\n.endc\n"
     return $d
 }
@@ -127,8 +159,12 @@ while {[llength $queue] || [llength $running]} {
 }
 
 # ---- collect
-set rows {}; set cur {}; set fails 0
-puts [format "%-28s %10s %16s %10s %12s" case duty_% "limit_%" I_mA "limit_mA"]
+proc num {log key} {
+    if {[regexp -line "^RESULT $key (\\S+)\\s*\$" $log -> x] && [string is double -strict $x]} { return $x }
+    return ""
+}
+set rows {}; set cur {}; set tank {}; set off {}
+puts [format "%-28s %9s %12s %8s %9s  %s" case duty_% "limit_%" I_mA "limit_mA" "tank Cp/Cn fF (<= $cload_max_ff), Rp/Rn kOhm (>= $rload_min_kohm)"]
 foreach c $cases {
     set l [label $c]; set dir [file join $out run $l]
     set f [open [file join $dir rc]]; set rc [string trim [read $f]]; close $f
@@ -137,7 +173,16 @@ foreach c $cases {
     foreach pat {{(?ni)^.*fatal.*$} {(?ni)^.*singular.*$} {(?ni)^.*timestep too small.*$}} {
         if {[regexp $pat $log m]} { die "ngspice $l: [string trim $m] (log $dir/ngspice.out)" }
     }
-    set row [expr {[lindex $c 0] eq "mc" ? "duty_mc" : "duty_corner"}]
+    set kind [lindex $c 0]
+    if {$kind eq "off"} {
+        set io [num $log ioff_na]
+        if {$io eq ""} { die "no off-current result for $l (log $dir/ngspice.out)" }
+        lappend off [list clkbuf_off $l [format %.4f $io] nA]
+        puts [format "%-28s EN low: I(VDD) %.4f nA (limit <= %s nA at ff 27 C 1.32 V) %s" $l $io $ioff_max_na \
+                  [expr {$io <= $ioff_max_na ? "PASS" : "FAIL"}]]
+        continue
+    }
+    set row [expr {$kind eq "mc" ? "duty_mc" : "duty_corner"}]
     # skip check (explicit): CLK edge count must equal the input cycle count in the window
     set edges_ok 0; set nclk ?; set nin ?
     if {[regexp -line {^RESULT edges (\S+) (\S+)\s*$} $log -> nclk nin] && [string is double -strict $nclk] &&
@@ -147,27 +192,37 @@ foreach c $cases {
     }
     if {!$edges_ok} {
         lappend rows [list "# SKIPPED CYCLES $l: CLK rises $nclk, input cycles $nin in window"] [list $row $l 0 %]
-        puts [format "%-28s %10s %16s  SKIPPED CYCLES: CLK rises %s vs input cycles %s (expected %d) FAIL" $l - \
+        puts [format "%-28s %9s %12s  SKIPPED CYCLES: CLK rises %s vs input cycles %s (expected %d) FAIL" $l - \
                   "$duty_min_pct..$duty_max_pct" $nclk $nin $nper]
         continue
     }
-    if {[regexp -line {^RESULT duty_pct (\S+)\s*$} $log -> du] && [string is double -strict $du] &&
-        [regexp -line {^RESULT i_ma (\S+)\s*$} $log -> im] && [string is double -strict $im]} {
-        set du [format %.4f $du]; set im [format %.4f $im]
-        lappend rows [list $row $l $du %]
-        lappend cur [list clkbuf_current $l $im mA]
-        set ok [expr {$du >= $duty_min_pct && $du <= $duty_max_pct ? "PASS" : "FAIL"}]
-        set oki [expr {$im <= $i_max_ma ? "PASS" : "FAIL"}]
-        puts [format "%-28s %10s %16s %10s %12s  duty %s  I %s" $l $du "$duty_min_pct..$duty_max_pct" $im "<= $i_max_ma" $ok $oki]
-    } else {
+    set du [num $log duty_pct]; set im [num $log i_ma]
+    if {$du eq "" || $im eq ""} {
         # CLK did not toggle nper times after settling: a measured failure, recorded as 0 %
         lappend rows [list "# NO TOGGLE $l"] [list $row $l 0 %]
-        puts [format "%-28s %10s %16s  NO TOGGLE (CLK did not cross VDD/2 %d times) FAIL" $l - "$duty_min_pct..$duty_max_pct" $nper]
+        puts [format "%-28s %9s %12s  NO TOGGLE (CLK did not cross VDD/2 %d times) FAIL" $l - "$duty_min_pct..$duty_max_pct" $nper]
+        continue
     }
+    set du [format %.4f $du]; set im [format %.4f $im]
+    lappend rows [list $row $l $du %]
+    lappend cur [list clkbuf_current $l $im mA]
+    set tk "tank ?"
+    if {[regexp -line {^RESULT tank (\S+) (\S+) (\S+) (\S+)\s*$} $log -> cp cn rp rn] &&
+        [string is double -strict $cp] && [string is double -strict $cn] && [string is double -strict $rp] &&
+        [string is double -strict $rn]} {
+        lappend tank [list clkbuf_tank $l [format %.3f $cp] [format %.3f $cn] [format %.2f $rp] [format %.2f $rn]]
+        set okt [expr {max($cp,$cn) <= $cload_max_ff && min($rp,$rn) >= $rload_min_kohm ? "PASS" : "FAIL"}]
+        set tk [format "%6.2f/%-6.2f %7.1f/%-7.1f %s" $cp $cn $rp $rn $okt]
+    } else { die "no tank-load result for $l (log $dir/ngspice.out)" }
+    set ok [expr {$du >= $duty_min_pct && $du <= $duty_max_pct ? "PASS" : "FAIL"}]
+    set oki [expr {$im <= $i_max_ma ? "PASS" : "FAIL"}]
+    puts [format "%-28s %9s %12s %8s %9s  %s  duty %s  I %s" $l $du "$duty_min_pct..$duty_max_pct" $im "<= $i_max_ma" $tk $ok $oki]
 }
-foreach {name list} [list results.tsv $rows current.tsv $cur] {
+set hdr "# clock buffer benches (scripts/run_clkbuf_benches.tcl[expr {$short ? " --short" : ""}])"
+foreach {name list cols} [list results.tsv $rows "row_id corner value unit" current.tsv $cur "row_id corner value unit" \
+                              tankload.tsv $tank "id case Cp_fF Cn_fF Rp_kohm Rn_kohm" offcurrent.tsv $off "row_id corner value unit"] {
     set f [open [file join $out $name.tmp] w]
-    puts $f "# clock buffer benches (scripts/run_clkbuf_benches.tcl[expr {$short ? " --short" : ""}]): row_id corner value unit"
+    puts $f "$hdr: $cols"
     foreach r $list { puts $f [join $r \t] }
     close $f
     file rename -force [file join $out $name.tmp] [file join $out $name]
@@ -180,5 +235,9 @@ if {[llength $ds] > 1} {
     puts [format "duty_mc: %d runs mean %.3f %% sigma %.3f %% min %.3f max %.3f (limit %s..%s %%)" $n $m \
           [expr {sqrt($s/($n-1))}] [tcl::mathfunc::min {*}$ds] [tcl::mathfunc::max {*}$ds] $duty_min_pct $duty_max_pct]
 }
-puts [format "wrote %s and %s (%d runs, %.1f s)" [file join $out results.tsv] [file join $out current.tsv] \
+set dc {}; foreach r $rows { if {[lindex $r 0] eq "duty_corner"} { lappend dc [lindex $r 2] } }
+if {[llength $dc]} { puts [format "duty_corner: %d runs min %.3f max %.3f %%" [llength $dc] [tcl::mathfunc::min {*}$dc] [tcl::mathfunc::max {*}$dc]] }
+set is {}; foreach r $cur { lappend is [lindex $r 2] }
+if {[llength $is]} { puts [format "current: %d runs max %.4f mA (limit <= %s mA)" [llength $is] [tcl::mathfunc::max {*}$is] $i_max_ma] }
+puts [format "wrote %s, current.tsv, tankload.tsv, offcurrent.tsv (%d runs, %.1f s)" [file join $out results.tsv] \
       [llength $cases] [expr {([clock milliseconds]-$t_start)/1000.0}]]

@@ -1,20 +1,37 @@
-# tests/test_clkbuf.tcl — clock buffer: short-form duty benches against the spec, and MC reproducibility.
-# Runs scripts/run_clkbuf_benches.tcl --short (5 corners + MC seeds 1..5, 2 jobs; each case also checks that the CLK
-# edge count equals the input cycle count in the window, else duty 0 %), then
-# scripts/check_spec.tcl on build/clkbuf/results.tsv for rows duty_mc,duty_corner (a known-open requirement
-# of issue 4 until the buffer meets it: reported as OPEN, see check_open in tests/lib.tcl), then re-runs
-# MC seed 1 alone into build/clkbuf/rerun and requires the identical duty string (bit for bit).
+# tests/test_clkbuf.tcl — clock buffer (rev B): short-form benches against the spec and the block limits.
+# Runs scripts/run_clkbuf_benches.tcl --short (6 corners incl. ss -40 C 1.08 V at 2.85 GHz / 0.15 V and ff -40 C
+# 1.32 V at 2.85 GHz / 0.6 V, MC seeds 1..5, EN-low off case; 2 jobs; each transient case also checks that the CLK
+# edge count equals the input cycle count, else duty 0 %), then:
+#   - scripts/check_spec.tcl on build/clkbuf/results.tsv for rows duty_mc, duty_corner (47..53 %; known open at
+#     2.85 GHz / 1.08 V, reported as OPEN);
+#   - supply current (EN high) <= 0.30 mA in every case (build/clkbuf/current.tsv);
+#   - tank load per side <= 10 fF and parallel loss >= 5 kOhm per side (build/clkbuf/tankload.tsv);
+#   - EN-low supply current <= 10 nA at ff 27 C 1.32 V (build/clkbuf/offcurrent.tsv);
+#   - MC seed 1 re-run alone into build/clkbuf/rerun gives the identical duty string (bit for bit).
 # Sourced by tests/run_tests.tcl (uses tests/lib.tcl: check, assert_eq, run_cmd).
 set ::clk_root $::t::root
 set ::clk_out  [file join $::clk_root build clkbuf]
 
-proc clk_rows {path row} {
+# clk_table PATH ID — lines of PATH whose first field is ID, each as a list of fields
+proc clk_table {path id} {
+    if {![file readable $path]} { error "missing $path" }
     set f [open $path]; set txt [read $f]; close $f
     set r {}
     foreach line [split $txt \n] {
-        if {[llength $line] == 4 && [lindex $line 0] eq $row} { dict set r [lindex $line 1] [lindex $line 2] }
+        if {[string index $line 0] eq "#"} continue
+        set fl [regexp -all -inline {\S+} $line]
+        if {[llength $fl] && [lindex $fl 0] eq $id} { lappend r $fl }
     }
     return $r
+}
+proc clk_rows {path row} {
+    set r {}
+    foreach fl [clk_table $path $row] { if {[llength $fl] == 4} { dict set r [lindex $fl 1] [lindex $fl 2] } }
+    return $r
+}
+proc clk_num {x what} {
+    if {![string is double -strict $x]} { error "$what: '$x' is not a number" }
+    return $x
 }
 
 check clkbuf_short_benches_run {
@@ -30,10 +47,49 @@ puts $::clk_spec_out
 check clkbuf_duty_judged {
     if {$::clk_spec_rc ni {0 1}} { error "check_spec exit $::clk_spec_rc (malformed or missing results)" }
 }
-# KNOWN OPEN (issue 4): the buffer misses 47-53 % at tt/ff and over MC (blocks/clkbuf/README.md);
-# this runs every time and turns into a FAIL the day it passes, to be made a plain check then.
+# KNOWN OPEN (issue 4): rev B meets 47..53 % at 2.25-2.4 GHz at all 45 corners and over 30 MC seeds, but not at
+# 2.85 GHz with VDD 1.08 V (11 of 225 full-form cases, blocks/clkbuf/README.md); the short form includes the worst
+# of them (fs -40 C 1.08 V 2.85 GHz). This runs every time and turns into a FAIL the day it passes.
 check_open clkbuf_duty_meets_spec "issue 4" {
-    assert_eq $::clk_spec_rc 0 "check_spec duty_mc,duty_corner exit code"
+    assert_eq $::clk_spec_rc 0 "check_spec duty_mc,duty_corner exit code (47..53 %, see the table above)"
+}
+
+check clkbuf_current_within_budget {
+    set lim 0.30
+    set rows [clk_table [file join $::clk_out current.tsv] clkbuf_current]
+    if {[llength $rows] < 10} { error "expected >= 10 current figures (5 corners + 5 seeds), got [llength $rows]" }
+    set worst 0; set wc ""
+    foreach fl $rows {
+        set v [clk_num [lindex $fl 2] "current [lindex $fl 1]"]
+        if {$v > $worst} { set worst $v; set wc [lindex $fl 1] }
+    }
+    puts [format "clkbuf supply current (EN high): worst %.4f mA at %s, limit <= %.2f mA (%d cases)" $worst $wc $lim [llength $rows]]
+    if {$worst > $lim} { error "supply current $worst mA at $wc exceeds $lim mA" }
+}
+
+check clkbuf_tank_load {
+    set cmax 10.0; set rmin 5.0
+    set rows [clk_table [file join $::clk_out tankload.tsv] clkbuf_tank]
+    if {[llength $rows] < 10} { error "expected >= 10 tank-load figures, got [llength $rows]" }
+    set wc 0; set wcc ""; set wr 1e99; set wrc ""
+    foreach fl $rows {
+        lassign $fl - case cp cn rp rn
+        foreach x [list $cp $cn] { if {[clk_num $x "tank C $case"] > $wc} { set wc $x; set wcc $case } }
+        foreach x [list $rp $rn] { if {[clk_num $x "tank R $case"] < $wr} { set wr $x; set wrc $case } }
+    }
+    puts [format "clkbuf tank load per side: worst C %.2f fF at %s (limit <= %.1f fF); worst parallel loss %.2f kOhm at %s (limit >= %.1f kOhm)" \
+              $wc $wcc $cmax $wr $wrc $rmin]
+    if {$wc > $cmax} { error "tank load $wc fF at $wcc exceeds $cmax fF" }
+    if {$wr < $rmin} { error "tank loss resistance $wr kOhm at $wrc below $rmin kOhm" }
+}
+
+check clkbuf_off_current {
+    set lim 10.0
+    set r [clk_rows [file join $::clk_out offcurrent.tsv] clkbuf_off]
+    if {![dict exists $r off_ff_27C_1p32V]} { error "no EN-low figure for ff 27 C 1.32 V in offcurrent.tsv" }
+    set v [clk_num [dict get $r off_ff_27C_1p32V] "EN-low current"]
+    puts [format "clkbuf EN-low supply current at ff 27 C 1.32 V: %.3f nA, limit <= %.1f nA" $v $lim]
+    if {$v > $lim} { error "EN-low current $v nA exceeds $lim nA" }
 }
 
 check clkbuf_mc_seed_reproducible {

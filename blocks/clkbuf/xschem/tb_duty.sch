@@ -1,9 +1,10 @@
 v {xschem version=3.4.7 file_version=1.2
 * blocks/clkbuf/xschem/tb_duty.sch - duty/current bench of the clock buffer (rows duty_corner, duty_mc).
-* TANKP/TANKN: ideal sines, common mode at VDD, amplitude amp_v each (antiphase), freq f_hz; EN = VDD; CLK loaded
-* with 20 fF (a flip-flop input of the next release's band-calibration counter plus wire). Ideal sources: bench only.
-* scripts/run_clkbuf_benches.tcl netlists this with xschem and writes clkbuf_run.inc beside the netlist
-* (.lib corner lines, .temp, .param vdd_v amp_v f_hz, and the .control block with the measures).
+* TANKP/TANKN: ideal sines, common mode at VDD, amplitude amp_v each (antiphase), freq f_hz; EN = en_on * VDD
+* (en_on 1: on, 0: off-current case); CLK loaded with 20 fF (a flip-flop input of the next release's
+* band-calibration counter plus wire). Ideal sources: bench only. The tank load per side is taken from the
+* currents of Vp and Vn (fundamental, in the runner). scripts/run_clkbuf_benches.tcl netlists this with xschem and
+* writes clkbuf_run.inc beside the netlist (.lib corner lines, .temp, .param vdd_v amp_v f_hz en_on, .control).
 }
 G {}
 K {}
@@ -14,7 +15,7 @@ C {clkbuf.sym} 300 0 0 0 {name=x1}
 C {vsource.sym} 60 -40 0 0 {name=Vp value="SIN(\{vdd_v\} \{amp_v\} \{f_hz\})" savecurrent=false}
 C {vsource.sym} 140 60 0 0 {name=Vn value="SIN(\{vdd_v\} \{-amp_v\} \{f_hz\})" savecurrent=false}
 C {vsource.sym} 300 -180 0 0 {name=Vdd value="\{vdd_v\}" savecurrent=false}
-C {vsource.sym} 120 180 0 0 {name=Ven value="\{vdd_v\}" savecurrent=false}
+C {vsource.sym} 120 180 0 0 {name=Ven value="\{vdd_v*en_on\}" savecurrent=false}
 C {capa.sym} 460 40 0 0 {name=Cl value=20f}
 C {lab_pin.sym} 200 -40 0 0 {name=l1 lab=tankp}
 C {lab_pin.sym} 200 -20 0 0 {name=l2 lab=tankn}
