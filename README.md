@@ -41,7 +41,7 @@ served under its own name at the pinned version; no substitute package was neede
 | spiral: model, π-model (+ centre-tapped), Y11 bench (CACE + plain ngspice), layout, DRC (KLayout + Magic), layout check, LVS (spiral as the kit's `inductor` device), RC extraction, 3 planted faults | `scripts/spiral_model.tcl`, `blocks/spiral/` (its README says how each step runs) |
 | core + bank (`blocks/core`, `blocks/bank`) | schematics and a short-form tank bench (`scripts/run_core_benches.tcl`): band, step, core current and swing pass at typical + extremes with the centre-tapped spiral model; not yet on the datasheet |
 | bias + sequencer (`blocks/bias`, `blocks/seq`) | schematics, PVT bench (135 points) and XSPICE-vs-transistor equivalence (`scripts/run_bias_benches.tcl`) |
-| clock buffer (`blocks/clkbuf`) | schematic and duty benches; **duty not met yet** (tt 47.0 %, ff 44.5 %, MC min 42.9 %): a known-open check in `make test` |
+| clock buffer (`blocks/clkbuf`) | rev B schematic and benches: duty 48.7–50.3 % at 2.25–2.4 GHz over 45 corners, MC 47.9–51.0 % (30 seeds), ≤ 0.261 mA, tank ≤ 7.2 fF/side; **duty still open at 2.85 GHz / 1.08 V** (11 of 225 full-form cases): a known-open check in `make test` |
 | ablo_top, layout of the blocks | not yet (issues 4 and 5); rows without a bench of record show hand estimates, marked as such |
 
 The spiral at the design point (n 3, w 12 µm, s 5 µm, d_out 196 µm, TopMetal2 over a TopMetal1

@@ -1,90 +1,73 @@
-# blocks/clkbuf — clock buffer (rev A, NOT signed off)
+# blocks/clkbuf — clock buffer (rev B, schematic level; duty row still open at 2.85 GHz / 1.08 V)
 
-Converts the differential tank (TANKP/TANKN, common mode at VDD, 0.15–0.4 V single-ended amplitude) to a
-CMOS clock CLK. Pins: `TANKP TANKN EN CLK VDD VSS` (EN high = on; EN low = every branch open, no current).
-Devices: sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rppd only.
+Converts the tank (TANKP/TANKN, common mode at VDD, 0.15–0.6 V single-ended amplitude, 2.25–2.85 GHz) to a CMOS
+clock CLK. Pins `TANKP TANKN EN CLK VDD VSS` (EN high = on; EN low = every branch open). 53 devices:
+17 sg13_lv_nmos, 17 sg13_lv_pmos, 11 cap_cmim, 8 rppd; no ideal element.
 
-Files: `xschem/clkbuf.sch` + `.sym` (block), `xschem/tb_duty.sch` (bench, ideal sources only there),
-`scripts/run_clkbuf_benches.tcl` (runner), `tests/test_clkbuf.tcl` (short-form test). Output in `build/clkbuf/`.
+Files: `xschem/clkbuf.sch` + `.sym` (block), `xschem/tb_duty.sch` (bench; ideal sources only there),
+`scripts/run_clkbuf_benches.tcl` (runner, `--short` for CI), `tests/test_clkbuf.tcl`. Output in `build/clkbuf/`.
 
 ## Topology and sizes (L = 0.13 µm unless stated)
-1. **Bias:** PMOS switch 1 µm (gate ENB) → rppd 0.5×120 µm → NMOS diode 1/0.5 µm (≈ 10 µA at tt);
-   ENB inverter 0.3/0.6 µm; NMOS 0.3 µm pulls the bias gate to VSS when off.
-2. **Input (offset-cancelled):** cap_cmim 3×3 µm from each tank node → NMOS pair 2 µm, each gate tied to its
-   own drain through rppd 0.5×40 µm (DC diode connection, so the pair's offset is not amplified), rppd
-   0.5×12 µm loads to VDD, tail 6/0.5 µm.
-3. **Differential to single-ended:** 5-transistor OTA, NMOS pair 1 µm, PMOS mirror 2 µm, tail 8/0.5 µm;
-   output `ob` pulled to VSS by a 0.3 µm NMOS when off.
-4. **Inverter chain:** 0.15/0.3 → 0.3/0.6 → 0.3/0.6 → 0.3/0.6 (= CLKB) → 1.5/3 µm (= CLK).
-5. **Duty-cycle correction:** CLK and CLKB each low-passed (rppd 0.5×100 µm + cap_cmim 7×7 µm, τ ≈ 4 ns) drive an
-   NMOS pair 1/0.5 µm (tail 1.5/0.5 µm) whose drains steer current out of the OTA's mirror node / output,
-   moving the OTA output's DC level against the first inverter's trip point until avg(CLK) = avg(CLKB).
+1. **Bias, Vt-referenced** (rev A's rppd-from-VDD bias gave 0.46× the current at ss −40 °C 1.08 V that it gave at
+   ff 85 °C 1.32 V: too little gain where it is needed, too much current where the budget binds).
+   Mbs (P 1 µm, gate ENB) feeds two matched rppd 0.5×500 µm: Rin into M1 (N 1/1 µm diode) ∥ Rv (rppd 0.5×800 µm),
+   Rin2 into nv, where M1b (copy of M1) sinks I(M1) and the diode Mo (N 1/1 µm) takes the rest:
+   I(Mo) = I(Rin2) − I(M1) = Vgs(M1)/Rv — the VDD terms cancel: 1.0–1.2 µA over the corners (DC sweep).
+   Mob (N 2/1 µm) mirrors it into the PMOS diode Mbp (0.2 µm) → bias `pb` (Cpb 5×5 µm to VDD).
+2. **Two gain stages, current-biased split-gate push-pull** (the fix for ss −40 °C 1.08 V, where Vtn+|Vtp| ≈ VDD
+   leaves a self-biased inverter without gain): input to both gates through cmim 4.5×4.5 µm; the NMOS (1 µm)
+   gate is self-biased from the stage output through a PMOS pass device (0.15/1 µm, gate VSS), so the output
+   sits at Vgs(NMOS); the PMOS (2 µm) gate is biased from `pb` through an NMOS pass device (0.15/1 µm, gate VDD),
+   so the stage current is set by the bias (22–24 µA quiescent over the corners), not by VDD. A PMOS limiter
+   (8 µm, gate `pb`, in series) caps the class-AB current at ≈ 4× the quiescent value for large tank swings
+   (0.6 V): without it the ff 1.32 V 0.6 V 2.85 GHz case drew 0.34 mA. Small-signal gain of the two stages together at
+   2.85 GHz: 1.8 (ff −40 °C 1.08 V) … 3.1 (ss −40 °C 1.08 V).
+3. **Comparator**: the same split-gate push-pull (N 1 µm, P 2 µm, no limiter), but its NMOS gate is biased by the
+   duty-loop voltage `vc` (rppd 0.5×20 µm); it swings rail to rail.
+4. **Output**: inverters 0.6/1.2 µm → 1.5/3 µm → CLK. **CLK load: 20 fF** — one flip-flop clock input of the next
+   release's counter-based band calibration plus ~10 µm of wire.
+5. **Duty loop**: `fp` = avg(CLK)/2 (rppd 0.5×100 µm CLK→fp and fp→VSS_sw, cmim 2×2 µm, τ ≈ 0.4 ns) against
+   `fr` ≈ VDD/4 (rppd 600 µm / 189 µm string; the 189 µm centres the duty, see below); the level shift lets a
+   PMOS-input OTA (pair 4/1 µm, NMOS mirror 0.6/2 µm, tail 0.3 µm from `pb`, ≈ 3.7 µA) work at 1.08 V; it
+   integrates on Cc (8×8 µm) into `vc`. A higher duty raises `fp`, raises `vc`, lowers the comparator's duty.
+   The loop measures CLK itself, so every asymmetry of the path (rise/fall, skew corners, input shape) is
+   corrected; what is left is the OTA offset (σ ≈ 0.8 % of duty over 30 seeds) and the difference between
+   avg(CLK) and the VDD/2-crossing duty (+0.3…+0.9 %, corrected on average by the 189 µm trim).
+6. **Tank**: TANKN carries a cmim 2×2 µm to VSS, so both pins see ≈ 6 fF (TANKP 4.0–7.2 fF, TANKN 6.3 fF).
+7. **EN low**: Mbs and Msw (2 µm, the divider/string foot) open, `pb` pulled to VDD (all PMOS off), `vc` pulled to
+   VSS, the comparator output pulled to VDD so CLK = VDD and the CLK divider has no voltage across it.
 
-**CLK load: 20 fF** — one flip-flop clock input of the next release's counter-based band calibration plus
-~10 µm of wire; the bench loads CLK with an ideal 20 fF.
+## Results (full form: `tclsh scripts/run_clkbuf_benches.tcl --out build/clkbuf/full -j 2`, 256 runs, 21 min)
+45 PVT corners (tt/ss/ff/sf/fs × 1.08/1.2/1.32 V × −40/27/85 °C), nominal res/cap, CLK into 20 fF, each at five tank
+inputs; duty measured at VDD/2 over 8 periods after 50 ns; every run passed the skipped-cycle check (8 CLK rises
+for 8 input cycles).
 
-**Tank load** (AC, 2.4 GHz, antiphase drive, measured by hand with the block netlist, not yet in the runner):
-C = 5.2 / 4.7 fF (TANKP / TANKN) at tt 27 °C, 5.1/4.8 at ss −40 °C, 5.3/5.1 at ff 85 °C — ≤ 10 fF each;
-parallel loss ≈ 17 kΩ per side (core owner: include it in the tank Q budget).
+| tank input | runs | duty % min … max | in 47–53 % |
+|---|---|---|---|
+| 0.15 V, 2.40 GHz | 45 | 48.79 … 50.24 | 45 |
+| 0.15 V, 2.25 GHz | 45 | 48.69 … 50.05 | 45 |
+| 0.60 V, 2.25 GHz | 45 | 48.86 … 50.28 | 45 |
+| 0.15 V, 2.85 GHz | 45 | 44.24 … 76.04 | 37 (**fail**: tt 27/85 °C, ss 85 °C, ff −40/27 °C, fs −40/27/85 °C, all at 1.08 V) |
+| 0.60 V, 2.85 GHz | 45 | 41.25 … 52.61 | 42 (**fail**: ff −40 °C 1.08 V, sf −40 °C 1.08 V, ff −40 °C 1.2 V) |
+| MC, 30 seeds (tt 27 °C 1.2 V, 0.15 V, 2.4 GHz) | 30 | 47.86 … 50.95, mean 49.59, σ 0.84 | 30 |
 
-## Results (short form, `--short`; see build/clkbuf/results.tsv, current.tsv)
-Short form, 2.4 GHz, 0.15 V single-ended amplitude (swing floor), CLK into 20 fF, nominal res/cap:
+- Supply current, EN high: max 0.261 mA over all 255 runs (fs 85 °C 1.32 V 0.15 V 2.85 GHz); max 0.234 mA at
+  2.4 GHz; limit 0.30 mA. With EN high and the tank at rest (the ≈100 ns before the tail is released) the loop holds
+  CLK at ≈ VDD/2: 0.097 mA (ss −40 °C 1.08 V) … 0.233 mA (ff 27 °C 1.32 V).
+- EN low, ff 27 °C 1.32 V: 6.4 nA (limit 10 nA); no static path.
+- Tank load per side (fundamental of the source current, in the runner): C ≤ 7.2 fF (limit 10 fF); parallel loss
+  ≥ 12.9 kΩ per side (limit 5 kΩ: two of them add ≤ 2.2 % to 1/Rp_diff of the worst tank, 221 Ω, hand analysis §4).
 
-| case | duty % | limit | I (mA) | limit |
-|---|---|---|---|---|
-| tt 27 °C 1.2 V | 46.95 | 47–53 FAIL | 0.354 | ≤ 0.30 FAIL |
-| ss −40 °C 1.08 V | 49.72 | PASS | 0.236 | PASS |
-| ff 85 °C 1.32 V | 44.52 | FAIL | 0.433 | FAIL |
-| sf 85 °C 1.08 V | 48.02 | PASS | 0.279 | PASS |
-| fs −40 °C 1.32 V | 47.20 | PASS | 0.426 | FAIL |
-| MC seeds 1–5 (tt 27 °C 1.2 V, mismatch) | 46.05 / 42.91 / 44.58 / 48.43 / 46.89 | mean 45.77, σ 2.12, min 42.91, max 48.43: FAIL | 0.347–0.354 | FAIL |
+**Open**: row duty_corner is not met at 2.85 GHz with VDD 1.08 V (11 of 225 cases; one at 1.2 V). There the
+comparator and output inverters are at the edge of their speed: the open-loop duty-vs-vc slope reaches 3.7 %/10 mV
+and the path's state wanders from cycle to cycle, so the loop cannot hold it (a larger Cc or a longer settle did not
+help; a larger comparator and first inverter made it worse). The tank's own band is 2.30–2.55 GHz, where all
+corners pass. Next steps: more gain before the comparator at 1.08 V within the current budget, or a comparator with
+hysteresis-free regeneration.
 
-Skip check (runner, explicit since this revision): in the window 20 ns … 20 ns + 8 periods the runner counts CLK
-rising edges at VDD/2 and input cycles (rising zero crossings of TANKP−TANKN) from the waveform vectors; a case is
-written as duty 0 % with `# SKIPPED CYCLES` unless both are 8. Measured: **8/8 at all 10 short-form cases**, including
-ss −40 °C 1.08 V (the buffer does not skip cycles there).
-
-**Rows duty_mc and duty_corner FAIL** (`check_spec`: worst 42.91 % seed2, 44.52 % ff 85 °C 1.32 V; limit 47–53 %) and the
-current is over 0.30 mA except at low VDD. The full form (45 PVT corners + 2.30/2.55 GHz + 0.40 V, 30 seeds) was not run.
-`tclsh tests/run_tests.tcl clkbuf` (16 Dec, load ≈ 2–40 on 8 cores from other jobs): **49 s wall**, 2 passed (runner
-runs; MC seed 1 identical bit for bit on a re-run, 46.0461 %), 1 failed (check_spec duty rows, as above). The values
-are identical to the previous revision's run (the block is unchanged; only the runner gained the edge check).
-
-### Exploration in this revision (build/clkbuf/explore2, not part of the product; block netlist with a 3-inverter chain
-ob → inv → CLKB → CLK instead of 5, parameters below; duty %, edges CLK/input, I mA)
-
-| variant | tt 27 1.2 | ss −40 1.08 | ff 85 1.32 | sf 85 1.08 | fs −40 1.32 | MC seeds 1–5 (tt) |
-|---|---|---|---|---|---|---|
-| a: DCC tail 3/0.5, pair 4/0.13; chain 0.15/0.3, 0.3/0.6, 1.5/3 | 50.08, 0.348 | **1/8 edges** | 48.37, 0.434 | **4/8 edges** | 48.96, 0.424 | 50.22 48.78 49.08 51.19 50.81 (0.341–0.348 mA) |
-| c: DCC tail 2/0.5, pair 2/0.13; chain 0.3/0.6, 0.6/1.2, 1.5/3 | 51.17, 0.359 | **4/8 edges** | 49.05, 0.435 | 54.87, 0.286 | – | – |
-| d: as a, chain as c | 51.66, 0.371 | **1/8 edges** | 49.93, 0.450 | **4/8 edges** | – | – |
-| e: original DCC (1.5/0.5, 1/0.5), chain as c | – | 60.35, 0.249 | – | 55.25, 0.285 | – | – |
-| g: DCC as c, OTA tail 12/0.5, chain as original 3 first stages | – | 58.70, 0.230 | – | 52.72, 0.285 | – | – |
-| h: as a, plus rppd 0.5×100 µm from VDD to fp and to fn (DCC gates level-shifted to ≈ (avg CLK + VDD)/2) | 48.55, 0.360 | **2/8 edges** | 44.27, 0.446 | **2/8 edges** | 46.67, 0.438 | 48.83 47.88 46.14 49.63 50.20 |
-| k: as h, chain as c | 52.54, 0.383 | **1/8 edges** | 48.47, 0.464 | **5/8 edges** | 49.83, 0.458 | 53.06 52.32 50.51 53.19 53.58 |
-
-Reading: a stronger DCC pair fixes tt/ff/MC (variant a: MC 48.8–51.2 %) but at 1.08 V the NMOS DCC pair (gates at
-≈ VDD/2 ≈ 0.54 V, near threshold at ss cold) and the small OTA swing leave CLK stuck or skipping; with a 3-stage chain
-that toggles at 1.08 V (e, g) the duty at ss is ≈ 59–60 %, i.e. the DCC loop has almost no gain there. Lifting the
-DCC gates (h, k) did not cure the skipping, so the threshold of the DCC pair is not the only cause: at 1.08 V the OTA's
-output swing is small, and a DCC current large enough for tt/ff margin overrides the signal (the loop holds the
-*average* while pulses are dropped). The next step is more signal swing at low VDD (or a symmetric differential
-path), not more loop gain alone. None of these
-was adopted (each fails a corner); the schematic is unchanged.
-
-## Status / what is left
-- Design iterations (build/clkbuf/explore, not part of the product): a self-biased inverter front end fails
-  at ss/−40 °C/1.08 V (as in the prototype); a tank-direct OTA without the offset-cancelled stage fails there
-  too. Minimum-width inverters are markedly slow at ss −40 °C; the DCC loop's NMOS pair sits near
-  threshold (input CM ≈ VDD/2), so its loop gain is low and a systematic −3…−7 % duty error remains at
-  tt/ff. Next steps: a PMOS-input or level-shifted DCC pair with more gain, a CLKB reference with the same
-  edge shape as CLK, and a current budget re-plan (the present design draws ≈ 0.35 mA at tt, over 0.30 mA).
-- A stronger DCC pair (tail 3/0.5 µm, pair 4/0.13 µm) gives tt 50.15 % and ff 85 °C 1.32 V 48.44 % but CLK then
-  skips cycles at ss/−40 °C/1.08 V (the loop holds the *average* at 50 % while the slow chain drops pulses), so
-  the chain's speed at ss cold must be fixed first (wider first inverters, fewer stages) before more loop gain.
-- The runner should also measure the tank load (the hand numbers above). Skipped cycles are now checked explicitly.
-- Next design step (not done): a DCC correction pair that keeps its gain at 1.08 V ss cold — e.g. level-shift
-  fp/fn up (source followers) into the NMOS pair, or a complementary N+P pair — then variant a's sizes; or the fully
-  differential path (two matched chains + cross-coupled inverters) so the duty is set by symmetry. Current: the OTA
-  tail (8/0.5 µm ≈ 80 µA) and the stage-1 tail (≈ 60 µA) are the static budget; ≈ 0.06 mA is CLK's own CV·f.
-- No layout yet.
+## Short form (CI)
+`tclsh tests/run_tests.tcl clkbuf`: 6 corners (tt 2.4 GHz; ss −40 °C 1.08 V 2.85 GHz 0.15 V; ff −40 °C 1.32 V
+2.85 GHz 0.6 V; sf 85 °C 1.08 V; fs −40 °C 1.32 V; fs −40 °C 1.08 V 2.85 GHz — the worst full-form case, so the
+open duty check shows as OPEN), MC seeds 1–5, the EN-low case, and a bit-for-bit re-run of seed 1. Plain checks:
+current ≤ 0.30 mA, tank load ≤ 10 fF and ≥ 5 kΩ per side, EN-low ≤ 10 nA, seed reproducibility.
+Transient step 5 ps: the duty agrees within 0.01 % with a 1 ps run (tt) at a quarter of the time.
