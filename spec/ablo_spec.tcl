@@ -9,6 +9,11 @@
 #   bench      the bench of record that measures it ("" = none yet)
 # Milestone 1 (issue 2): limits confirmed or revised once from docs/hand_analysis.md (section 11
 # summarises); now fixed. The brief's figure stays in `brief` and is printed beside every limit.
+# Conditions clarified after milestone 1 (limits untouched): duty_corner is held over the band of use
+# (2.30-2.55 GHz, measured at 2.25-2.60 GHz): the wake-up receiver's LO runs only there; codes outside the
+# band (up to ~2.9 GHz at code 0) are visited only by the next release's counter-based calibration, which
+# needs every CLK edge but not its duty, so there the runner checks toggling on every cycle instead
+# (blocks/clkbuf/README.md gives the duty measured at 2.85 GHz for information).
 
 row spiral_L {
     parameter "spiral inductance at 2.4 GHz" conditions "Y11 of the spiral pi-model, -40/27/85 C"
@@ -80,12 +85,12 @@ row swing {
     bench ""
 }
 row duty_mc {
-    parameter "clock duty over Monte Carlo" conditions "CLK, 30 fixed-seed mismatch runs, tt 27 C 1.2 V"
+    parameter "clock duty over Monte Carlo" conditions "CLK, 30 fixed-seed mismatch runs, tt 27 C 1.2 V, 2.4 GHz"
     unit % brief "50 +/- 3 %" min 47 max 53 verdict confirmed reason ""
     bench ""
 }
 row duty_corner {
-    parameter "clock duty at corners" conditions "CLK, MOS tt/ss/ff/sf/fs, VDD, temperature"
+    parameter "clock duty at corners" conditions "CLK, MOS tt/ss/ff/sf/fs, VDD, temperature; tank 2.25-2.60 GHz (the 2.30-2.55 GHz band of use with margin), 0.15-0.6 V; CLK must toggle on every cycle at every code (checked, not a duty row)"
     unit % brief "(not in brief)" min 47 max 53 verdict added
     reason "the brief bounds duty over mismatch at one corner only; a prototype buffer failed at ss -40 C 1.08 V, so the same window is held at every corner (hand_analysis section 8)"
     bench ""
