@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # scripts/pex_magic.tcl — Magic R/C extraction of one block's GDS into a post-layout netlist; generic.
 # Run: tclsh scripts/pex_magic.tcl -gds FILE.gds -topcell CELL -pins "P1 P2 ..." -out FILE.spice [-run_dir DIR]
+#        [-cap distributed|lumped]
 #   -pins: the schematic's pin order; the netlist's .subckt must be CELL with exactly these pins in this
 #          order (the generator numbers its ports so), else the script fails naming both lists.
 #   (default run_dir build/pex/CELL)
@@ -11,17 +12,25 @@
 # inductance (the spiral's L comes from its own model). Magic names the flattened cell CELL_flat; the
 # .subckt line is renamed to CELL. Prints the number of devices, resistors, capacitors and the total
 # capacitance, and the time. Exits 1 on any failure.
+# -cap lumped (default distributed = the netlist as ext2spice writes it with extresist on): keep the
+# resistor networks and devices of the extresist netlist but take every capacitor from a second ext2spice
+# of the same extraction with extresist off (each net's substrate and coupling capacitance on the net's
+# own node). Why: extresist turns every coupling capacitor into substrate capacitance on both nets and
+# ext2spice keeps the coupling capacitor as well (magic issue #550); measured on the bank: 2167 fF of
+# capacitance in total with extresist against 891 fF without, its switch nodes 270 fF to substrate
+# against 32 fF. The price: a net's capacitance is not spread along its resistor network.
 set root [file normalize [file join [file dirname [info script]] ..]]
 proc fail {msg} { puts stderr "pex_magic: ERROR: $msg"; exit 1 }
 source [file join [file dirname [info script]] lib signoff.tcl]
 set usage "usage: pex_magic.tcl -gds FILE.gds -topcell CELL -pins \"P1 P2 ...\" -out FILE.spice \[-run_dir DIR\]"
-set opt [dict create -gds "" -topcell "" -pins "" -out "" -run_dir ""]
+set opt [dict create -gds "" -topcell "" -pins "" -out "" -run_dir "" -cap distributed]
 foreach {k v} $argv {
     if {![dict exists $opt $k] || $v eq ""} { fail $usage }
     dict set opt $k $v
 }
 dict with opt {}
 if {${-gds} eq "" || ${-topcell} eq "" || ${-pins} eq "" || ${-out} eq ""} { fail $usage }
+if {${-cap} ni {distributed lumped}} { fail "-cap '${-cap}': distributed or lumped" }
 set gds [file normalize ${-gds}]; set top ${-topcell}; set out [file normalize ${-out}]
 if {![file readable $gds]} { fail "cannot read '$gds'" }
 file delete -force $out
@@ -29,7 +38,7 @@ set run_dir [signoff::fresh_dir ${-run_dir} $root pex $top]
 set rc [signoff::kit_file "Magic rc file" magic ihp-sg13g2.magicrc]
 
 set f [open [file join $run_dir pex.tcl] w]
-puts $f [string map [list @GDS@ $gds @TOP@ $top] {
+puts $f [string map [list @GDS@ $gds @TOP@ $top @CAP@ ${-cap}] {
 if {[catch {
     gds read {@GDS@}
     if {[lsearch -exact [cellname list allcells] {@TOP@}] < 0} { error "cell @TOP@ not in the GDS" }
@@ -48,6 +57,10 @@ if {[catch {
     ext2spice extresist on
     ext2spice format ngspice
     ext2spice -o {@TOP@_flat.spice}
+    if {"@CAP@" eq "lumped"} {
+        ext2spice extresist off
+        ext2spice -o {@TOP@_flat_lumped.spice}
+    }
 } msg]} { puts "PEX_FAIL $msg" }
 puts "PEX_DONE"
 quit -noprompt
@@ -57,6 +70,35 @@ lassign [signoff::run_magic $run_dir pex.tcl $rc PEX_DONE PEX_FAIL] mout dt
 set raw [file join $run_dir ${top}_flat.spice]
 if {![file exists $raw]} { fail "Magic wrote no $raw" }
 set f [open $raw]; set txt [read $f]; close $f
+if {${-cap} eq "lumped"} {
+    # the extresist netlist without its capacitors, plus the capacitors of the plain extraction
+    set lraw [file join $run_dir ${top}_flat_lumped.spice]
+    if {![file exists $lraw]} { fail "Magic wrote no $lraw" }
+    set f [open $lraw]; set ltxt [read $f]; close $f
+    set caps [lsearch -all -inline -regexp [split $ltxt \n] {^[Cc]}]
+    # a net whose own name is not a node of its resistor network (extresist named them all NAME.tK/.nK):
+    # its capacitors go on the first of those nodes
+    set rnodes [dict create]
+    foreach line [split $txt \n] {
+        if {[regexp {^[RrXx]} $line]} { foreach n [lrange $line 1 end] { if {[string first = $n] < 0} { dict set rnodes $n 1 } } }
+    }
+    set sub [dict create]
+    foreach n [lsort [dict keys $rnodes]] {
+        if {[regexp {^(.+)\.[tn]\d+$} $n -> base] && ![dict exists $rnodes $base] && ![dict exists $sub $base]} { dict set sub $base $n }
+    }
+    set caps [lmap c $caps {
+        lassign $c name a b
+        foreach v {a b} { if {[dict exists $sub [set $v]]} { set $v [dict get $sub [set $v]] } }
+        concat [list $name $a $b] [lrange $c 3 end]
+    }]
+    set keep {}
+    foreach line [split $txt \n] {
+        if {[regexp {^[Cc]} $line]} continue
+        if {[regexp -nocase {^\.ends} $line]} { lappend keep {*}$caps }
+        lappend keep $line
+    }
+    set txt [join $keep \n]
+}
 if {![regexp -line -nocase "^\\.subckt\\s+${top}_flat\\s+(.*)$" $txt -> pl]} { fail "no .subckt ${top}_flat in $raw" }
 # continuation lines of the .subckt header
 set pins [regexp -all -inline {\S+} $pl]

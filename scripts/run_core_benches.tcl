@@ -6,13 +6,18 @@
 # parallel background jobs, parses the RESULT lines and writes OUT/results.tsv
 # (`row_id corner value unit`, the format of scripts/check_spec.tcl), printing measured vs limit.
 # Usage: tclsh scripts/run_core_benches.tcl [--short|--full] [--out DIR] [--core-dir DIR]
-#          [--jobs N] [--standin] [--only CORNER]
+#          [--jobs N] [--standin] [--only "CORNER ..."] [--codes "C ..."] [--bank-netlist FILE]
 #   --short    (default) the CI set: typ (codes 0 6 7 8 9 15) + one worst corner per row, see
 #              the corner table below for the reasons. --full: all 16 codes at every corner.
 #   --core-dir a folder holding core.sch/core.sym to use instead of blocks/core/xschem (faults).
 #   --standin  if scripts/spiral_model.tcl has no --subckt-ct yet, use a TEMPORARY centre-tapped
 #              stand-in built in OUT from --subckt (two coupled halves, k = 0.5, Rs split in two);
 #              without it the runner stops with a message. Results are then marked STAND-IN.
+#   --only     run only these corners (names as in the table below, space-separated).
+#   --codes    run these codes at every selected corner instead of the corner's short set.
+#   --bank-netlist  use FILE (a .subckt bank with the schematic's pins, e.g. the extracted
+#              build/bank/pex/bank_pex_top.spice) instead of blocks/bank/xschem/bank.sch: the bench's
+#              netlisted .subckt bank ... .ends is replaced by an .include of FILE (post-layout).
 # Corner names: MOS_CAP_RES_VDD_T[_Lx] (Lx = spiral L scaled by x, the +/-5 % model margin of
 # hand_analysis section 3). Exit 1 if xschem/ngspice fails, a measure is missing, or the core
 # did not start (message "core did not start"). Frequency: zero crossings of V(TANKP)-V(TANKN),
@@ -20,6 +25,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build core]
 set form short; set coredir [file join $root blocks core xschem]; set jobs 0; set standin 0; set only ""
+set codes_opt ""; set bank_net ""
 proc die {msg} { puts stderr "run_core_benches: FAIL: $msg"; exit 1 }
 for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
@@ -31,6 +37,8 @@ for {set i 0} {$i < $argc} {incr i} {
         --jobs     { set jobs [lindex $argv [incr i]] }
         --standin  { set standin 1 }
         --only     { set only [lindex $argv [incr i]] }
+        --codes    { set codes_opt [lindex $argv [incr i]] }
+        --bank-netlist { set bank_net [file normalize [lindex $argv [incr i]]] }
         default    { die "unknown argument '$a'" }
     }
 }
@@ -65,8 +73,9 @@ if {$form eq "full"} {
 set runs {}
 foreach c $corners {
     lassign $c name mos cap res vdd tc ls codes
-    if {$only ne "" && $name ne $only} continue
+    if {$only ne "" && $name ni $only} continue
     if {$form eq "full"} { set codes $all_codes }
+    if {$codes_opt ne ""} { set codes $codes_opt }
     foreach code $codes { lappend runs [list $name $mos $cap $res $vdd $tc $ls $code] }
 }
 if {![llength $runs]} { die "no runs selected" }
@@ -88,6 +97,15 @@ set f [open $net]; set nettext [read $f]; close $f
 if {[regexp {IS MISSING} $nettext]} { die "xschem: a symbol is missing in $net" }
 if {![regexp {sch_path: (\S+/core\.sch)} $nettext -> used_core]} { die "netlist has no core.sch" }
 puts "bench netlist $net (core from $used_core)"
+if {$bank_net ne ""} {
+    if {![file readable $bank_net]} { die "--bank-netlist: cannot read $bank_net" }
+    set re {\n\.subckt bank [^\n]*\n.*?\n\.ends[^\n]*}
+    if {[regexp -all $re $nettext] != 1} { die "bench netlist: expected exactly one '.subckt bank' definition" }
+    # KLU: the extracted bank has thousands of resistors, KLU halves the run time (measured 46 -> 28 s on 8 ns)
+    regsub $re $nettext "\n.options klu\n.include bank_pex.spice" nettext
+    set f [open $net w]; puts -nonewline $f $nettext; close $f
+    puts "bank: $bank_net (replaces the schematic's .subckt bank)"
+}
 
 # ---- spiral model per temperature (centre-tapped)
 proc scale_l {text ls} {
@@ -140,6 +158,7 @@ foreach r $runs {
     file mkdir $d
     spiceinit::write $d
     file copy -force $net [file join $d tb_core.spice]
+    if {$bank_net ne ""} { file copy -force $bank_net [file join $d bank_pex.spice] }
     set f [open [file join $d corner.inc] w]
     puts $f "* $name code $code"
     puts $f ".lib $models/cornerMOSlv.lib mos_$mos\n.lib $models/cornerCAP.lib cap_$cap\n.lib $models/cornerRES.lib res_$res"
@@ -198,7 +217,7 @@ foreach r $runs {
 set lines {}
 foreach c $corners {
     set name [lindex $c 0]
-    if {$only ne "" && $name ne $only} continue
+    if {$only ne "" && $name ni $only} continue
     set codes {}; foreach r $runs { if {[lindex $r 0] eq $name} { lappend codes [lindex $r 7] } }
     if {[info exists F($name,15)]} { lappend lines [list band_lo $name [format %.5f $F($name,15)] GHz]; puts "band_lo   $name: f(code 15) [format %.4f $F($name,15)] GHz, limit <= $band_lo_ghz" }
     if {[info exists F($name,0)]}  { lappend lines [list band_hi $name [format %.5f $F($name,0)] GHz];  puts "band_hi   $name: f(code 0) [format %.4f $F($name,0)] GHz, limit >= $band_hi_ghz" }

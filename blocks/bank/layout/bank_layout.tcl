@@ -15,7 +15,7 @@
 #               never through a single cut. Rotating a row by 180 degrees about its centre maps P onto N.
 #               A row with one unit (the LSB) puts the dummy CDP/CDN in the outer slot (both plates on its
 #               tank net) and splits its switch into two half units, so that every row looks the same.
-#   streets     TANKP and TANKN: one TopMetal1 street (6 um) per half between the two cap columns, from the
+#   streets     TANKP and TANKN: one TopMetal1 street (14 um) per half between the two cap columns, from the
 #               LSB row to the top edge (the pins). Each top plate reaches its street through a TopMetal2
 #               bridge with TopVia2 arrays at both ends (Magic's MIM.e forbids TopMetal1 leaving a plate).
 #   C_f rows    CFP (top plate TANKP) in the outer P column, CFN (TANKN) in the outer N column, each bottom
@@ -28,7 +28,7 @@
 #               (one end at the top to the Ai/BNi track, one at the bottom to the BBi track).
 #   inverters   bottom left: MINi row on the VSS ring, input tracks (Metal3, the Bi pins at the left edge),
 #               MIPi row inside an n-well tap ring whose top side carries the VDD rail (Metal2, full width).
-# Pins: TANKP, TANKN on TopMetal1 at the top edge over the streets (6 um wide, symmetric about XC);
+# Pins: TANKP, TANKN on TopMetal1 at the top edge over the streets (14 um wide, symmetric about XC);
 # B0..B3 on Metal3 at the left edge; VDD and VSS on Metal2 rails spanning the block's width.
 # LAYOUT_FAULT (planted fault, faults/bank_msb_short): msb_short — a Metal3 bridge joins the A3 and BN3
 # straps across the middle of the first MSB row's left switch (the MSB shorted in layout).
@@ -81,7 +81,7 @@ foreach i [lrange {0 1 2 3} 0 [expr {$nbits-1}]] { for {set r 0} {$r < $rows($i)
 # ---- rules of this floorplan (um)
 set ring_w   0.6    ;# tap rings and rails
 set ring_gap 1.0    ;# ring inner edge to content
-set st_w     6.0    ;# TopMetal1 street = pin width (>= 6 um)
+set st_w     14.0   ;# TopMetal1 street = pin width (>= 6 um); 14 um: it carries the whole bank current (bank_q: 6 um put the bank term in 1/Q_t at 0.0184 > 0.016 at ss/85 C)
 set tm1_sp   1.64   ;# TopMetal1 spacing (TM1.b): plate to street
 set row_gap  0.8    ;# Metal5 plates of consecutive rows
 set lp       0.65   ;# channel line pitch (0.4 via pads + 0.21 Metal2/3 spacing)
@@ -89,6 +89,7 @@ set chh      3.9    ;# channel half width (centre line to switch edge)
 set tap_w    0.6
 set tap_gap  0.5    ;# switch to tap stripe, tap stripe to cap
 set m5_sp    0.6    ;# Metal5 plane to plane (wide metal)
+set mid_gap  1.0    ;# A (upper) to BN (lower) straps and planes across a row's middle: less A-BN coupling
 set trk      0.6    ;# horizontal track pitch (Metal3 0.3 + pads)
 set w_m1     0.26
 set w_m2     0.2
@@ -103,6 +104,15 @@ proc varr {lvl x0 y0 x1 y1 {e 0.05}} {
     lay::rect $lo [expr {$x0-$e}] [expr {$y0-$e}] [expr {$x1+$e}] [expr {$y1+$e}]
     lay::rect $hi [expr {$x0-$e}] [expr {$y0-$e}] [expr {$x1+$e}] [expr {$y1+$e}]
     lay::rect via$lvl $x0 $y0 $x1 $y1
+}
+# bank switch: the kit nmos with metal1-only diffusion columns (viasrc/viadrn 0): Metal2 on every column
+# along the whole finger doubles the source-drain metal coupling, which adds straight to the off-state
+# capacitance (measured in extraction); the generator adds via1/via2 on each column's own half instead.
+proc sw_dev {name x y orient w l ng} {
+    set wf [expr {double($w)/$ng}]
+    if {abs($wf/0.005 - round($wf/0.005)) > 1e-6} { error "bank_layout: $name w/ng = $wf um is off the 5 nm grid" }
+    return [lay::device $name sg13g2::sg13_lv_nmos $x $y $orient \
+        [list w [format %g $wf] l $l nf $ng m 1 topc 1 botc 1 viagate 0 viasrc 0 viadrn 0]]
 }
 # p+ tap stripe (psd + contacts + metal1), like a ring side
 proc tap_bar {x0 y0 x1 y1} {
@@ -127,7 +137,7 @@ set rp [expr {$ch + $row_gap}]
 # switch width: the widest finger count (every row's devices are placed at the same edge)
 set dw 0
 foreach i [array names sw_w] {
-    set pr [lay::mos SWPROBE$i nmos $far [expr {$far+100+20*$i}] N w $sw_w($i) l [P MS$i l_um] ng $sw_ng($i) gate both]
+    set pr [sw_dev SWPROBE$i $far [expr {$far+100+20*$i}] N $sw_w($i) [P MS$i l_um] $sw_ng($i)]
     set dw [expr {max($dw, [lindex [dict get $pr bbox] 2] - [lindex [dict get $pr bbox] 0])}]
     select cell SWPROBE$i; delete; select clear
     set ::lay::devs [lsearch -all -inline -not -exact $::lay::devs SWPROBE$i]
@@ -294,15 +304,22 @@ proc bridge {cap street_x0 street_x1} {
     lassign $p px0 py0 px1 py1
     set h [expr {$py1 - $py0 - 0.2}]
     set yb0 [expr {$py0 + 0.1}]; set yb1 [expr {$yb0 + $h}]
+    # TopVia2 areas: 5.9 um wide = 3 columns of cuts (Magic's cifout: 0.9 um cuts, 1.06 um apart, 0.5 um in)
+    set vw 5.9
+    if {$px1 - $px0 < $vw + 0.2} { error "bank_layout: cap plate [expr {$px1-$px0}] um too narrow for the bridge's TopVia2 area" }
     if {$px1 < $street_x0} {
         # plate left of the street: vias at the plate's right edge
-        set va0 [expr {$px1 - 0.1 - 3.86}]; set va1 [expr {$px1 - 0.1}]
+        set va0 [expr {$px1 - 0.1 - $vw}]; set va1 [expr {$px1 - 0.1}]
     } else {
-        set va0 [expr {$px0 + 0.1}]; set va1 [expr {$px0 + 0.1 + 3.86}]
+        set va0 [expr {$px0 + 0.1}]; set va1 [expr {$px0 + 0.1 + $vw}]
     }
     lay::rect via6 $va0 $yb0 $va1 $yb1
-    lay::rect via6 [expr {$street_x0 + 0.1}] $yb0 [expr {$street_x1 - 0.1}] $yb1
-    lay::rect metal7 [expr {min($va0, $street_x0 + 0.1)}] $yb0 [expr {max($va1, $street_x1 - 0.1)}] $yb1
+    # on the street as many columns as fit (it carries the current of both caps of the row)
+    set sm [expr {($street_x0 + $street_x1)/2.0}]
+    set nsc [expr {int(floor(($street_x1 - $street_x0 - 0.1 - 1.0 + 1.06)/1.96))}]
+    set sw [expr {$nsc*0.9 + ($nsc-1)*1.06 + 1.0}]
+    lay::rect via6 [expr {$sm - $sw/2}] $yb0 [expr {$sm + $sw/2}] $yb1
+    lay::rect metal7 [expr {min($va0, $sm - $sw/2)}] $yb0 [expr {max($va1, $sm + $sw/2)}] $yb1
 }
 set nrows [llength $rowbits]
 for {set r 0} {$r < $nrows} {incr r} {
@@ -341,43 +358,49 @@ for {set r 0} {$r < $nrows} {incr r} {
     set wdev $sw_w($i); set ngd $sw_ng($i)
     set lg [P MS$i l_um]
     set ka [expr {[dict exists $kunit MS$i] ? [dict get $kunit MS$i] : 0}]
-    set sa [lay::mos MS${i}_$ka nmos $far $far N w $wdev l $lg ng $ngd gate both]
+    set sa [sw_dev MS${i}_$ka $far $far N $wdev $lg $ngd]
     set dh [expr {[lindex [dict get $sa bbox] 3] - [lindex [dict get $sa bbox] 1]}]
     set dwi [expr {[lindex [dict get $sa bbox] 2] - [lindex [dict get $sa bbox] 0]}]
     set ydev [lay::g [expr {$yr + ($ch - $dh)/2.0}]]
     set sa [lay::shift $sa [expr {$x_swa1 - $dwi - [lindex [dict get $sa bbox] 0]}] [expr {$ydev - [lindex [dict get $sa bbox] 1]}]]
-    set sb [lay::mos MS${i}_[expr {$ka+1}] nmos [mirror_x $x_swa1] $ydev FN w $wdev l $lg ng $ngd gate both]
+    set sb [sw_dev MS${i}_[expr {$ka+1}] [mirror_x $x_swa1] $ydev FN $wdev $lg $ngd]
     dict set kunit MS$i [expr {$ka+2}]
     set ym [expr {$yr + $ch/2.0}]
-    # A columns: even as placed (SWa: the P side's outer column first; SWb: the mirror), BN: odd
+    # A columns: even as placed (SWa: the P side's outer column first; SWb: the mirror), BN: odd. Each column
+    # is metal1 only; via1 + via2 (stacked, one array per column) on its own half: A upper, BN lower.
+    set hg [expr {$mid_gap/2.0}]
     set cy0 1e9; set cy1 -1e9
     foreach d [list $sa $sb] {
         set nc [llength [dict get $d cols]]
         for {set k 0} {$k < $nc} {incr k} {
-            lassign [lay::col $d $k m2] a b c e
+            lassign [lay::col $d $k m1] a b c e
             set cy0 [expr {min($cy0,$b)}]; set cy1 [expr {max($cy1,$e)}]
-            if {$k % 2 == 0} {
-                varr 2 $a [expr {$ym + 0.45}] $c [expr {$e - 0.05}] 0.0
-            } else {
-                varr 2 $a [expr {$b + 0.05}] $c [expr {$ym - 0.45}] 0.0
-            }
+            set xm [expr {($a+$c)/2.0}]
+            if {$k % 2 == 0} { set v0 [expr {$ym + $hg + 0.15}]; set v1 [expr {$e - 0.06}] } else { set v0 [expr {$b + 0.06}]; set v1 [expr {$ym - $hg - 0.15}] }
+            lay::rect metal2 [expr {$xm - 0.1}] [expr {$v0 - 0.05}] [expr {$xm + 0.1}] [expr {$v1 + 0.05}]
+            lay::rect via1 [expr {$xm - 0.1}] $v0 [expr {$xm + 0.1}] $v1
+            lay::rect via2 [expr {$xm - 0.1}] $v0 [expr {$xm + 0.1}] $v1
+        }
+    }
+    # Metal3 + Metal4 straps over each device only (A upper half, BN lower half), via3 and via4 arrays up to
+    # the Metal5 planes, which join the two devices across the channel
+    foreach d [list $sa $sb] {
+        lassign [dict get $d bbox] dx0 - dx1 -
+        foreach {y0 y1} [list [expr {$ym + $hg}] $cy1 $cy0 [expr {$ym - $hg}]] {
+            lay::rect metal3 $dx0 $y0 $dx1 $y1
+            lay::rect metal4 $dx0 $y0 $dx1 $y1
+            lay::rect via3 [expr {$dx0 + 0.1}] [expr {$y0 + 0.1}] [expr {$dx1 - 0.1}] [expr {$y1 - 0.1}]
+            lay::rect via4 [expr {$dx0 + 0.1}] [expr {$y0 + 0.1}] [expr {$dx1 - 0.1}] [expr {$y1 - 0.1}]
         }
     }
     set sx0 [lindex [dict get $sa bbox] 0]; set sx1 [lindex [dict get $sb bbox] 2]
-    # Metal3 + Metal4 straps: A over the upper half, BN over the lower half, via3 and via4 arrays
-    foreach {y0 y1} [list [expr {$ym + 0.3}] $cy1 $cy0 [expr {$ym - 0.3}]] {
-        lay::rect metal3 $sx0 $y0 $sx1 $y1
-        lay::rect metal4 $sx0 $y0 $sx1 $y1
-        lay::rect via3 [expr {$sx0 + 0.1}] [expr {$y0 + 0.1}] [expr {$sx1 - 0.1}] [expr {$y1 - 0.1}]
-        lay::rect via4 [expr {$sx0 + 0.1}] [expr {$y0 + 0.1}] [expr {$sx1 - 0.1}] [expr {$y1 - 0.1}]
-    }
     if {$fault eq "msb_short" && $i == $nbits-1 && $first_msb_row < 0} {
         set first_msb_row $r
-        lay::rect metal3 $sx0 [expr {$ym - 0.35}] [expr {$sx0 + 1.0}] [expr {$ym + 0.35}]
+        lay::rect metal3 $sx0 [expr {$ym - $hg - 0.05}] [expr {$sx0 + 1.0}] [expr {$ym + $hg + 0.05}]
     }
     # Metal5 planes: A (upper) from CPb to near CNb; BN (lower) from near CPb to CNb
-    lay::rect metal5 $x_cpb1 [expr {$ym + 0.3}] [expr {[mirror_x $x_cpb1] - $m5_sp}] $ytop
-    lay::rect metal5 [expr {$x_cpb1 + $m5_sp}] $yr [mirror_x $x_cpb1] [expr {$ym - 0.3}]
+    lay::rect metal5 $x_cpb1 [expr {$ym + $hg}] [expr {[mirror_x $x_cpb1] - $mid_gap}] $ytop
+    lay::rect metal5 [expr {$x_cpb1 + $mid_gap}] $yr [mirror_x $x_cpb1] [expr {$ym - $hg}]
     # gate lines (metal1) along the top and bottom gate contact rows of both devices, across the channel
     set gts {}
     foreach d [list $sa $sb] { foreach g [dict get $d gates] { lappend gts [dict get $g m1] } }
@@ -394,10 +417,12 @@ for {set r 0} {$r < $nrows} {incr r} {
     }
     dict set top_gate_y $i $ytp
     # channel taps: Ai onto the A strap, BNi onto the BN strap (via2)
-    lay::via 2 3 $xA($i) [expr {($ym + 0.3 + $cy1)/2.0}]
-    lay::via 2 3 $xBN($i) [expr {($cy0 + $ym - 0.3)/2.0}]
-    dict set a_tap_y $i [expr {($ym + 0.3 + $cy1)/2.0}]
-    dict set bn_tap_y $i [expr {($cy0 + $ym - 0.3)/2.0}]
+    # channel taps: Ai / BNi lines up to their Metal5 plane (via2..via4 stack)
+    set ya [expr {($ym + $hg + $ytop)/2.0}]; set yb [expr {($yr + $ym - $hg)/2.0}]
+    lay::via 2 5 $xA($i) $ya
+    lay::via 2 5 $xBN($i) $yb
+    dict set a_tap_y $i $ya
+    dict set bn_tap_y $i $yb
     set yr [expr {$yr + $rp}]
 }
 set y_rows_top [expr {$yr - $row_gap}]
