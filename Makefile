@@ -12,7 +12,7 @@ REFS_SRC ?= ../shared/refs
 TOOLS    := ngspice xschem magic netgen klayout tclsh
 
 .DEFAULT_GOAL := datasheet
-.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq faults clean
+.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq postlayout-bank faults clean
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-15s %s\n", $$1, $$2}'
@@ -56,6 +56,9 @@ layout: tools ## lay out BLOCK (default seq) and sign it off: GDS, KLayout+Magic
 
 postlayout-seq: tools ## sequencer pre-charge delay before vs after layout (typ + 2 extremes; needs make layout BLOCK=seq)
 	tclsh scripts/postlayout_seq.tcl
+
+postlayout-bank: tools ## cap bank before vs after layout: Q, per-bit R, tank bench f/Vpp at typ + band extremes (~40 min; needs make layout BLOCK=bank)
+	tclsh scripts/postlayout_bank.tcl
 
 datasheet: tools venv ## the main job: run every bench of record and write docs/datasheet.md
 	tclsh scripts/make_datasheet.tcl

@@ -148,6 +148,7 @@ foreach corner $corners {
             append line [format " %10.4f %10.2f %8.1f %8s |" [expr {$b/$w*1e12}] [expr {$g*1e6}] $q ""]
             dict set Q $which,$cn,$c $q
             puts "RESULT Q_${which}_c$c $cn [format %.2f $q]"
+            puts "RESULT C_${which}_c$c $cn [format %.5f [expr {$b/$w*1e12}]]"
         }
         puts [string trimright $line " |"]
     }

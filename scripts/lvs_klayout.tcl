@@ -82,6 +82,29 @@ set zpos [string first "\nZ(" $db]
 set xref [expr {$zpos >= 0 ? [string range $db $zpos end] : ""}]
 set msgs [regexp -all -inline {M\([EWI] B\('([^']*)'\)\)} $xref]
 foreach {- m} $msgs { puts "  deck: $m" }
+# the nets the cross-reference leaves unpaired or pairs with different connections, by name on both
+# sides (the deck's own messages name only the layout side, often an unlabelled $N)
+proc lvsdb_names {db section circ} {
+    # N(id I(name)) of circuit CIRC in the J( (layout) or H( (reference) section of the lvsdb
+    set s [string first "\n$section\(" $db]
+    if {$s < 0} { return {} }
+    set b [string first "\n X($circ" $db $s]
+    if {$b < 0} { return {} }
+    set e [string first "\n X(" $db [expr {$b + 4}]]
+    set blk [string range $db $b [expr {$e < 0 ? "end" : $e}]]
+    set names [dict create]
+    foreach {- id nm} [regexp -all -inline {\n\s*N\((\d+) I\(([^)]*)\)} $blk] { dict set names $id $nm }
+    return $names
+}
+if {[regexp {\n X\((\S+) (\S+) } $xref -> lcirc rcirc]} {
+    set lnames [lvsdb_names $db J $lcirc]; set rnames [lvsdb_names $db H $rcirc]
+    proc nm {d id} { return [expr {[dict exists $d $id] ? [dict get $d $id] : "\$$id"}] }
+    foreach {- a b st} [regexp -all -inline {\sN\((\(\)|\d+) (\(\)|\d+) (\S+)\)} $xref] {
+        if {$a eq "()"} { puts "  deck: schematic net [nm $rnames $b] has no layout partner" } \
+        elseif {$b eq "()"} { puts "  deck: layout net [nm $lnames $a] has no schematic partner" } \
+        elseif {$st eq "0"} { puts "  deck: layout net [nm $lnames $a] ~ schematic net [nm $rnames $b]: connections differ" }
+    }
+}
 # unmatched entries in the cross-reference: N/D/P(() x ...) or (x () ...) with status 0/1
 set unmatched {}
 foreach kind {N D P} what {net device pin} {

@@ -65,12 +65,29 @@ foreach line [split $txt \n] {
 }
 # ---- 2. bank Q
 set qtxt [step "bank_q" tclsh [file join $root scripts bank_q.tcl] -pex $pex -out [file join $out q] -corners $qc]
-puts [join [lsearch -all -inline -not -regexp [split $qtxt \n] {^RESULT}] \n]
+puts $qtxt
 set fails 0
 proc check {name ok meas lim} {
     global fails
     puts [format "CHECK %-52s measured %-22s limit %-14s -> %s" $name $meas $lim [expr {$ok ? "PASS" : "FAIL"}]]
     if {!$ok} { incr fails }
+}
+# extracted bank: its loss term within the hand analysis's budget (section 3: 0.016 in 1/Q_t at code 15),
+# and binary weights: the capacitance each bit adds, C(2^i) - C(0), within 10 % of 2^i times the LSB's
+set budget 0.016
+set qr [dict create]
+foreach {- k c v} [regexp -all -inline -line {^RESULT\s+(\S+)\s+(\S+)\s+(\S+)$} $qtxt] { dict set qr $k,$c $v }
+foreach corner [lmap c [split [string trim $qc] " "] {join [split $c ,] _}] {
+    if {![dict exists $qr qterm_post,$corner]} { die "bank_q printed no qterm_post for $corner" }
+    set t [dict get $qr qterm_post,$corner]
+    check "$corner bank term in 1/Q_t, code 15 (post)" [expr {$t <= $budget}] [format %.4f $t] "<= $budget"
+    set c0 [dict get $qr C_post_c0,$corner]
+    set d0 [expr {[dict get $qr C_post_c1,$corner] - $c0}]
+    foreach i {1 2 3} {
+        set di [expr {[dict get $qr C_post_c[expr {1<<$i}],$corner] - $c0}]
+        set ratio [expr {$di/($d0*(1<<$i))}]
+        check "$corner bit $i weight dC/(2^i dC0) (post)" [expr {abs($ratio-1) <= 0.10}] [format %.3f $ratio] "1 +- 0.10"
+    }
 }
 # ---- 3. tank bench pre vs post
 if {[llength $points]} {
@@ -112,7 +129,9 @@ if {[llength $points]} {
     puts "== spec rows on the extracted bank (scripts/check_spec.tcl, post-layout runs only)"
     puts $ctxt
     foreach line [split $ctxt \n] {
-        if {[regexp {^\s*(band_lo|band_hi|swing)\s.*\m(PASS|FAIL)\M} $line -> row v]} { check "post-layout spec row $row" [expr {$v eq "PASS"}] [string trim $line] "spec table" }
+        if {[regexp {^\s*(band_lo|band_hi|swing)\s.*?\s(\S+) (GHz|Vpp)\s+(\S+)\s+([<>]=) (\S+)\s.*\m(PASS|FAIL)\M} $line -> row val unit corner op lim v]} {
+            check "post-layout $row (worst: $corner)" [expr {$v eq "PASS"}] "$val $unit" "$op $lim"
+        }
     }
     if {$rc && ![regexp {FAIL} $ctxt]} { die "check_spec.tcl failed: $ctxt" }
 }

@@ -43,7 +43,8 @@ served under its own name at the pinned version; no substitute package was neede
 | bias + sequencer (`blocks/bias`, `blocks/seq`) | schematics, PVT bench (135 points) and XSPICE-vs-transistor equivalence (`scripts/run_bias_benches.tcl`) |
 | clock buffer (`blocks/clkbuf`) | schematic and duty benches; **duty not met yet** (tt 47.0 %, ff 44.5 %, MC min 42.9 %): a known-open check in `make test` |
 | layout flow + sequencer layout | `scripts/lib/layout.tcl`, `scripts/signoff_block.tcl` (`make layout BLOCK=seq`: GDS, KLayout + Magic DRC, KLayout + Netgen LVS, R/C extraction), `docs/layout_flow.md`; `blocks/seq` laid out and signed off, post-layout delay in its window (`blocks/seq/README.md`, Layout) |
-| ablo_top, layout of bias, core, bank, clkbuf | not yet (issues 4 and 5); rows without a bench of record show hand estimates, marked as such |
+| cap bank layout | `blocks/bank/layout/bank_layout.tcl` (unit-cap rows, `make layout BLOCK=bank` signs off), `make postlayout-bank` (Q, per-bit R, tank bench pre vs post; `blocks/bank/README.md`, Layout) |
+| ablo_top, layout of bias, core, clkbuf | not yet (issues 4 and 5); rows without a bench of record show hand estimates, marked as such |
 
 The spiral at the design point (n 3, w 12 µm, s 5 µm, d_out 196 µm, TopMetal2 over a TopMetal1
 underpass and leads, centre tap drawn): L 2.13 nH, Q 13.3 at 27 °C and 11.3 at 85 °C, SRF 28 GHz (Y11

@@ -113,6 +113,15 @@ xschem, replace the schematic's `.subckt B … .ends` with `.include B_pex.spice
 `scripts/postlayout_seq.tcl` does this for the sequencer. Floating resistor-body nodes (only capacitors
 on them) are removed by `pex_magic.tcl` and counted: the kit's rppd model already holds that capacitance.
 
+Two Magic limits measured on the cap bank (blocks/bank/README.md, Layout) matter for RF figures:
+- extresist turns every coupling capacitor into substrate capacitance and ext2spice keeps the coupling
+  capacitor too (magic issue #550): the default netlist has 2.5x the bank's real capacitance.
+  `pex_magic.tcl -cap lumped` keeps the resistor networks but takes the capacitors from a plain
+  ext2spice of the same extraction (the default is unchanged).
+- A cap_cmim top plate is not in the resistor network (its terminal is the mimcap layer): every top
+  plate sits on its net's port node. `scripts/pex_bank_top.tcl` adds the bank's top-plate paths from the
+  geometry; another block with a MIM cap in a low-ohm path needs the same.
+
 ## CI budget
 
 Measured on 2 cores for the sequencer: `tclsh tests/run_tests.tcl layout_seq` 56 s (sign-off plus

@@ -3,16 +3,18 @@
 `xschem/bank.sch` / `bank.sym` (subckt `bank TANKP TANKN B0 B1 B2 B3 VDD VSS`; B3 = MSB, 1 = cap
 on), from docs/hand_analysis.md section 3: B = 1.447 pF, LSB Cb = 96.5 fF, switch W/Cb = 535 µm/pF.
 
-Per bit i (weight 2^i): TANKP – CPi – Ai – MSi – BNi – CNi – TANKN.
+Per bit i (weight 2^i): TANKP – CPi – Ai – MSi – BNi – CNi – TANKN. CPi has its top plate on TANKP and
+CNi on TANKN, so both bottom plates (Metal5) sit on the switch nodes, as the hand analysis's C_j assumes.
 
 | bit | CPi = CNi (2Cb) cap_cmim | MSi (nmos, L 0.13 µm) | RAi = RBi (rppd 0.5 µm wide) |
 |---|---|---|---|
-| 0 | 11.29 µm square, 193 fF | 51.6 µm, 26 fingers | 28 µm ≈ 14.6 kΩ |
-| 1 | 15.99 µm, 386 fF | 103.2 µm, 52 f | 14 µm ≈ 7.3 kΩ |
-| 2 | 22.63 µm, 772 fF | 206.4 µm, 103 f | 7 µm ≈ 3.7 kΩ |
-| 3 | 32.03 µm, 1544 fF | 412.8 µm, 206 f | 3.5 µm ≈ 1.9 kΩ |
+| 0 | 1 unit (11.29 µm square, 193 fF) | 51.6 µm, 10 fingers of 5.16 µm | 28 µm ≈ 14.6 kΩ |
+| 1 | 2 units, 386 fF | 103.2 µm, 10 f of 10.32 µm | 14 µm ≈ 7.3 kΩ |
+| 2 | 4 units, 772 fF | 206.4 µm, 20 f | 7 µm ≈ 3.7 kΩ |
+| 3 | 8 units, 1544 fF | 412.8 µm, 40 f | 3.5 µm ≈ 1.9 kΩ |
 
-CF: fixed 0.884 pF cap_cmim (24.22 µm square) TANKP–TANKN.
+C_f: 0.884 pF TANKP–TANKN as two mirrored halves, CFP (top plate TANKP) and CFN (top plate TANKN),
+11.29 × 25.92 µm each. CDP/CDN: dummy unit caps, both plates on TANKP (TANKN), no electrical effect.
 Switch-node bias: Ai and BNi go through RAi/RBi to BBi = NOT Bi (inverter MIPi 1 µm / MINi
 0.5 µm): bit on → nodes at 0 V, VGS = VDD; bit off → nodes at VDD, switch reverse-biased (low
 Coff). Never biased from EN; R ≤ 20 kΩ as the hand analysis asks, scaled 1/2^i so every bit has
@@ -23,3 +25,152 @@ the junctions (τ = 14.6 kΩ × ≈1.8 pF ≈ 26 ns on the MSB). NOT yet re-veri
 (a 300 ns comparison run did not finish on the loaded machine).
 
 Measured by blocks/core/xschem/tb_core.sch (see blocks/core/README.md).
+
+## Layout (`layout/bank_layout.tcl`)
+```
+make layout BLOCK=bank          # tclsh scripts/signoff_block.tcl -block bank: GDS, DRC x2, LVS x2, PEX -> build/bank/
+make postlayout-bank            # tclsh scripts/postlayout_bank.tcl: Q, per-bit R, tank bench pre vs post (~35 min)
+tclsh tests/run_tests.tcl layout_bank ; tclsh faults/run_faults.tcl bank_msb_short
+```
+**Schematic changes made for the layout** (all sizes are still read from `bank.sch` by the generator):
+- Every bit cap is 2^i units of the LSB cap (m = 2^i): the binary weights come from one unit (ratio
+  matching, monotonicity), and the MSB's 32.03 µm square was refused by Magic (TopMetal1 > 30 µm,
+  Slt.c). Same total C: the old 15.99/22.63/32.03 µm squares were 2.0005/3.999/8.000 units by the kit's
+  area + perimeter coefficients.
+- CNi's plates swapped (top plate on TANKN): P and N are mirror images and both bottom plates are on
+  the switch nodes.
+- Switch fingers: the old w/ng (51.6/26, 103.2/52, 206.4/103, 412.8/206) were off the 5 nm grid (the
+  generator refuses them). Now 10.32 µm fingers, 5 per 51.6 µm unit (odd: a unit device is symmetric,
+  source and drain columns swap under a mirror); the LSB is 10 × 5.16 µm (two half units in one row).
+- C_f split into the two mirrored halves above, so that each tank node carries one C_f bottom plate.
+- Dummies CDP/CDN added (the LSB row's outer slot); rppd w/l written as 0.5e-6/28e-6 (the sign-off
+  driver evaluates the rppd expression; "0.5u" does not parse there).
+
+Pre-layout effect, core tank bench `scripts/run_core_benches.tcl --short` (13 runs, 2 at once,
+3 min 5 s), old schematic → new: f within −3.1…−0.1 MHz at every point (largest: ss_typ_wcs code 0,
+2.9628 → 2.9597 GHz; tt code 0 2.9525 → 2.9495), Vpp +0.002…+0.021 V (the wider fingers lose a little
+less), band_step tt 54.04 → 53.74 MHz. Band unchanged; all five rows pass as before.
+
+**Floorplan.** 101.22 × 161.85 µm (0.01638 mm²); origin at the lower-left outer corner of the p+
+ring; centre line x = 50.61 µm. The N half is the mirror image of the P half.
+- 8 unit rows (pitch 13.29 µm), LSB at the bottom: bits 0 1 2 2 3 3 3 3. Each row, from the left:
+  CPa | TANKP street | CPb | tap | SWa | channel | SWb | tap | CNb | TANKN street | CNa. A row is one
+  pair of identical branches: CPa+CPb bottom plates are one Metal5 plane that runs on over the upper
+  half of both switches (Ai), the CN plane over their lower half (BNi). Inside each switch device
+  (the kit nmos, 5 fingers of 10.32 µm, metal1-only columns) Metal3+Metal4 straps and via1…via4 arrays
+  join every A column in the upper half and every BN column in the lower half: the tank current goes
+  through arrays spread over the device, never one cut. Rotating a row by 180° about its centre maps
+  P onto N exactly (caps, bridges, straps); the caps and streets are also mirror images.
+- The LSB row: CP0/CN0 in the inner slot, the dummies in the outer slot, its switch as two half units,
+  so that it looks like every other row.
+- TANKP/TANKN: one TopMetal1 street (14 µm) per half between the cap columns, from the LSB row to the
+  top edge. Every top plate reaches its street through a TopMetal2 bridge with TopVia2 arrays (15 cuts
+  on the plate, 35 on the street shared by the row's two caps; 36/84 for C_f). Magic's MIM.e forbids
+  TopMetal1 leaving a plate, hence the bridges — the only TopMetal2 in the block.
+- C_f rows (top, nearest the pins): CFP in the outer P column, CFN in the outer N column, each bottom
+  plate on a Metal5 tab under both streets to the opposite street (TopVia1 array): CFP's tab over the
+  upper half, CFN's over the lower half.
+- Channel: Metal2 lines Ai (left), Bi (centre), BNi (right) from the bias band to each bit's rows; Ai
+  and BNi via2…via4 onto the row's plane, Bi via1 onto the gate lines (top and bottom contact rows).
+- Taps: a p+ tap stripe beside each switch column, from the bottom to the top side of the guard ring;
+  a 0.6 µm p+ guard ring (VSS) around the block; the rppd guard rings tied to the tap stripes.
+- Bottom: bias band above the VDD rail (RAi left of the P tap, RBi mirrored; rppd in odd segment counts,
+  28 µm = 5 × 5.6, 14 µm = 5 × 2.8), inverters bottom left (MINi on the ring, input tracks, MIPi in an
+  n-well ring whose top side is the VDD rail).
+
+**Pins** (`make layout BLOCK=bank` prints them):
+| pin | layer | box (µm) |
+|---|---|---|
+| TANKP | TopMetal1 | (14.93, 159.85)–(28.93, 161.85), top edge, 14 µm wide |
+| TANKN | TopMetal1 | (72.29, 159.85)–(86.29, 161.85), top edge (mirror of TANKP about x = 50.61) |
+| B0 / B1 / B2 / B3 | Metal3 | left edge x 0–0.6, y centres 4.93 / 4.33 / 3.73 / 3.13 |
+| VDD | Metal2 rail | y 9.11–9.71, full width |
+| VSS | Metal2 rail | y 0–0.6, full width (over the ring) |
+
+**Sign-off** (`signoff_block.tcl`, design as committed; step times under `taskset -c 0,1`):
+| check | result | s |
+|---|---|---|
+| KLayout full deck (no density), GDS | 0 violations (862 rules) | 66.7 |
+| Magic drc(full), Magic database | 0 errors | 3.7 |
+| KLayout LVS (deep) | netlists match (34 caps → 12, 84 fingers → 8 nmos, 24 rppd segments → 8) | 18.5 |
+| Netgen | Circuits match uniquely, no property error | 13.0 |
+| Magic PEX | build/bank/pex/bank_pex.spice, .subckt bank with the schematic's pins | 9.3 |
+| total | PASS | 71.9 |
+
+**Extraction used for simulation.** Two Magic problems, measured on this block, make the sign-off
+netlist (`pex_magic.tcl` default) unfit for an RF figure; `scripts/postlayout_bank.tcl` extracts again:
+1. extresist turns every coupling capacitor into substrate capacitance on both nets and ext2spice keeps
+   the coupling capacitor too (magic issue #550): 1824 fF in total against 725 fF without extresist;
+   the MSB's switch node to substrate 189 fF against 34 fF, TANKP 154 fF against 31 fF. New option
+   `pex_magic.tcl -cap lumped`: the resistor networks of extresist, every capacitor from a plain ext2spice
+   of the same extraction (the price: a net's capacitance sits on one node of its network).
+2. extresist cannot reach a MIM top plate (the cap_cmim terminal is the mimcap layer, which has no
+   resistance class): all 34 top plates land on the pin node with no resistance, and its mesh of the wide
+   streets is coarse (6 µm-street version: a 0.12 Ω resistor from y = 50 µm straight to the pin at
+   y = 160 µm, where the strip itself is 0.33 Ω). `scripts/pex_bank_top.tcl`
+   adds that path from the drawn geometry, with Magic's own typical values (TopMetal1 18 mΩ/□, TopMetal2
+   11 mΩ/□, TopVia2 1.1 Ω/cut): a ladder along each street, each bridge's cut count read from the GDS.
+   Per unit cap: 0.073 Ω plate-side vias, 0.031 Ω street-side (shared), 0.012 Ω TopMetal2, 0.006 Ω plate;
+   street top bridge to pin 0.018 Ω.
+The switch side is extresist's: fingers to cap bottom plates 0.258 / 0.160 / 0.080 / 0.040 Ω per node
+for bits 0…3 (DC, equal injection); on-resistance + wiring at DC 12.57 / 6.11 / 3.05 / 1.53 Ω (tt).
+
+**Bank at 2.4 GHz** (`scripts/bank_q.tcl`, extracted = bank_pex_top.spice; ±0.5 V differential, tank
+nodes at VDD). Per-bit R_i = (G(2^i) − G(0))/(ω·Cb_i)² with the bias resistors replaced by 1 H (same
+DC bias, no loss): the series R each bit's on-branch adds, including its share of the street.
+| | tt 27 °C pre | tt post | ss/wcs/wcs 85 °C pre | ss post |
+|---|---|---|---|---|
+| bit 0 R (Cb 96.5 fF) | 12.12 Ω | 15.07 Ω | 14.13 Ω | 17.09 Ω |
+| bit 1 R | 5.82 Ω | 7.81 Ω | 6.78 Ω | 8.79 Ω |
+| bit 2 R | 2.91 Ω | 3.87 Ω | 3.39 Ω | 4.36 Ω |
+| bit 3 R (Cb 772 fF) | 1.455 Ω | 1.865 Ω | 1.695 Ω | 2.110 Ω |
+| Q of each bit's branch | | 44.0–46.1 | | 35.6–37.0 |
+| C / Q code 0 | 1.057 pF / 40.6 | 1.299 pF / 65.4 | 1.149 pF / 47.6 | 1.397 pF / 73.1 |
+| C / Q code 15 | 2.331 pF / 93.6 | 2.422 pF / 69.8 | 2.562 pF / 73.2 | 2.654 pF / 56.6 |
+| bank term in 1/Q_t, code 15 (budget 0.016) | 0.0090 | **0.0122** | 0.0117 | **0.0152** |
+The term is G/(ω C_tot), C_tot = C_bank + C_par 0.43 pF (hand analysis, upper end). The layout adds
+0.0032…0.0035, about 3/4 of it in the TopMetal1 streets (the whole bank current flows up them): with
+6 µm streets the ss figure was 0.0184 (over budget), 10 µm 0.0161, 14 µm 0.0152. Code 0's low Q before
+layout is the bias resistors (off bits: the switch nodes swing across RAi/RBi, 1.9 kΩ on the MSB); the
+parasitic capacitance on the switch nodes lowers that swing after layout, hence the higher post Q.
+
+**Tank bench before and after layout** (`scripts/postlayout_bank.tcl`: the core tank bench with the
+extracted bank instead of bank.sch; 8 runs each, KLU for the extracted runs, 2 at once: pre 126 s, post
+1880 s):
+| corner | code | f pre → post (GHz) | shift | Vpp pre → post (V) |
+|---|---|---|---|---|
+| tt_typ_typ_1.20V_27C | 0 | 2.9495 → 2.7214 | −228 MHz (−7.7 %) | 1.693 → 1.620 |
+| tt_typ_typ_1.20V_27C | 15 | 2.1368 → 2.1000 | −37 MHz (−1.7 %) | 1.188 → 1.108 |
+| ss_wcs_wcs_1.08V_85C_L1.05 | 0 | 2.7980 → 2.5880 | −210 MHz | 1.563 → 1.461 |
+| ss_wcs_wcs_1.08V_85C_L1.05 | 15 | 1.9994 → 1.9669 | −33 MHz | 0.872 → 0.808 |
+| ff_bcs_bcs_1.32V_-40C_L0.95 | 0 | 3.1108 → 2.8624 | −248 MHz | 1.827 → 1.787 |
+| ff_bcs_bcs_1.32V_-40C_L0.95 | 15 | 2.2857 → 2.2451 | −41 MHz | 1.540 → 1.465 |
+| ss_typ_wcs_1.08V_85C | 0 | 2.9597 → 2.7301 | −230 MHz | 1.575 → 1.473 |
+| ss_typ_wcs_1.08V_85C | 15 | 2.1377 → 2.1000 | −38 MHz | 0.915 → 0.847 |
+Spec rows on the post-layout runs (scripts/check_spec.tcl): band_lo 2.2451 GHz ≤ 2.30 (ff_bcs, margin
+55 MHz, was 14), band_hi 2.588 GHz ≥ 2.55 (ss_wcs L1.05, margin 38 MHz, was 248), swing 0.808 Vpp ≥ 0.6
+(ss_wcs L1.05 code 15). The band moves down and narrows: the top by 7–8 %, the bottom by 1.7 %. The
+cause is capacitance on the switch nodes, which adds to every off bit: A3–BN3 85 fF (source–drain
+metal1 columns of the fingers, 10.5 fF per unit), A3/BN3 to substrate 34/33 fF, A3–TANKP 49 fF (the
+merged bottom plates under the 14 µm street), the tank nodes 31/33 fF to substrate and 32 fF to each
+other (C_f tabs under the streets). Drawing the columns without Metal2 (the kit generator puts Metal2
+on every column) and the straps over the devices only took A3–BN3 from 181 fF to 85 fF and the
+capacitance the layout adds at code 0 from +0.325 to +0.242 pF (tt, bank_q).
+
+**Planted fault** `faults/bank_msb_short` (LAYOUT_FAULT=msb_short): a Metal3 bridge across the middle of
+the first MSB row's left switch shorts A3 to BN3. Caught by LVS in 20 s: "schematic net BN3 has no
+layout partner", "layout net $44 ~ schematic net A3: connections differ" (KLayout cross-reference,
+printed by scripts/lvs_klayout.tcl); Netgen: rppd 8 vs 7 (RA3 ∥ RB3).
+
+**Test** `tests/test_layout_bank.tcl`: sign-off (7 steps, DRC 0, pin positions and layers, extracted pin
+order) + the short post-layout check (pex lumped + top path + bank_q at tt and ss/85 C: bank term ≤ 0.016,
+bit weights within 10 % of binary) + an unknown fault name refused. 21 checks, 63.6 s under
+`taskset -c 0,1`. The fault adds 20 s to test_faults. The transient pre/post (~35 min) is not in CI.
+
+**Open / fragile.**
+- band_hi keeps 38 MHz after layout at ss/wcs/85 C/L+5 %: the switch-node capacitance is the lever
+  (fewer source–drain facing columns, e.g. a different finger count) or C_f can be lowered at top level
+  now that band_lo has 55 MHz; band_step was not re-measured after layout (the range narrows, steps shrink).
+- The RF figures depend on the two extraction work-arounds above; the top-plate path is computed, not
+  extracted (rectangles and cut counts, kit sheet values); the substrate is Magic's 2-D sheet.
+- An extracted-bank transient run takes 4–8 min (5600 resistors), hence not in CI.
