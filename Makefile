@@ -12,7 +12,7 @@ REFS_SRC ?= ../shared/refs
 TOOLS    := ngspice xschem magic netgen klayout tclsh
 
 .DEFAULT_GOAL := datasheet
-.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq postlayout-bias mc-bias faults clean
+.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq postlayout-bias mc-bias postlayout-bank faults clean
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-15s %s\n", $$1, $$2}'
@@ -62,6 +62,9 @@ postlayout-bias: tools ## bias I_tail/IBIAS_OUT/settle/off current before vs aft
 
 mc-bias: tools ## bias mismatch Monte Carlo on the schematic, 5 seeds at typ and the 85 C window ends
 	tclsh scripts/mc_bias.tcl
+
+postlayout-bank: tools ## cap bank before vs after layout: Q, per-bit R, tank bench f/Vpp at typ + band extremes (~40 min; needs make layout BLOCK=bank)
+	tclsh scripts/postlayout_bank.tcl
 
 datasheet: tools venv ## the main job: run every bench of record and write docs/datasheet.md
 	tclsh scripts/make_datasheet.tcl
