@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # scripts/pex_magic.tcl — Magic R/C extraction of one block's GDS into a post-layout netlist; generic.
 # Run: tclsh scripts/pex_magic.tcl -gds FILE.gds -topcell CELL -pins "P1 P2 ..." -out FILE.spice [-run_dir DIR]
-#        [-rc 1|0] [-rmin OHM] [-merge rows|all|none] [-rtol T] [-rskip "NET ..."]
+#        [-rc 1|0] [-rmin OHM] [-merge rows|fingers|all|none] [-rtol T] [-rskip "NET ..."] [-mim 1|0]
 #   -rc 1 (default): R and C. Each net as a resistor network (extresist) with its capacitance to substrate
 #          spread over the network's nodes, plus coupling capacitors between nets (lumped on the nets'
 #          main nodes). -rc 0: C only, one node per net (no extresist). Both give the same capacitance on
@@ -12,8 +12,19 @@
 #          ng = finger count, w = total, ad/as/pd/ps = the drawn geometry (sums of Magic's per-finger
 #          values); all: rows on the same four nodes are one device too (C only: all rows of a schematic
 #          device -> the schematic's form; faster, the kit's per-device fringe C then counted once);
-#          none: Magic's one device per finger (ng = 1, pessimistic with the kit's models).
+#          none: Magic's one device per finger (ng = 1, pessimistic with the kit's models);
+#          fingers: every finger its own instance on its own R nodes, written as 1/nf of its row's device
+#          (w = row width, ng = nf, m = 1/nf, ad/as/pd/ps = nf x its own): the row's C as with rows, and
+#          the resistor network feeds each finger (rows puts the whole row on its middle finger's nodes, all
+#          its current through the straps to that finger); one instance per finger (slower). For low-ohm
+#          paths (the bank's switches), docs/pex.md.
 #   -rtol  extresist tolerance (default 10); -rskip nets left without R (extresist ignore), default none.
+#   -mim 1 (default; -rc 1 only): the tank-side path of every cap_cmim top plate (plate, TopVia2, TopMetal2
+#          bridge, TopVia2, the TopMetal1 it lands on, to the pin or the TopVia1 below) is COMPUTED from the
+#          drawn geometry and the kit's sheet/via resistances and put between each cap's top terminal and
+#          its net (scripts/lib/pex_mim.tcl): Magic cannot extract it (the mimcap layer has no resistance
+#          class; extresist ties every top plate to its net's port node). -mim 0: as Magic writes it.
+#          docs/pex.md, "MIM top plates".
 #   -pins: the schematic's pin order; the netlist's .subckt must be CELL with exactly these pins in this
 #          order (the generator numbers its ports so), else the script fails naming both lists.
 #   (default run_dir build/pex/CELL)
@@ -32,8 +43,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 proc fail {msg} { puts stderr "pex_magic: ERROR: $msg"; exit 1 }
 source [file join [file dirname [info script]] lib signoff.tcl]
-set usage "usage: pex_magic.tcl -gds FILE.gds -topcell CELL -pins \"P1 P2 ...\" -out FILE.spice \[-run_dir DIR\] \[-rc 1|0\] \[-rtol T\] \[-merge all|rows|none\] \[-rmin OHM\] \[-rskip \"NET ...\"\]"
-set opt [dict create -gds "" -topcell "" -pins "" -out "" -run_dir "" -rc 1 -rtol 10 -merge rows -rmin 1 -rskip ""]
+set usage "usage: pex_magic.tcl -gds FILE.gds -topcell CELL -pins \"P1 P2 ...\" -out FILE.spice \[-run_dir DIR\] \[-rc 1|0\] \[-rtol T\] \[-merge rows|fingers|all|none\] \[-rmin OHM\] \[-rskip \"NET ...\"\] \[-mim 1|0\]"
+set opt [dict create -gds "" -topcell "" -pins "" -out "" -run_dir "" -rc 1 -rtol 10 -merge rows -rmin 1 -rskip "" -mim 1]
 foreach {k v} $argv {
     if {![dict exists $opt $k] || ($v eq "" && $k ne "-rskip")} { fail $usage }
     dict set opt $k $v
@@ -43,7 +54,8 @@ if {${-gds} eq "" || ${-topcell} eq "" || ${-pins} eq "" || ${-out} eq ""} { fai
 if {${-rc} ni {0 1}} { fail "-rc must be 1 (R and C) or 0 (C only), got '${-rc}'" }
 if {![string is double -strict ${-rtol}] || ${-rtol} <= 0} { fail "-rtol must be a number > 0 (extresist tolerance), got '${-rtol}'" }
 if {![string is double -strict ${-rmin}] || ${-rmin} < 0} { fail "-rmin must be a resistance >= 0 ohm, got '${-rmin}'" }
-if {${-merge} ni {all rows none}} { fail "-merge must be all, rows or none (see the header), got '${-merge}'" }
+if {${-mim} ni {0 1}} { fail "-mim must be 1 (computed MIM top-plate paths) or 0, got '${-mim}'" }
+if {${-merge} ni {all rows fingers none}} { fail "-merge must be rows, fingers, all or none (see the header), got '${-merge}'" }
 set gds [file normalize ${-gds}]; set top ${-topcell}; set out [file normalize ${-out}]
 if {![file readable $gds]} { fail "cannot read '$gds'" }
 file delete -force $out
@@ -61,7 +73,10 @@ set rc_cmds [expr {${-rc} ? {
     puts "PEX_RESTORED zeroed=[pexfix::ext_restore {@TOP@_flat.ext} {@TOP@_flat.res.ext}]"
     ext2spice lvs
     ext2spice cthresh 0
-    ext2spice extresist on} : {
+    ext2spice extresist on
+    # the flattened geometry, for the computed MIM top-plate paths (pex_mim.tcl): rectangles, not polygons
+    gds merge false
+    gds write {@TOP@_flat_geom.gds}} : {
     ext2spice lvs
     ext2spice cthresh 0}}]
 puts $f [string map [list @GDS@ $gds @TOP@ $top @FIX@ [file join $root scripts lib pex_fix.tcl] @TOL@ ${-rtol} @SKIP@ [list {*}${-rskip}]] [string map [list @RC@ $rc_cmds] {
@@ -94,12 +109,24 @@ set after [string range $txt [expr {[string first $pl $txt] + [string length $pl
 while {[regexp {^\n\+([^\n]*)(.*)$} $after -> more after]} { lappend pins {*}[regexp -all -inline {\S+} $more] }
 if {$pins ne ${-pins}} { fail "extracted pins {$pins} differ from the schematic's {${-pins}} (order matters)" }
 regsub -line -nocase "^\\.subckt\\s+${top}_flat\\s" $txt ".subckt $top " txt
-# fingers back into multi-finger devices (docs/pex.md)
+# cap_cmim top-plate paths, computed from the geometry (docs/pex.md, "MIM top plates")
 source [file join $root scripts lib pex_fix.tcl]
+source [file join $root scripts lib pex_mim.tcl]
+set mim_report {}; set nmimcap 0; set nmimr 0
+if {${-rc} && ${-mim} && [regexp -line {^X\S+\s+\S+\s+\S+\s+cap_cmim\s} $txt]} {
+    set tech [signoff::kit_file "Magic extraction deck" magic ihp-sg13g2-extract.tech]
+    if {[catch {pexmim::top_paths $txt [file join $run_dir ${top}_flat_geom.gds] ${top}_flat \
+            [file join $run_dir ${top}_flat.ext] [file join $run_dir ${top}_flat.res.ext] $pins [pexmim::kit_values $tech]} r]} {
+        fail "MIM top-plate paths: $r"
+    }
+    lassign $r txt mim_report nmimcap nmimr
+}
+# fingers back into multi-finger devices (docs/pex.md)
 set nfing 0; set nmos 0; set nrows 0
 if {${-merge} ne "none"} {
     if {[catch {pexfix::merge_fingers $txt [file join $run_dir ${top}_flat.ext] \
-            [expr {${-rc} ? [file join $run_dir ${top}_flat.res.ext] : ""}] [expr {${-merge} eq "all"}]} r]} { fail "finger merge: $r" }
+            [expr {${-rc} ? [file join $run_dir ${top}_flat.res.ext] : ""}] [expr {${-merge} eq "all"}] \
+            [expr {${-merge} eq "fingers"}]} r]} { fail "finger merge: $r" }
     lassign $r txt nfing nmos nrows
 }
 # resistors below -rmin shorted (simulation speed, docs/pex.md)
@@ -190,13 +217,18 @@ set cnet_tol 0.01   ;# 1 %: rounding of the written values; a double count of co
 if {$worst > $cnet_tol} { fail [format "net capacitance differs from the .ext by %.1f %% on %s (limit %.0f %%)" [expr {$worst*100}] $worst_net [expr {$cnet_tol*100}]] }
 file mkdir [file dirname $out]
 set f [open $out w]
-puts $f "* $top post-layout netlist ([expr {${-rc} ? "R and C, -rmin ${-rmin} ohm" : "C only"}], -merge ${-merge}), Magic extraction of $gds by scripts/pex_magic.tcl"
+puts $f "* $top post-layout netlist ([expr {${-rc} ? "R and C, -rmin ${-rmin} ohm, MIM top paths [expr {${-mim} ? "computed" : "off"}]" : "C only"}], -merge ${-merge}), Magic extraction of $gds by scripts/pex_magic.tcl"
 puts -nonewline $f $txt
 close $f
 puts "pex_magic: $gds cell $top -> $out, $dt s"
+if {$nmimcap} {
+    puts [format "  cap_cmim top-plate paths (computed, pex_mim.tcl): %d caps, %d resistors%s" $nmimcap $nmimr \
+        [expr {${-rmin} > 0 ? " (then subject to -rmin ${-rmin})" : ""}]]
+    foreach l $mim_report { puts "    $l" }
+}
 if {$nmerged} { puts [format "  resistors below %s ohm shorted: %d -> %d resistors, %d nodes merged" ${-rmin} $nr_magic $nr $nmerged] }
 puts [format "  net C vs .ext: worst %.2f %% %s (limit %.0f %%)" [expr {$worst*100}] $worst_net [expr {$cnet_tol*100}]]
-if {${-merge} ne "none"} { puts [format "  MOS: %d fingers written as %d devices (%d multi-finger rows)" $nfing $nmos $nrows] }
+if {${-merge} ne "none"} { puts [format "  MOS: %d fingers written as %d %s (%d multi-finger rows)" $nfing $nmos [expr {${-merge} eq "fingers" ? "instances, 1/nf of their row each" : "devices"}] $nrows] }
 puts [format "  devices = %d, resistors = %d, capacitors = %d, total C = %.1f fF" $nx $nr $nc [expr {$ctot*1e15}]]
 if {$ndrop} { puts [format "  removed %d capacitors (%.1f fF) on %d floating resistor-body nodes (in the rppd model already)" $ndrop [expr {$cdrop*1e15}] [llength $floating]] }
 puts "  .subckt $top $pins"

@@ -10,7 +10,13 @@
 #    - -rc 1 and -rc 0 give the same total C on every net and the same C to substrate (the double count of
 #      coupling C that extresist used to add to ground) within 1 %, and -rc 1 has resistors.
 # 2. The same agreement on the sequencer and the core (their generators, -rc 1 vs -rc 0), 2 %.
-# 3. Bad options are refused with a message naming them, and no netlist is written.
+# 3. The MIM top-plate path (tests/fixtures/pex_mim_layout.tcl: one cap_cmim, a TopVia2/TopMetal2 bridge, a
+#    TopMetal1 strip to the pin T): the resistance pex_magic puts between the cap's top terminal and T equals
+#    the drawn figures by hand (2 TopVia2 + bridge + strip, with the kit's values read here) plus a plate
+#    term between 0 and rho6 L/(3W); with -mim 0 the top terminal is T itself (Magic's own, the reason).
+# 4. -merge fingers: 10 instances of w = 20 um, ng = 10, m = 0.1 whose m-weighted drain area is the drawn
+#    3.8 pum2; C only, its drain current and 2.4 GHz drain admittance equal -merge rows' (ngspice).
+# 5. Bad options are refused with a message naming them, and no netlist is written.
 set TP_OUT [file join $::t::root build test_pex]
 file delete -force $TP_OUT
 file mkdir $TP_OUT
@@ -122,10 +128,100 @@ foreach {blk pins sub} {seq {VDD VSS EN EN_B EN_TAIL} VSS core {TANKP TANKN VDD 
     }} $blk $pins $sub]
 }
 
-# ---- 3. bad input
+# ---- 3. MIM top-plate path (pex_mim.tcl): computed from the geometry, against the same figures by hand
+set fxm [file join $::t::root tests fixtures pex_mim_layout.tcl]
+lassign [run_cmd tclsh [file join $::t::root scripts gen_layout.tcl] -block pexmim -gen $fxm -out [file join $TP_OUT pexmim.gds]] ::tp_mrc ::tp_mlog
+foreach mim {1 0} {
+    if {$::tp_mrc == 0} {
+        set ::tp_mim($mim) [tp_pex [file join $TP_OUT pexmim.gds] pexmim "T B S" [file join $TP_OUT pexmim_mim$mim.spice] -rmin 0 -mim $mim]
+    }
+}
+# series resistance between two nodes along the netlist's resistors (the computed path is a chain)
+proc tp_path_r {file from to} {
+    set adj [dict create]
+    foreach l [split [tp_read $file] \n] {
+        if {![regexp {^[Rr]\S*\s+(\S+)\s+(\S+)\s+(\S+)} $l -> a b v]} continue
+        dict lappend adj $a [list $b [tp_si $v]]; dict lappend adj $b [list $a [tp_si $v]]
+    }
+    set seen [dict create $from 0.0]; set todo [list $from]
+    while {[llength $todo]} {
+        set n [lindex $todo 0]; set todo [lrange $todo 1 end]
+        if {![dict exists $adj $n]} continue
+        foreach e [dict get $adj $n] {
+            lassign $e m r
+            if {[dict exists $seen $m]} continue
+            dict set seen $m [expr {[dict get $seen $n] + $r}]; lappend todo $m
+        }
+    }
+    if {![dict exists $seen $to]} { error "no resistor path from $from to $to in $file" }
+    return [dict get $seen $to]
+}
+check pex_mim_top_path_vs_geometry {
+    if {$::tp_mrc != 0} { error "fixture generation failed:\n$::tp_mlog" }
+    if {![regexp {pexmim: geom plate (\S+) (\S+) (\S+) (\S+) strip (\S+) (\S+) (\S+) (\S+) bridge_y (\S+) xs (\S+) xc (\S+) pin_y (\S+)} $::tp_mlog \
+            -> px0 py0 px1 py1 sx0 sy0 sx1 sy1 yb xs xc ypin]} { error "no geometry line from the fixture" }
+    set tech [tp_read [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2-extract.tech]]
+    regexp -line {^\s*resist\s+\(allm6\)/metal6\s+(\d+)} $tech -> r6
+    regexp -line {^\s*resist\s+\(allm7\)/metal7\s+(\d+)} $tech -> r7
+    regexp -line {^\s*contact\s+via6\s+(\d+)} $tech -> rv
+    set r6 [expr {$r6/1000.0}]; set r7 [expr {$r7/1000.0}]; set rv [expr {$rv/1000.0}]
+    # one TopVia2 each end, the 2 um TopMetal2 bridge, the strip from the bridge up to the pin label
+    set hand [expr {2*$rv + $r7*($xc-$xs)/2.0 + $r6*($ypin-$yb)/($sx1-$sx0)}]
+    # the plate term: >= 0 and below a feed at one edge draining the whole plate, rho6 L/(3 W)
+    set plate_max [expr {$r6*($px1-$px0)/(3.0*($py1-$py0))}]
+    set t [tp_read [file join $::TP_OUT pexmim_mim1.spice]]
+    if {![regexp -line {^X\S+\s+(\S+)\s+\S+\s+cap_cmim\s} $t -> top]} { error "no cap_cmim line" }
+    if {$top eq "T"} { error "the cap's top terminal is still on the port node T" }
+    set r [tp_path_r [file join $::TP_OUT pexmim_mim1.spice] $top T]
+    puts [format "   cap top -> pin T: %.4f ohm; hand 2 x %.2f (TopVia2) + %.4f (TopMetal2) + %.4f (TopMetal1 strip) = %.4f ohm, plus a plate term 0..%.4f" \
+        $r $rv [expr {$r7*($xc-$xs)/2.0}] [expr {$r6*($ypin-$yb)/($sx1-$sx0)}] $hand $plate_max]
+    if {$r < $hand*(1-1e-4) || $r > ($hand + $plate_max)*(1+1e-4)} { error [format "path %.5f ohm outside %.5f..%.5f" $r $hand [expr {$hand+$plate_max}]] }
+}
+check pex_mim_magic_puts_top_on_port_node {
+    # why the computed path exists: without it the cap's top terminal is the port node itself, no R
+    if {$::tp_mrc != 0} { error "fixture generation failed" }
+    set t [tp_read [file join $::TP_OUT pexmim_mim0.spice]]
+    if {![regexp -line {^X\S+\s+(\S+)\s+\S+\s+cap_cmim\s} $t -> top]} { error "no cap_cmim line" }
+    assert_eq $top T "-mim 0: the cap's top node (Magic's own)"
+    foreach mim {0 1} { lassign [tp_netc [file join $::TP_OUT pexmim_mim$mim.spice] S] tot($mim) }
+    assert_close [dict get $tot(1) T] [dict get $tot(0) T] 1e-6 "net T capacitance, -mim 1 vs -mim 0 (fF)"
+}
+
+# ---- 4. -merge fingers: every finger its own instance, 1/nf of its row; C only it equals rows exactly
+check pex_min_fingers_equal_rows {
+    set gds [file join $::TP_OUT pexmin_30.gds]
+    foreach {rc mg} {0 rows 0 fingers 1 fingers} { tp_pex $gds pexmin "D G S B" [file join $::TP_OUT pexmin_rc${rc}_$mg.spice] -rc $rc -merge $mg }
+    set t [tp_read [file join $::TP_OUT pexmin_rc1_fingers.spice]]
+    set mos [regexp -all -inline -line {^X\S*\s+.*sg13_lv_nmos.*$} $t]
+    if {[llength $mos] != 10} { error "-rc 1 -merge fingers: [llength $mos] MOS lines, expected 10" }
+    set sad 0.0
+    foreach l $mos {
+        foreach k {w ng m ad as} { if {![regexp "\\s$k=(\\S+)" $l -> P($k)]} { error "no $k= in '$l'" } }
+        assert_eq $P(ng) 10 "ng"; assert_close [tp_si $P(w)] 20e-6 1e-6 "w (the row's)"; assert_close $P(m) 0.1 1e-9 "m"
+        lassign $l - n1 - n2
+        regsub {\.[tn]\d+$} $n1 {} n1; regsub {\.[tn]\d+$} $n2 {} n2
+        if {$n1 eq "D"} { set sad [expr {$sad + $P(m)*[tp_si $P(ad)]}] } elseif {$n2 eq "D"} { set sad [expr {$sad + $P(m)*[tp_si $P(as)]}] }
+    }
+    assert_close $sad 3.8e-12 0.001 "sum of m x drain area (the drawn 3.8 pum2)"
+    # C only: the rows and fingers netlists give the same drain current and the same drain admittance
+    foreach mg {rows fingers} {
+        set d [file join $::TP_OUT fing_$mg]; file delete -force $d; file mkdir $d
+        source [file join $::t::root scripts lib spiceinit.tcl]; spiceinit::write $d
+        set f [open [file join $d deck.spice] w]
+        puts $f "* rows vs fingers\n.lib cornerMOSlv.lib mos_tt\n.include [file join $::TP_OUT pexmin_rc0_$mg.spice]\nX1 d g 0 0 pexmin\nVD d 0 dc 0.6 ac 1\nVG g 0 0.6\n.control\nop\necho RESULT id \$&i(vd)\nac lin 1 2.4e9 2.4e9\nlet yr = real(i(vd))\nlet yi = imag(i(vd))\necho RESULT yr \$&yr\necho RESULT yi \$&yi\n.endc\n.end"
+        close $f
+        lassign [run_cmd sh -c "cd '$d' && timeout 120 ngspice -b deck.spice"] rc out
+        foreach k {id yr yi} { if {![regexp -line "^RESULT $k (\\S+)" $out -> v($mg,$k)]} { error "$mg: no $k (ngspice exit $rc)\n$out" } }
+    }
+    puts [format "   Id rows %.6g A, fingers %.6g A; Y(2.4 GHz) rows %.6g%+.6gj, fingers %.6g%+.6gj S" \
+        $v(rows,id) $v(fingers,id) $v(rows,yr) $v(rows,yi) $v(fingers,yr) $v(fingers,yi)]
+    foreach k {id yr yi} { assert_close $v(fingers,$k) $v(rows,$k) 1e-6 "$k, fingers vs rows (C only)" }
+}
+
+# ---- 5. bad input
 check pex_bad_options_refused {
     set gds [file join $::TP_OUT pexmin_30.gds]
-    foreach {opt val what} {-rmin -1 "-rmin must be a resistance" -merge some "-merge must be all, rows or none" -rc 2 "-rc must be 1"} {
+    foreach {opt val what} {-rmin -1 "-rmin must be a resistance" -merge some "-merge must be rows, fingers, all or none" -rc 2 "-rc must be 1" -mim 2 "-mim must be 1"} {
         set out [file join $::TP_OUT bad.spice]
         lassign [run_cmd tclsh [file join $::t::root scripts pex_magic.tcl] -gds $gds -topcell pexmin -pins "D G S B" -out $out $opt $val] rc log
         if {$rc == 0} { error "pex_magic accepted $opt $val" }

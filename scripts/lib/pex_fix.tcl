@@ -89,8 +89,15 @@ proc pexfix::_devices {file} {
 proc pexfix::_find {i} { upvar 1 par par; while {$par($i) != $i} { set i $par($i) }; return $i }
 proc pexfix::_fmt {v unit} { return [format "%.6g%s" $v $unit] }
 
-# PARALLEL 1: rows on the same four nodes are one device too. Returns {TEXT NFINGERS NDEVICES NROWS}. TEXT: the ext2spice netlist with every MOS line replaced.
-proc pexfix::merge_fingers {text ext {resext ""} {parallel 1}} {
+# PARALLEL 1: rows on the same four nodes are one device too. SPLIT 1 (-merge fingers): every finger stays
+# its own instance on its own terminal nodes, written as its row's device scaled down: w = nf x w_finger,
+# ng = nf, m = 1/nf, ad/as/pd/ps = nf x the finger's own (PSP scales every current and charge by m, so
+# each instance is exactly 1/nf of the merged row: the kit's per-device fringe C counted once per row,
+# the drawn junctions, and the resistor network feeding every finger; nf instances to evaluate). With
+# R, the merged form instead puts the whole row on its middle finger's nodes: all the row's current
+# through the straps to that finger (measured on the bank's switches: +0.14 ohm on the MSB, docs/pex.md).
+# Returns {TEXT NFINGERS NDEVICES NROWS}. TEXT: the ext2spice netlist with every MOS line replaced.
+proc pexfix::merge_fingers {text ext {resext ""} {parallel 1} {split 0}} {
     set et [_read $ext]
     if {![regexp -line {^scale \S+ \S+ (\S+)} $et -> lam]} { error "pexfix: no scale line in $ext" }
     set u [expr {$lam * 0.01}]             ;# um per internal unit (1 lambda = 10 nm in the kit's tech)
@@ -187,6 +194,25 @@ proc pexfix::merge_fingers {text ext {resext ""} {parallel 1}} {
             nd [dict get $mid ndrn] ng [dict get $mid ngate] ns [dict get $mid nsrc] nb [dict get $mid nsub] \
             ad $ad pd $pd as $as ps $ps nf [llength $idx]]
     }
+    if {$split} {
+        # every finger on its own nodes, as 1/nf of its row's device (see the header)
+        set lines {}; set k 0; set nrows 0
+        dict for {g idx} $groups {
+            set nf [llength $idx]
+            if {$nf > 1} { incr nrows }
+            foreach i $idx {
+                set r [lindex $recs $i]
+                set line [list X$k [dict get $r ndrn] [dict get $r ngate] [dict get $r nsrc] [dict get $r nsub] [dict get $r model] \
+                    ad=[_fmt [expr {$nf*[dict get $r da]*$u*$u}] p] pd=[_fmt [expr {$nf*[dict get $r dp]*$u}] u] \
+                    as=[_fmt [expr {$nf*[dict get $r sa]*$u*$u}] p] ps=[_fmt [expr {$nf*[dict get $r sp]*$u}] u] \
+                    w=[_fmt [expr {$nf*[dict get $r w]*$u}] u] l=[_fmt [expr {[dict get $r l]*$u}] u]]
+                if {$nf > 1} { lappend line ng=$nf m=[format %.12g [expr {1.0/$nf}]] }
+                lappend lines [join $line " "]
+                incr k
+            }
+        }
+        return [list [_insert_devices $keep $lines] $n [llength $lines] $nrows]
+    }
     # parallel: rows on exactly the same four NODES (C-only extraction: same nets; with R only where the
     # resistor network joins them at one node) become one device, geometry summed
     set dev2 [dict create]
@@ -213,7 +239,10 @@ proc pexfix::merge_fingers {text ext {resext ""} {parallel 1}} {
         lappend lines [join $line " "]
         incr k
     }
-    # the devices go right after the .subckt header (and its + continuation lines)
+    return [list [_insert_devices $keep $lines] $n [llength $lines] $nrows]
+}
+# the device lines go right after the .subckt header (and its + continuation lines)
+proc pexfix::_insert_devices {keep lines} {
     set out {}
     set st 0   ;# 0 before .subckt, 1 in its header, 2 inserted
     foreach line $keep {
@@ -223,7 +252,7 @@ proc pexfix::merge_fingers {text ext {resext ""} {parallel 1}} {
     }
     if {$st == 0} { error "pexfix: no .subckt line in the netlist" }
     if {$st == 1} { lappend out {*}$lines }
-    return [list [join $out \n] $n [llength $lines] $nrows]
+    return [join $out \n]
 }
 
 # ---- 4: small resistors out (simulation speed) ------------------------------------------------------------
