@@ -18,13 +18,13 @@
 # Also printed: the bank's term in the tank's 1/Q at code 15, G/(w C_tot) with C_tot = C_bank(15) +
 # C_par (0.43 pF, hand analysis section 3, upper end: the larger term), against the hand analysis's
 # budget 0.016 (section 3: (B/C_tot)/Q_sw = 0.635/40).
-# Run: tclsh scripts/bank_q.tcl [-pex build/bank/pex/bank_pex_top.spice] [-out build/bank/q]
+# Run: tclsh scripts/bank_q.tcl [-pex build/bank/postlayout/pex/bank_pex_rf.spice] [-out build/bank/q]
 #        [-corners "tt,typ,typ,27 ss,wcs,wcs,85"]   (mos,cap,res,temp per corner)
 # Prints one table per corner and RESULT lines (RESULT key corner value); exit 0 when every simulation
 # ran and every figure is finite, 1 otherwise (this script judges no limit: tests/test_layout_bank.tcl does).
 set root [file normalize [file join [file dirname [info script]] ..]]
 proc die {msg} { puts stderr "bank_q: FAIL: $msg"; exit 1 }
-set pex [file join $root build bank pex bank_pex_top.spice]
+set pex [file join $root build bank postlayout pex bank_pex_rf.spice]
 set out [file join $root build bank q]
 set corners {{tt typ typ 27} {ss wcs wcs 85}}
 foreach {k v} $argv {
@@ -38,7 +38,7 @@ foreach {k v} $argv {
 foreach c $corners {
     if {[llength $c] != 4} { die "corner '$c': give mos,cap,res,temp (e.g. tt,typ,typ,27)" }
 }
-if {![file readable $pex]} { die "no extracted netlist $pex (run: make layout BLOCK=bank, then scripts/pex_bank_top.tcl)" }
+if {![file readable $pex]} { die "no extracted netlist $pex (run: make layout BLOCK=bank, then scripts/postlayout_bank.tcl, which extracts it)" }
 if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set env(PDK) ihp-sg13g2
 source [file join $root scripts lib spiceinit.tcl]

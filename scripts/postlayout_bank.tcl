@@ -3,9 +3,12 @@
 # Run: tclsh scripts/postlayout_bank.tcl [-gds build/bank/bank.gds] [-out build/bank/postlayout]
 #        [-points "CORNER:CODE ..."] [-jobs 2] [-q_corners "tt,typ,typ,27 ss,wcs,wcs,85"]
 # Needs the sign-off's GDS (make layout BLOCK=bank). Steps:
-#  1. extraction for simulation: scripts/pex_magic.tcl -cap lumped (resistor networks from extresist,
-#     capacitance from the plain extraction: no double counting), then scripts/pex_bank_top.tcl (the tank
-#     side of every MIM top plate, which extresist cannot reach) -> OUT/pex/bank_pex_top.spice
+#  1. extraction for simulation: the flow of record, scripts/pex_magic.tcl (-rc 1: extresist networks, net C
+#     checked against Magic's .ext; the MIM top-plate paths computed from the geometry, docs/pex.md) with
+#     the two options a sub-ohm RF path needs: -merge fingers (every switch finger on its own R nodes; rows
+#     would put a whole row on its middle finger's nodes) and -rmin 0.01 (the default 1 ohm would short the
+#     switch straps and the TopMetal1 streets; 0.01 is measured equal to 0, docs/pex.md)
+#     -> OUT/pex/bank_pex_rf.spice
 #  2. scripts/bank_q.tcl: the bank's C, G, Q at 2.4 GHz for codes 0 1 2 4 8 15, the series R of each bit and
 #     the bank's term in the tank's 1/Q at code 15, schematic vs extracted (-q_corners)
 #  3. the core tank bench (scripts/run_core_benches.tcl, blocks/core/xschem/tb_core.sch) at -points, with the
@@ -48,20 +51,17 @@ proc step {what args} {
     puts "== $what ([format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s)"
     return $txt
 }
-# ---- 1. extraction for simulation
+# ---- 1. extraction for simulation (the flow of record, RF options: see the header)
 set pins "TANKP TANKN B0 B1 B2 B3 VDD VSS"
 set pexdir [file join $out pex]
-set txt [step "pex_magic" tclsh [file join $root scripts pex_magic.tcl] -gds $gds -topcell bank -pins $pins \
-    -out [file join $pexdir bank_pex_lumped.spice] -run_dir [file join $pexdir run]]
-puts [join [lsearch -all -inline -regexp [split $txt \n] {devices =|removed}] \n]
-set pex [file join $pexdir bank_pex_top.spice]
-set txt [step "pex_bank_top" tclsh [file join $root scripts pex_bank_top.tcl] -gds $gds -pex [file join $pexdir bank_pex_lumped.spice] \
-    -ext_dir [file join $pexdir run] -out $pex]
-puts [join [lsearch -all -inline -regexp [split $txt \n] {^pex_bank_top}] \n]
-# one line per distinct top-path case
+set pex [file join $pexdir bank_pex_rf.spice]
+set txt [step "pex_magic -merge fingers -rmin 0.01" tclsh [file join $root scripts pex_magic.tcl] -gds $gds -topcell bank -pins $pins \
+    -out $pex -run_dir [file join $pexdir run] -merge fingers -rmin 0.01]
+puts [join [lsearch -all -inline -regexp [split $txt \n] {devices =|removed|net C vs|shorted|MOS:|top-plate paths|landing TopMetal1}] \n]
+# one line per distinct top-plate path (cap name and position dropped)
 set seen {}
 foreach line [split $txt \n] {
-    if {[regexp {^\s+cap at \(\s*\S+,\s*\S+\)\s+\S+:\s+(.*)$} $line -> rest] && $rest ni $seen} { lappend seen $rest; puts "  top path: $rest" }
+    if {[regexp {^\s+X\S+\s+(\S+)\s+MIM \(\s*\S+,\s*\S+\)\s+(.*)$} $line -> net rest] && $rest ni $seen} { lappend seen $rest; puts "  top path: $rest" }
 }
 # ---- 2. bank Q
 set qtxt [step "bank_q" tclsh [file join $root scripts bank_q.tcl] -pex $pex -out [file join $out q] -corners $qc]

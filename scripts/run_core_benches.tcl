@@ -18,7 +18,7 @@
 #   --core-netlist  a SPICE file with `.subckt core` (same pins) that replaces the schematic's core in
 #              the bench, e.g. the extracted layout build/core/pex/core_pex.spice (post-layout).
 #   --bank-netlist  use FILE (a .subckt bank with the schematic's pins, e.g. the extracted
-#              build/bank/pex/bank_pex_top.spice) instead of blocks/bank/xschem/bank.sch: the bench's
+#              build/bank/postlayout/pex/bank_pex_rf.spice) instead of blocks/bank/xschem/bank.sch: the bench's
 #              netlisted .subckt bank ... .ends is replaced by an .include of FILE (post-layout).
 # Corner names: MOS_CAP_RES_VDD_T[_Lx] (Lx = spiral L scaled by x, the +/-5 % model margin of
 # hand_analysis section 3). Exit 1 if xschem/ngspice fails, a measure is missing, or the core

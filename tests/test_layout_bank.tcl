@@ -1,6 +1,7 @@
 # tests/test_layout_bank.tcl — the cap bank's layout: generate, DRC (KLayout GDS + Magic), LVS (KLayout +
-# Netgen), R/C extraction, then the short post-layout check: the extracted bank (pex_magic -cap lumped +
-# pex_bank_top) against the schematic at 2.4 GHz, typical and ss/wcs/85 C (scripts/postlayout_bank.tcl
+# Netgen), R/C extraction, then the short post-layout check: the extracted bank (pex_magic, the flow of
+# record with its computed MIM top-plate paths, -merge fingers -rmin 0.01) against the schematic at 2.4 GHz,
+# typical and ss/wcs/85 C (scripts/postlayout_bank.tcl
 # -points "": the bank's Q, per-bit series R, its term in the tank's 1/Q against the hand budget 0.016, and
 # binary bit weights). The tank-bench transient before/after layout (f, Vpp at typical and the band's
 # extremes, spec rows band_lo/band_hi/swing) takes ~40 min with the extracted bank and is not run here:
@@ -47,12 +48,20 @@ check layout_bank_exit_code { assert_eq $::lb_rc 0 "signoff_block.tcl exit code"
 # short post-layout check on the GDS just signed off
 lassign [run_cmd tclsh [file join $::t::root scripts postlayout_bank.tcl] -gds [file join $LB_OUT bank.gds] \
     -out [file join $LB_OUT postlayout] -points ""] ::lbp_rc ::lbp_log
-puts [join [lsearch -all -inline -regexp [split $::lbp_log \n] {^(==|pex_bank_top: street|  top path|code|[0-9]+ |bit|pre:|post:|postlayout_bank|SUMMARY)}] \n]
+puts [join [lsearch -all -inline -regexp [split $::lbp_log \n] {^(==|  cap_cmim top-plate|    landing TopMetal1|  top path|code|[0-9]+ |bit|pre:|post:|postlayout_bank|SUMMARY)}] \n]
 check layout_bank_postlayout_runs {
     if {$::lbp_rc == 2} { error "a tool or simulation failed:\n$::lbp_log" }
     assert_match "*SUMMARY failures = *" $::lbp_log "runner summary line"
     set n [regexp -all -line {^CHECK .+-> (PASS|FAIL)$} $::lbp_log]
     if {$n != 8} { error "$n CHECK lines from postlayout_bank.tcl, expected 8 (2 corners x 4)" }
+}
+check layout_bank_mim_top_paths {
+    # every cap_cmim of the simulation netlist has its computed top-plate path (docs/pex.md, MIM top plates)
+    if {![regexp -line {^  cap_cmim top-plate paths \(computed[^)]*\): (\d+) caps, (\d+) resistors} $::lbp_log -> nc nr]} { error "no top-plate path line from pex_magic" }
+    set f [open [file join $::LB_OUT postlayout pex bank_pex_rf.spice]]; set t [read $f]; close $f
+    set ncap [regexp -all -line {^X\S+\s+\S+\s+\S+\s+cap_cmim\s} $t]
+    assert_eq $nc $ncap "caps with a computed top path vs cap_cmim lines in the netlist"
+    if {[regexp -line {^X\S+\s+(TANKP|TANKN)\s+\S+\s+cap_cmim\s} $t]} { error "a cap_cmim top terminal is still on the TANKP/TANKN port node" }
 }
 foreach line [split $::lbp_log \n] {
     if {![regexp {^CHECK (.+?)\s+measured (.+?)\s+limit (.+?)\s+-> (PASS|FAIL)$} $line -> what meas lim verdict]} continue
