@@ -33,7 +33,8 @@
 # instead of its coupling caps (Magic 8.3's extresist otherwise adds every coupling C to ground on top of
 # the coupling capacitors: the 155.8 fF vs 21.1 fF of the core's tank nets), extresist all, the .ext for
 # ext2spice with those nets' lumped substrate C set to 0 (now on the rnodes), ext2spice extresist on;
-# cthresh 0 (nothing dropped). Then (Tcl, scripts/lib/pex_fix.tcl): fingers merged (-merge), small
+# cthresh 0 (nothing dropped), the flat cell's geometry written (gds write, for the MIM paths). Then (Tcl):
+# the cap_cmim top-plate paths computed (-mim, scripts/lib/pex_mim.tcl); (scripts/lib/pex_fix.tcl) fingers merged (-merge), small
 # resistors shorted (-rmin), capacitors on floating rppd bodies removed (below), and the check: every
 # net's total C in the netlist equals Magic's .ext (node C + couplings) within 1 %, else exit 1.
 # R and C only: devices with their drawn parameters (the kit's models); no inductance (the spiral's L
@@ -75,11 +76,10 @@ set rc_cmds [expr {${-rc} ? {
     ext2spice cthresh 0
     ext2spice extresist on
     # the flattened geometry, for the computed MIM top-plate paths (pex_mim.tcl): rectangles, not polygons
-    gds merge false
-    gds write {@TOP@_flat_geom.gds}} : {
+    if {@MIM@} { gds merge false; gds write {@TOP@_flat_geom.gds} }} : {
     ext2spice lvs
     ext2spice cthresh 0}}]
-puts $f [string map [list @GDS@ $gds @TOP@ $top @FIX@ [file join $root scripts lib pex_fix.tcl] @TOL@ ${-rtol} @SKIP@ [list {*}${-rskip}]] [string map [list @RC@ $rc_cmds] {
+puts $f [string map [list @GDS@ $gds @TOP@ $top @FIX@ [file join $root scripts lib pex_fix.tcl] @TOL@ ${-rtol} @MIM@ ${-mim} @SKIP@ [list {*}${-rskip}]] [string map [list @RC@ $rc_cmds] {
 if {[catch {
     source {@FIX@}
     gds read {@GDS@}

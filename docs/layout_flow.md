@@ -113,14 +113,17 @@ xschem, replace the schematic's `.subckt B … .ends` with `.include B_pex.spice
 `scripts/postlayout_seq.tcl` does this for the sequencer. Floating resistor-body nodes (only capacitors
 on them) are removed by `pex_magic.tcl` and counted: the kit's rppd model already holds that capacitance.
 
-Two Magic limits measured on the cap bank (blocks/bank/README.md, Layout) matter for RF figures:
-- extresist turns every coupling capacitor into substrate capacitance and ext2spice keeps the coupling
-  capacitor too (magic issue #550): the default netlist has 2.5x the bank's real capacitance.
-  `pex_magic.tcl -cap lumped` keeps the resistor networks but takes the capacitors from a plain
-  ext2spice of the same extraction (the default is unchanged).
-- A cap_cmim top plate is not in the resistor network (its terminal is the mimcap layer): every top
-  plate sits on its net's port node. `scripts/pex_bank_top.tcl` adds the bank's top-plate paths from the
-  geometry; another block with a MIM cap in a low-ohm path needs the same.
+What the extraction does and does not extract is in docs/pex.md. For an RF figure:
+- Every `cap_cmim` top plate gets its tank-side path (plate, TopVia2, TopMetal2 bridge, TopVia2, the
+  TopMetal1 it lands on, to the pin or to the TopVia1 below) **computed** from the drawn geometry inside
+  `pex_magic.tcl` (`-rc 1`; Magic itself would tie every top plate to its net's port node with no
+  resistance). It assumes the cap rule above (a TopMetal2 bridge, exact when straight, landing on
+  TopMetal1) and fails naming the cap when a plate has no bridge or a bridge lands nowhere. Nothing
+  block-specific to add.
+- Low-ohm paths (the bank's switches and streets): extract with `-merge fingers -rmin 0.01`. The
+  default `-rmin 1` shorts sub-ohm wiring, and `-merge rows` puts each finger row on its middle finger's
+  nodes (bank: +0.14 Ω on the MSB, bank term 0.0152 → 0.0161 at ss). `scripts/postlayout_bank.tcl` does
+  this.
 
 ## CI budget
 

@@ -2,9 +2,12 @@
 
 ```
 tclsh scripts/pex_magic.tcl -gds build/core/core.gds -topcell core -pins "TANKP TANKN VDD VSS IBIAS EN_TAIL" \
-      -out build/core/pex/core_pex.spice [-rc 1|0] [-rmin 1] [-merge rows|all|none]
-tclsh tests/run_tests.tcl pex          # regression (minimal case + seq + core), 18 s on 2 cores
+      -out build/core/pex/core_pex.spice [-rc 1|0] [-rmin 1] [-merge rows|fingers|all|none] [-mim 1|0]
+tclsh tests/run_tests.tcl pex          # regression (minimal case, MIM case, seq, core), 20 s on 2 cores
 ```
+One flow for every block. With `-rc 1` it includes, for every `cap_cmim`, the top-plate path **computed**
+from the drawn geometry (section 4): nothing block-specific remains (the bank's former `pex_bank_top.tcl`
+and `-cap lumped` are gone). Low-ohm RF paths (the bank) use `-merge fingers -rmin 0.01` (sections 2, 3, 5).
 
 ## What Magic extracts here
 
@@ -19,6 +22,7 @@ Magic 8.3.629 with the kit's `ihp-sg13g2-extract.tech` (style ngspice):
 - **Resistance** (`-rc 1` only): `extresist` cuts each net into a resistor network from the sheet and
   via resistances; ext2spice writes it with the capacitance on the network's nodes.
 - No inductance (the spiral comes from its own model).
+- **Not** the path to a MIM cap's top plate: section 4 (computed instead).
 
 ## The fixes and why
 
@@ -74,6 +78,19 @@ row takes its middle finger's terminal nodes; the other fingers' nodes stay in t
 `-merge rows` (default) = the drawn form (the core pair: 12 rows of ng = 10 per device, as LVS sees
 the gencells); `-merge all` also joins rows on identical nodes (C only: the schematic's ng = 120).
 
+With R, a merged row is one device on its **middle** finger's nodes: the whole row's current then runs
+through the straps to that finger, which the drawing does not do (each finger has its own column).
+`-merge fingers` keeps every finger on its own R nodes, written as 1/nf of its row's device (w = the
+row's, ng = nf, m = 1/nf, ad/as/pd/ps = nf × its own; the kit's wrapper passes m to PSP's `mult`, which
+scales every current and charge): the same model as the row (fringe once per row, drawn junctions) and
+the network feeding every finger, at one instance per finger (the device count of `-merge none`).
+C only, fingers and rows are the same circuit (test: drain current and 2.4 GHz admittance equal to
+1e-6). Measured on the bank (tt; ss/wcs/85 °C in brackets, `bank_q.tcl`, `-rmin 0`): MSB series R
+2.005 Ω rows, **1.864 Ω fingers**, 1.863 Ω none; bank term in 1/Q_t at code 15: 0.0130 (0.0161) rows,
+**0.0121 (0.0152) fingers**, 0.0121 (0.0152) none; C at code 0: 1.262 pF rows and fingers, 1.2985 pF
+none (the +37 fF is the fringe of 84 one-finger devices). The core's pair (ng = 10 rows, 2 mA) was not
+re-measured with fingers: its `-rc 1` figures below are rows.
+
 Core M1, tank-side C at tt, V = 0.6 V, 2.4 GHz: ng = 1 × 120 (before) **193.5 fF**, 12 × ng = 10 (rows)
 **149.6 fF**, ng = 120 (all, = schematic) **145.1 fF**. Minimal case: one device, ng = 10, drain
 3.8 pµm² / 23.8 µm, source 4.4 / 28.4 (test).
@@ -104,12 +121,72 @@ points), ngspice alone, one job at a time on the shared 8-core machine (load ≈
 | `-rc 0 -merge all` | 12 / 0 / 26 | 2.8580 | 1.647 | 2.219 | 30 |
 
 ¹ bench wall time (xschem + ngspice, 2 jobs on the machine).
+`-rmin 1` is for blocks whose paths are many ohms. On the bank (sub-ohm straps and TopMetal1 streets, a
+switch of 1.5 Ω) it shorts what matters: `-rmin 0.05` already takes the MSB's R from 1.864 to 1.651 Ω and
+the bank term from 0.0121 to 0.0098 (tt); `-rmin 0.01` equals `-rmin 0` (R to 1 mΩ, term to 0.0001) with
+2124 instead of 5879 resistors, hence `postlayout_bank.tcl` uses `-merge fingers -rmin 0.01`.
+
 Reading: `-rmin 1` is identical to all resistors (f to 0.1 MHz, Vpp, I) at 2.9× the speed; `-rmin 5` and
 dropping VSS/VDD resistance move Vpp by +0.5–0.7 % and the current by +1 % (VSS resistance degenerates
 the tail mirror), so the default is 1 Ω. R itself costs −0.8 MHz and −1.4 % Vpp against C only.
 `-rc 1` is now 1.5× the C-only time (was 27×); `-merge all` is the fastest C-only form (+10 MHz: the
 kit's fringe C once per device, the schematic's form). A whole-oscillator transient of ~300 ns scales
 from these 110 ns: ≈ 5.5 min with `-rc 1`.
+
+### 4. MIM top plates: computed, not extracted (`-rc 1`, `-mim 1` default; `scripts/lib/pex_mim.tcl`)
+
+Why: the `cap_cmim` top terminal is the `mimcap` layer (`device csubcircuit cap_cmim *mimcap m5`), which
+has no resistance class in the kit's extraction deck (only metals, vias, contacts, wells; no value for
+Vmim or the MIM top electrode in the kit at all, nor in the process spec). Measured:
+- fixture `tests/fixtures/pex_mim_layout.tcl` (one cap, a TopVia2/TopMetal2 bridge, a 4 × 40 µm
+  TopMetal1 strip to the pin T): with `-mim 0` the cap is written `X0 T B.t0 cap_cmim`: on the port node,
+  and the 40 µm strip gets no resistor at all;
+- bank: all 34 top plates on the TANKP/TANKN port node; extresist's TANKP network ties the plates' TopVia2
+  cuts to that node through 1.1 Ω/mΩ resistors and meshes the 14 µm street so coarsely that its bottom is
+  0.03 Ω from the pin (the strip is 0.16 Ω): the current that crosses the street in the layout crosses
+  nothing in the netlist (erasing the mimcc contact before extresist does not cure the street mesh:
+  0.018 Ω, tried);
+- core: the tail cap's TAIL pad, riser and bridge carry no R node (a dead end to extresist).
+So, as the bank's `pex_bank_top.tcl` did (now generic, in the flow), the path is **computed** from the
+drawn geometry with the deck's own typical values (TopMetal1 18, TopMetal2 11 mΩ/□, TopVia2 1.1,
+TopVia1 2.2 Ω/cut, read from `ihp-sg13g2-extract.tech`). Magic writes the flat cell's geometry
+(`gds write`, rectangles) in the same run; per cap (its MIM box from the `.ext`, its netlist line by its
+top and bottom nodes):
+- **plate**: the TopMetal1 plate inside the MIM, fed over the span of its TopVia2 cluster and drained
+  evenly (Vmim contacts over the whole area): a strip of length L and width W, each side a_i beyond the
+  cluster carrying a_i/L of the current, series R of the same loss ρ6/(3W)·Σa_i³/L²
+  (ρ6·L/(3W) for a feed at one edge). 1-D: a compact cluster on a wide plate has a spreading term
+  (~ρ6/π·ln(L/s) ≈ 0.02 Ω) this leaves out;
+- **TopVia2** on the plate: R_TV2 / n; **TopMetal2** bridge: ρ7·(|dx|/H + |dy|/W) between the plate-side
+  and the landing cut centroids (H × W the bridge's bounding box: exact for a straight bridge);
+- **landing**: R_TV2 / n of the bridge's cuts outside every MIM (shared by the caps of one bridge), onto
+  the TopMetal1 region they land on; a ladder along that region's longer side (ρ6·ds/W_eff, W_eff =
+  area / length) through every landing to the **exit**: the pin, when the region holds the label of a
+  pin of the cell (bank streets), else its TopVia1 cuts (R_TV1 / n) to the net's node where Magic had put
+  the cap (core, seq: what lies below TopMetal1 stays extresist's, and extresist has no node on those
+  risers: their R is not included).
+The cap's top terminal moves to the path's first node; the wiring C stays where Magic put it (net C
+check unchanged); the resistors are then subject to `-rmin` like any other (the default 1 Ω shorts most
+of them: the sign-off netlists). Any other drawing (no TopVia2 bridge, a bridge landing nowhere, a
+landing region with neither the pin nor a TopVia1) is an error naming the cap: the layout flow's cap
+rule (docs/layout_flow.md) is what the model assumes.
+
+| block | per cap (computed) | landing / exit |
+|---|---|---|
+| bank unit cap (11.29 µm) | plate 0.0007, 15 TopVia2 0.0733, TopMetal2 0.0120, landing 35 cuts 0.0314 (2 caps) Ω | 14 µm street, 0.1643 Ω bottom landing to pin |
+| bank C_f (11.29 × 25.92 µm) | plate 0.0003, 36 TopVia2 0.0306, TopMetal2 0.0051, landing 84 cuts 0.0131 Ω | same street |
+| core tail cap (45.06 × 29.5 µm) | plate 0.0019, 4 TopVia2 0.275, TopMetal2 0.0177, landing 4 cuts 0.275 Ω | 5 µm pad, 20 TopVia1 0.110 Ω |
+| seq C1 (29.5 × 44.2 µm) | plate 0.0058, 1 TopVia2 1.1, TopMetal2 0.0228, landing 1 cut 1.1 Ω | pad 0.0206 Ω, 1 TopVia1 2.2 Ω |
+
+Effect on the bank (tt; ss/wcs/85 °C in brackets; `-merge fingers -rmin 0.01`): MSB series R 1.640 Ω
+without the paths (`-mim 0`), 1.864 Ω with them (1.885 → 2.109); the bank term in 1/Q_t at code 15
+0.0098 → **0.0121** (0.0126 → **0.0152**, budget 0.016). Core: 0.68 Ω in series with the ~2 pF tail
+cap (≈ 14 Ω at 2f₀), shorted by the default `-rmin 1` of the sign-off netlist, and `postlayout_core.tcl`
+runs C only; seq: the 1.1/1.1/2.2 Ω survive `-rmin 1`, in series with C1 of an RC of tens of kΩ
+(`postlayout_seq` post 104.37 / 142.46 / 78.16 ns at tt / sf −40 °C / fs 85 °C, 104.37 / 142.47 / 78.17
+without the path: −0.01 ns). Test
+(`tests/test_pex.tcl`): the fixture's path from the cap to T, 2.3857 Ω, against the drawn figures by hand
+(2 × 1.1 + 0.0283 + 0.1543 = 2.3826 Ω plus a plate term within 0…0.006 Ω); `-mim 0` keeps Magic's form.
 
 ### Pre vs post layout, core at tt (`scripts/postlayout_core.tcl -form short`, `-rc 0`)
 
@@ -130,14 +207,21 @@ READMEs): seq pre-charge delay post 104.37 / 142.47 / 78.17 ns (tt / sf −40 °
 
 ## Run times
 
-`tclsh tests/run_tests.tcl pex`: 18 s under `taskset -c 0,1` (2 generators, 8 extractions). Extraction
-itself: 1–3 s per block. `tclsh tests/run_tests.tcl layout` (layout_bias, layout_core, layout_seq,
-spiral_layout) under `taskset -c 0,1`: 103 passed, 0 failed, 451 s (bias 68 s, core 112 s, seq 44 s,
-spiral 227 s); the core's short post-layout form takes 75 s now (39 s before: `-merge rows` has 24 pair
+`tclsh tests/run_tests.tcl pex`: 20 s under `taskset -c 0,1` (3 generators, 13 extractions, 2 ngspice
+decks). With the computed MIM paths (this session, `taskset -c 0,1`): `tclsh tests/run_tests.tcl layout`
+125 passed, 0 failed, 519 s (bank 66 s, bias 66 s, core 117 s, seq 46 s, spiral 224 s); the MIM step
+adds 0.3–1.5 s per extraction on the bank (measured -mim 1 vs 0) (the flat `gds write` and the Tcl model; bank 34 caps). Extraction
+itself: 1–6 s per block. Before the bank (and the MIM step): layout 103 passed, 451 s (bias 68 s, core
+112 s, seq 44 s, spiral 227 s); the core's short post-layout form takes 75 s now (39 s before: `-merge rows` has 24 pair
 devices instead of 2; `-merge all` would bring it back at +10 MHz).
 
 ## Limits
 
+- MIM top plates: computed, not extracted (section 4): 1-D plate and ladder models, straight bridges;
+  nothing for Vmim or the MIM top electrode (no value in the kit); below a non-pin landing only what
+  extresist has (no node on the core's/seq's risers).
+- `-merge fingers` gives each instance the row's mismatch (Monte Carlo on an extracted netlist would
+  average it over the fingers): use rows or all for mismatch runs.
 - Coupling capacitors stay lumped on the nets' main nodes (only the substrate C is distributed over the
   resistor network), as ext2spice writes them.
 - Finger merge recognises kit-gencell rows (contacted S/D columns, horizontal or vertical rows); any

@@ -29,7 +29,7 @@ Measured by blocks/core/xschem/tb_core.sch (see blocks/core/README.md).
 ## Layout (`layout/bank_layout.tcl`)
 ```
 make layout BLOCK=bank          # tclsh scripts/signoff_block.tcl -block bank: GDS, DRC x2, LVS x2, PEX -> build/bank/
-make postlayout-bank            # tclsh scripts/postlayout_bank.tcl: Q, per-bit R, tank bench pre vs post (~35 min)
+make postlayout-bank            # tclsh scripts/postlayout_bank.tcl: Q, per-bit R, tank bench pre vs post (~20 min)
 tclsh tests/run_tests.tcl layout_bank ; tclsh faults/run_faults.tcl bank_msb_short
 ```
 **Schematic changes made for the layout** (all sizes are still read from `bank.sch` by the generator):
@@ -97,59 +97,67 @@ ring; centre line x = 50.61 µm. The N half is the mirror image of the P half.
 | Magic PEX | build/bank/pex/bank_pex.spice, .subckt bank with the schematic's pins | 9.3 |
 | total | PASS | 71.9 |
 
-**Extraction used for simulation.** Two Magic problems, measured on this block, make the sign-off
-netlist (`pex_magic.tcl` default) unfit for an RF figure; `scripts/postlayout_bank.tcl` extracts again:
-1. extresist turns every coupling capacitor into substrate capacitance on both nets and ext2spice keeps
-   the coupling capacitor too (magic issue #550): 1824 fF in total against 725 fF without extresist;
-   the MSB's switch node to substrate 189 fF against 34 fF, TANKP 154 fF against 31 fF. New option
-   `pex_magic.tcl -cap lumped`: the resistor networks of extresist, every capacitor from a plain ext2spice
-   of the same extraction (the price: a net's capacitance sits on one node of its network).
-2. extresist cannot reach a MIM top plate (the cap_cmim terminal is the mimcap layer, which has no
-   resistance class): all 34 top plates land on the pin node with no resistance, and its mesh of the wide
-   streets is coarse (6 µm-street version: a 0.12 Ω resistor from y = 50 µm straight to the pin at
-   y = 160 µm, where the strip itself is 0.33 Ω). `scripts/pex_bank_top.tcl`
-   adds that path from the drawn geometry, with Magic's own typical values (TopMetal1 18 mΩ/□, TopMetal2
-   11 mΩ/□, TopVia2 1.1 Ω/cut): a ladder along each street, each bridge's cut count read from the GDS.
-   Per unit cap: 0.073 Ω plate-side vias, 0.031 Ω street-side (shared), 0.012 Ω TopMetal2, 0.006 Ω plate;
-   street top bridge to pin 0.018 Ω.
-The switch side is extresist's: fingers to cap bottom plates 0.258 / 0.160 / 0.080 / 0.040 Ω per node
-for bits 0…3 (DC, equal injection); on-resistance + wiring at DC 12.57 / 6.11 / 3.05 / 1.53 Ω (tt).
+**Extraction used for simulation** (the flow of record, `scripts/pex_magic.tcl`, docs/pex.md;
+`scripts/postlayout_bank.tcl` runs it with `-merge fingers -rmin 0.01`):
+- extresist networks with every net's C checked against Magic's `.ext` (the coupling-C double count of
+  extresist is fixed in the flow; the former `-cap lumped` option is gone);
+- the tank side of every MIM top plate, which Magic does not extract (the mimcap layer has no
+  resistance class: all 34 top plates sat on the TANKP/TANKN pin node), **computed** from the drawn
+  geometry inside the flow (`scripts/lib/pex_mim.tcl`, generic; the bank's `pex_bank_top.tcl` is gone):
+  per unit cap plate 0.0007 Ω, 15 plate-side TopVia2 0.0733 Ω, TopMetal2 0.0120 Ω, 35 street-side
+  TopVia2 0.0314 Ω (shared by the row's two caps); C_f 0.0003 / 0.0306 / 0.0051 / 0.0131 Ω; a ladder up
+  each 14 µm TopMetal1 street, 0.1643 Ω from the LSB row's landing to the pin (kit deck: TopMetal1
+  18 mΩ/□, TopMetal2 11 mΩ/□, TopVia2 1.1 Ω/cut). The plate term is now the strip fed over the span
+  of its 3-column cut array (0.0007 Ω; `pex_bank_top` took a feed at the plate edge, 0.006 Ω);
+- `-merge fingers`: each switch finger on its own resistor nodes, as 1/nf of its row's device (the
+  default rows form puts a whole row on its middle finger: MSB +0.14 Ω, bank term 0.0152 → 0.0161 at
+  ss, over the budget: a flow artefact, not the layout);
+- `-rmin 0.01`: the default 1 Ω shorts the switch straps and streets (`-rmin 0.05` already reads the MSB
+  0.21 Ω low); 0.01 equals 0 to 1 mΩ with 2124 instead of 5879 resistors.
+The switch side (straps, columns, bottom plates) is extresist's.
 
-**Bank at 2.4 GHz** (`scripts/bank_q.tcl`, extracted = bank_pex_top.spice; ±0.5 V differential, tank
-nodes at VDD). Per-bit R_i = (G(2^i) − G(0))/(ω·Cb_i)² with the bias resistors replaced by 1 H (same
-DC bias, no loss): the series R each bit's on-branch adds, including its share of the street.
+**Bank at 2.4 GHz** (`scripts/bank_q.tcl` on `bank_pex_rf.spice`; ±0.5 V differential, tank nodes at VDD).
+Per-bit R_i = (G(2^i) − G(0))/(ω·Cb_i)² with the bias resistors replaced by 1 H (same DC bias, no loss):
+the series R each bit's on-branch adds, including its share of the street. In brackets: the former
+figures (`-cap lumped` + `pex_bank_top`, same GDS, reproduced in this session).
 | | tt 27 °C pre | tt post | ss/wcs/wcs 85 °C pre | ss post |
 |---|---|---|---|---|
-| bit 0 R (Cb 96.5 fF) | 12.12 Ω | 15.07 Ω | 14.13 Ω | 17.09 Ω |
-| bit 1 R | 5.82 Ω | 7.81 Ω | 6.78 Ω | 8.79 Ω |
-| bit 2 R | 2.91 Ω | 3.87 Ω | 3.39 Ω | 4.36 Ω |
-| bit 3 R (Cb 772 fF) | 1.455 Ω | 1.865 Ω | 1.695 Ω | 2.110 Ω |
-| Q of each bit's branch | | 44.0–46.1 | | 35.6–37.0 |
-| C / Q code 0 | 1.057 pF / 40.6 | 1.299 pF / 65.4 | 1.149 pF / 47.6 | 1.397 pF / 73.1 |
-| C / Q code 15 | 2.331 pF / 93.6 | 2.422 pF / 69.8 | 2.562 pF / 73.2 | 2.654 pF / 56.6 |
-| bank term in 1/Q_t, code 15 (budget 0.016) | 0.0090 | **0.0122** | 0.0117 | **0.0152** |
-The term is G/(ω C_tot), C_tot = C_bank + C_par 0.43 pF (hand analysis, upper end). The layout adds
-0.0032…0.0035, about 3/4 of it in the TopMetal1 streets (the whole bank current flows up them): with
-6 µm streets the ss figure was 0.0184 (over budget), 10 µm 0.0161, 14 µm 0.0152. Code 0's low Q before
-layout is the bias resistors (off bits: the switch nodes swing across RAi/RBi, 1.9 kΩ on the MSB); the
-parasitic capacitance on the switch nodes lowers that swing after layout, hence the higher post Q.
+| bit 0 R (Cb 96.5 fF) | 12.12 Ω | 15.03 Ω (15.07) | 14.13 Ω | 17.04 Ω (17.09) |
+| bit 1 R | 5.82 Ω | 7.79 Ω (7.81) | 6.78 Ω | 8.77 Ω (8.79) |
+| bit 2 R | 2.91 Ω | 3.87 Ω (3.87) | 3.39 Ω | 4.36 Ω (4.36) |
+| bit 3 R (Cb 772 fF) | 1.455 Ω | 1.864 Ω (1.865) | 1.695 Ω | 2.109 Ω (2.110) |
+| Q of each bit's branch | | 44.1–46.1 | | 35.6–37.1 |
+| C / Q code 0 | 1.057 pF / 40.6 | 1.262 pF / 60.2 (1.299 / 65.4) | 1.149 pF / 47.6 | 1.359 pF / 67.9 (1.397 / 73.1) |
+| C / Q code 15 | 2.331 pF / 93.6 | 2.422 pF / 70.0 (2.422 / 69.8) | 2.562 pF / 73.2 | 2.654 pF / 56.7 (2.654 / 56.6) |
+| bank term in 1/Q_t, code 15 (budget 0.016) | 0.0090 | **0.0121** (0.0122) | 0.0117 | **0.0152** (0.0152) |
+The term is G/(ω C_tot), C_tot = C_bank + C_par 0.43 pF (hand analysis, upper end). The resistances
+agree with the former figures within 0.05 Ω: the former flow had Magic's one device per finger (each
+finger on its own nodes, as `-merge fingers` now) and nearly the same top-plate model. The difference
+is the capacitance with the switches off: **−37 fF at code 0** (1.262 vs 1.299 pF), −0.4 fF per finger:
+the kit's outer-fringe gate C (`cfrw/ng`) is per device, and the former netlist had 84 one-finger
+devices where the drawing has 16 rows. The top-plate paths are 0.0023 (tt) / 0.0026 (ss) of the term
+(`-mim 0`: 0.0098 / 0.0126). Code 0's low Q before layout is
+the bias resistors (off bits: the switch nodes swing across RAi/RBi, 1.9 kΩ on the MSB); the parasitic
+capacitance on the switch nodes lowers that swing after layout, hence the higher post Q.
 
 **Tank bench before and after layout** (`scripts/postlayout_bank.tcl`: the core tank bench with the
-extracted bank instead of bank.sch; 8 runs each, KLU for the extracted runs, 2 at once: pre 126 s, post
-1880 s):
+extracted bank `bank_pex_rf.spice` instead of bank.sch; 8 runs each, KLU for the extracted runs, 2 at
+once: pre 125 s, post 1049 s, whole script 19 min 52 s; in brackets the former post figures, `-cap lumped`):
 | corner | code | f pre → post (GHz) | shift | Vpp pre → post (V) |
 |---|---|---|---|---|
-| tt_typ_typ_1.20V_27C | 0 | 2.9495 → 2.7214 | −228 MHz (−7.7 %) | 1.693 → 1.620 |
-| tt_typ_typ_1.20V_27C | 15 | 2.1368 → 2.1000 | −37 MHz (−1.7 %) | 1.188 → 1.108 |
-| ss_wcs_wcs_1.08V_85C_L1.05 | 0 | 2.7980 → 2.5880 | −210 MHz | 1.563 → 1.461 |
-| ss_wcs_wcs_1.08V_85C_L1.05 | 15 | 1.9994 → 1.9669 | −33 MHz | 0.872 → 0.808 |
-| ff_bcs_bcs_1.32V_-40C_L0.95 | 0 | 3.1108 → 2.8624 | −248 MHz | 1.827 → 1.787 |
-| ff_bcs_bcs_1.32V_-40C_L0.95 | 15 | 2.2857 → 2.2451 | −41 MHz | 1.540 → 1.465 |
-| ss_typ_wcs_1.08V_85C | 0 | 2.9597 → 2.7301 | −230 MHz | 1.575 → 1.473 |
-| ss_typ_wcs_1.08V_85C | 15 | 2.1377 → 2.1000 | −38 MHz | 0.915 → 0.847 |
-Spec rows on the post-layout runs (scripts/check_spec.tcl): band_lo 2.2451 GHz ≤ 2.30 (ff_bcs, margin
-55 MHz, was 14), band_hi 2.588 GHz ≥ 2.55 (ss_wcs L1.05, margin 38 MHz, was 248), swing 0.808 Vpp ≥ 0.6
-(ss_wcs L1.05 code 15). The band moves down and narrows: the top by 7–8 %, the bottom by 1.7 %. The
+| tt_typ_typ_1.20V_27C | 0 | 2.9495 → 2.7536 (2.7214) | −196 MHz (−6.6 %) | 1.693 → 1.634 (1.620) |
+| tt_typ_typ_1.20V_27C | 15 | 2.1368 → 2.1005 (2.1000) | −36 MHz (−1.7 %) | 1.188 → 1.109 (1.108) |
+| ss_wcs_wcs_1.08V_85C_L1.05 | 0 | 2.7980 → 2.6182 (2.5880) | −180 MHz | 1.563 → 1.478 (1.461) |
+| ss_wcs_wcs_1.08V_85C_L1.05 | 15 | 1.9994 → 1.9673 (1.9669) | −32 MHz | 0.872 → 0.809 (0.808) |
+| ff_bcs_bcs_1.32V_-40C_L0.95 | 0 | 3.1108 → 2.8962 (2.8624) | −215 MHz | 1.827 → 1.798 (1.787) |
+| ff_bcs_bcs_1.32V_-40C_L0.95 | 15 | 2.2857 → 2.2455 (2.2451) | −40 MHz | 1.540 → 1.467 (1.465) |
+| ss_typ_wcs_1.08V_85C | 0 | 2.9597 → 2.7626 (2.7301) | −197 MHz | 1.575 → 1.491 (1.473) |
+| ss_typ_wcs_1.08V_85C | 15 | 2.1377 → 2.1005 (2.1000) | −37 MHz | 0.915 → 0.848 (0.847) |
+Spec rows on the post-layout runs (scripts/check_spec.tcl): band_lo 2.2455 GHz ≤ 2.30 (ff_bcs, margin
+55 MHz, 14 before layout), band_hi 2.6182 GHz ≥ 2.55 (ss_wcs L1.05, margin 68 MHz, was 38 with the former
+extraction, 248 before layout), swing 0.809 Vpp ≥ 0.6 (ss_wcs L1.05 code 15). Against the former
+extraction the code-0 points are 30–34 MHz higher and 1 % more swing (the 37 fF of per-finger fringe C
+it counted); code 15 within 0.5 MHz (the on-switch C dominates). The band moves down and narrows: the top by 6.4–6.9 %, the bottom by 1.6–1.8 %. The
 cause is capacitance on the switch nodes, which adds to every off bit: A3–BN3 85 fF (source–drain
 metal1 columns of the fingers, 10.5 fF per unit), A3/BN3 to substrate 34/33 fF, A3–TANKP 49 fF (the
 merged bottom plates under the 14 µm street), the tank nodes 31/33 fF to substrate and 32 fF to each
@@ -163,14 +171,20 @@ layout partner", "layout net $44 ~ schematic net A3: connections differ" (KLayou
 printed by scripts/lvs_klayout.tcl); Netgen: rppd 8 vs 7 (RA3 ∥ RB3).
 
 **Test** `tests/test_layout_bank.tcl`: sign-off (7 steps, DRC 0, pin positions and layers, extracted pin
-order) + the short post-layout check (pex lumped + top path + bank_q at tt and ss/85 C: bank term ≤ 0.016,
-bit weights within 10 % of binary) + an unknown fault name refused. 21 checks, 63.6 s under
-`taskset -c 0,1`. The fault adds 20 s to test_faults. The transient pre/post (~35 min) is not in CI.
+order) + the short post-layout check (pex_magic `-merge fingers -rmin 0.01` with the computed top-plate
+paths, every cap_cmim having one; bank_q at tt and ss/85 C: bank term ≤ 0.016, bit weights within 10 % of
+binary) + an unknown fault name refused. 22 checks, 59 s alone, 66 s in the layout run, under
+`taskset -c 0,1`. The fault adds 20 s to test_faults. The transient pre/post (~20 min) is not in CI.
 
 **Open / fragile.**
-- band_hi keeps 38 MHz after layout at ss/wcs/85 C/L+5 %: the switch-node capacitance is the lever
-  (fewer source–drain facing columns, e.g. a different finger count) or C_f can be lowered at top level
-  now that band_lo has 55 MHz; band_step was not re-measured after layout (the range narrows, steps shrink).
-- The RF figures depend on the two extraction work-arounds above; the top-plate path is computed, not
-  extracted (rectangles and cut counts, kit sheet values); the substrate is Magic's 2-D sheet.
-- An extracted-bank transient run takes 4–8 min (5600 resistors), hence not in CI.
+- band_hi keeps 68 MHz after layout at ss/wcs/85 C/L+5 % (38 MHz with the former extraction's extra
+  fringe C): the switch-node capacitance is the lever (fewer source–drain facing columns, e.g. a
+  different finger count) or C_f can be lowered at top level now that band_lo has 55 MHz; band_step was
+  not re-measured after layout (the range narrows, steps shrink).
+- The bank term at ss/wcs/85 C is 0.0152 against the 0.016 budget; the margin (0.0008) is smaller than
+  the extraction-form effect: the default `-merge rows` form reads 0.0161 (docs/pex.md, section 2).
+  The simulation netlist must be the `-merge fingers -rmin 0.01` one.
+- The top-plate paths are computed, not extracted (rectangles and cut counts, kit typical sheet values,
+  nothing for Vmim/the MIM electrode); the substrate is Magic's 2-D sheet.
+- An extracted-bank transient run takes about 4 min (1049 s for 8 runs, 2 at once; 146 instances, 2124
+  resistors), hence not in CI.
