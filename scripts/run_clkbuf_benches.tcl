@@ -2,33 +2,43 @@
 # scripts/run_clkbuf_benches.tcl — clock-buffer benches (blocks/clkbuf/xschem/tb_duty.sch), plain ngspice.
 # Netlists the bench with xschem once, then one ngspice -b run per case, each in its own folder under OUT with
 # its own clkbuf_run.inc (.lib corner lines, .temp, .param vdd_v amp_v f_hz en_on, .control measures).
-#   duty_corner: nominal devices, mos tt/ss/ff/sf/fs x VDD 1.08/1.2/1.32 V x -40/27/85 C (45 corners), each at the
-#                tank's range of inputs: single-ended amplitude 0.15 V (swing floor) at 2.40, 2.25 and 2.85 GHz,
-#                and 0.6 V at 2.25 and 2.85 GHz (225 runs).
+# Conditions from spec/ablo_spec.tcl (duty_corner): duty is held over the band of use, measured at 2.25-2.60 GHz,
+# 0.15-0.6 V; outside it (up to ~2.95 GHz, code 0) CLK must toggle on every cycle, its duty is information only.
+#   duty_corner: nominal devices, mos tt/ss/ff/sf/fs x VDD 1.08/1.2/1.32 V x -40/27/85 C (45 corners), each at
+#                single-ended amplitude 0.15 V (swing floor) at 2.40, 2.25 and 2.60 GHz and 0.6 V at 2.25 and
+#                2.60 GHz (225 duty rows).
+#   toggle:      the same 45 corners at 0.15 and 0.6 V at 2.85 and 2.95 GHz (180 runs): the skipped-cycle check
+#                must pass (else the run FAILS, exit 1); the duty is printed "for information" and written to
+#                OUT/toggle.tsv, never as a duty_corner row.
 #   duty_mc:     30 runs of mos_tt_mismatch + res/cap_typ_mismatch, tt 27 C 1.2 V, 0.15 V, 2.4 GHz; run N is its own
 #                deck with `setseed N` then `reset` (mismatch re-drawn), so each seed is reproducible bit for bit.
 #   off:         EN low, DC operating point, supply current (ff 27 C 1.32 V is the judged case: <= 10 nA).
-# Short form (--short, CI): tt 27 C 1.2 V 0.15 V 2.4 GHz (typical); ss -40 C 1.08 V 0.15 V 2.85 GHz (least gain:
-#   slowest devices, lowest VDD, smallest input at the highest frequency); ff -40 C 1.32 V 0.6 V 2.85 GHz (most
-#   current: fastest devices, highest VDD, largest input at the highest frequency); sf 85 C 1.08 V and fs -40 C
-#   1.32 V at 0.15 V 2.4 GHz (the two skews); fs -40 C 1.08 V 0.15 V 2.85 GHz (the worst case of the full form,
-#   known to fail: blocks/clkbuf/README.md); MC seeds 1..5; the off case.
+# Short form (--short, CI): tt 27 C 1.2 V 0.15 V 2.4 GHz (typical); ss -40 C 1.08 V 0.15 V 2.60 GHz (slowest devices,
+#   lowest VDD, smallest input at the band's top); ff -40 C 1.32 V 0.6 V 2.60 GHz (most current in band); sf 85 C 1.08 V
+#   and fs -40 C 1.32 V at 0.15 V 2.4 GHz (the two skews); ff -40 C 1.08 V at 2.60 GHz with 0.15 V and 0.6 V (the
+#   highest and the lowest duty of the full form; the 0.6 V case is known to fail, blocks/clkbuf/README.md);
+#   toggle: fs -40 C 1.08 V 0.15 V 2.95 GHz (code 0 at the worst toggle corner of the full form); MC seeds 1..5;
+#   the off case.
 # Per transient case, over 8 periods from the first CLK rise after 50 ns (the duty loop settles in the first 50 ns):
 #   duty  = sum of (fall - rise) of CLK at VDD/2 over the 8 periods / 8 periods;
 #   I     = average VDD current (whole buffer incl. the 20 fF CLK load);
 #   skip check: CLK rising edges (VDD/2) must equal the input cycles (rising zero crossings of TANKP-TANKN) and
-#   both must be 8 (each counted over 8 periods starting half a period before its own first edge), else the case
-#   is written as duty 0 % with "# SKIPPED CYCLES" (fails the row);
+#   both must be 8 (each counted over 8 periods starting half a period before its own first edge), else a duty case
+#   is written as duty 0 % with "# SKIPPED CYCLES" (fails the row) and a toggle case fails the run;
 #   tank load per side: fundamental of the source current, C = (2/T_w) int(i cos wt) / (A w), G = (2/T_w) int(i sin wt) / A
 #   (A = +amp for TANKP, -amp for TANKN); written as C in fF and the parallel loss resistance 1/G in kOhm.
-# Writes OUT/results.tsv (`row_id corner value unit`, spec checker format: duty_corner, duty_mc), OUT/current.tsv
-# (clkbuf_current case mA), OUT/tankload.tsv (clkbuf_tank case Cp_fF Cn_fF Rp_kohm Rn_kohm) and OUT/offcurrent.tsv
+# Writes OUT/results.tsv (`row_id corner value unit`, spec checker format: duty_corner, duty_mc), OUT/toggle.tsv
+# (clkbuf_toggle case clk_rises input_cycles duty_pct_info PASS|FAIL), OUT/current.tsv (clkbuf_current case mA, every
+# EN-high case incl. toggle), OUT/tankload.tsv (clkbuf_tank case Cp_fF Cn_fF Rp_kohm Rn_kohm) and OUT/offcurrent.tsv
 # (clkbuf_off case nA); prints every figure against its limit. Exit 1 if xschem or any ngspice run fails (a crash is
-# a failure; the limits themselves are judged by scripts/check_spec.tcl and tests/test_clkbuf.tcl).
+# a failure) or a toggle case skips a cycle; the duty/current limits are judged by scripts/check_spec.tcl and
+# tests/test_clkbuf.tcl.
 # Usage: tclsh scripts/run_clkbuf_benches.tcl [--short] [--seeds N1,N2,..] [--only-mc] [--out DIR] [-j JOBS]
+#        [--netlist SPICE]   (use SPICE as the bench deck instead of netlisting tb_duty.sch: post-layout runs)
+#        [--cases LIST]      (run only these {kind mos T_C vdd_V amp_V f_Hz seed} cases; kind corner|toggle|mc|off)
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out  [file join $root build clkbuf]
-set short 0; set seeds {}; set only_mc 0; set jobs 2
+set short 0; set seeds {}; set only_mc 0; set jobs 2; set netlist_in ""; set cases_in ""
 proc die {msg} { puts stderr "run_clkbuf_benches: FAIL: $msg"; exit 1 }
 for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
@@ -37,6 +47,13 @@ for {set i 0} {$i < $argc} {incr i} {
         --seeds   { set seeds [split [lindex $argv [incr i]] ,]
                     foreach s $seeds { if {![string is integer -strict $s] || $s < 1} { die "--seeds: '$s' is not a positive integer" } } }
         --only-mc { set only_mc 1 }
+        --netlist { set netlist_in [file normalize [lindex $argv [incr i]]]
+                    if {![file readable $netlist_in]} { die "--netlist: cannot read '$netlist_in'" } }
+        --cases   { set cases_in [lindex $argv [incr i]]
+                    foreach c $cases_in {
+                        if {[llength $c] != 7 || [lindex $c 0] ni {corner toggle mc off}} {
+                            die "--cases: '$c' is not {kind(corner|toggle|mc|off) mos T_C vdd_V amp_V f_Hz seed}" }
+                    } }
         --out     { set out [file normalize [lindex $argv [incr i]]] }
         -j        { set jobs [lindex $argv [incr i]]
                     if {![string is integer -strict $jobs] || $jobs < 1} { die "-j: '$jobs' is not a positive integer" } }
@@ -52,16 +69,21 @@ set duty_min_pct 47.0; set duty_max_pct 53.0; set i_max_ma 0.30; set ioff_max_na
 set cload_max_ff 10.0; set rload_min_kohm 5.0   ;# 2 x 5 kOhm adds 2.2 % to the 1/Rp_diff of the worst tank (221 Ohm, hand_analysis section 4)
 
 # ---- cases: {kind mos T_C vdd_V amp_V f_Hz seed}
+set duty_inputs   {0.15 2.4e9 0.15 2.25e9 0.15 2.6e9 0.6 2.25e9 0.6 2.6e9}   ;# band of use 2.30-2.55 GHz + margin
+set toggle_inputs {0.15 2.85e9 0.6 2.85e9 0.15 2.95e9 0.6 2.95e9}           ;# outside the band, up to code 0
 set cases {}
+if {$cases_in ne ""} {
+    set cases $cases_in
+} else {
 if {!$only_mc} {
     if {$short} {
-        lappend cases {corner tt 27 1.2 0.15 2.4e9 0} {corner ss -40 1.08 0.15 2.85e9 0} {corner ff -40 1.32 0.6 2.85e9 0} \
-                      {corner sf 85 1.08 0.15 2.4e9 0} {corner fs -40 1.32 0.15 2.4e9 0} {corner fs -40 1.08 0.15 2.85e9 0}
+        lappend cases {corner tt 27 1.2 0.15 2.4e9 0} {corner ss -40 1.08 0.15 2.6e9 0} {corner ff -40 1.32 0.6 2.6e9 0} \
+                      {corner sf 85 1.08 0.15 2.4e9 0} {corner fs -40 1.32 0.15 2.4e9 0} {corner ff -40 1.08 0.15 2.6e9 0} \
+                      {corner ff -40 1.08 0.6 2.6e9 0} {toggle fs -40 1.08 0.15 2.95e9 0}
     } else {
         foreach c {tt ss ff sf fs} { foreach v {1.08 1.2 1.32} { foreach t {-40 27 85} {
-            foreach {a f} {0.15 2.4e9 0.15 2.25e9 0.15 2.85e9 0.6 2.25e9 0.6 2.85e9} {
-                lappend cases [list corner $c $t $v $a $f 0]
-            }
+            foreach {a f} $duty_inputs   { lappend cases [list corner $c $t $v $a $f 0] }
+            foreach {a f} $toggle_inputs { lappend cases [list toggle $c $t $v $a $f 0] }
         } } }
     }
     lappend cases {off ff 27 1.32 0 2.4e9 0}
@@ -71,6 +93,7 @@ if {![llength $seeds]} {
     for {set s 1} {$s <= $n} {incr s} { lappend seeds $s }
 }
 foreach s $seeds { lappend cases [list mc tt 27 1.2 0.15 2.4e9 $s] }
+}
 
 proc tag {x} { string map {- m . p} $x }
 proc label {c} {
@@ -86,7 +109,9 @@ set rc_file [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
 set sch [file join $root blocks clkbuf xschem tb_duty.sch]
 set net [file join $out tb_duty.spice]
 file delete -force $net
-if {[catch {exec xschem -n -s -q -x --rcfile $rc_file --tcl "append XSCHEM_LIBRARY_PATH :[file dirname $sch]" \
+if {$netlist_in ne ""} {
+    file copy -force $netlist_in $net
+} elseif {[catch {exec xschem -n -s -q -x --rcfile $rc_file --tcl "append XSCHEM_LIBRARY_PATH :[file dirname $sch]" \
                 -o $out --netlist_filename [file tail $net] $sch 2>@1} msg]} { die "xschem netlisting of $sch: $msg" }
 if {![file exists $net]} { die "xschem wrote no netlist $net" }
 set f [open $net]; set nettext [read $f]; close $f
@@ -163,7 +188,7 @@ proc num {log key} {
     if {[regexp -line "^RESULT $key (\\S+)\\s*\$" $log -> x] && [string is double -strict $x]} { return $x }
     return ""
 }
-set rows {}; set cur {}; set tank {}; set off {}
+set rows {}; set cur {}; set tank {}; set off {}; set tog {}; set tog_fail 0
 puts [format "%-28s %9s %12s %8s %9s  %s" case duty_% "limit_%" I_mA "limit_mA" "tank Cp/Cn fF (<= $cload_max_ff), Rp/Rn kOhm (>= $rload_min_kohm)"]
 foreach c $cases {
     set l [label $c]; set dir [file join $out run $l]
@@ -183,12 +208,19 @@ foreach c $cases {
         continue
     }
     set row [expr {$kind eq "mc" ? "duty_mc" : "duty_corner"}]
+    set is_tog [expr {$kind eq "toggle"}]
     # skip check (explicit): CLK edge count must equal the input cycle count in the window
     set edges_ok 0; set nclk ?; set nin ?
     if {[regexp -line {^RESULT edges (\S+) (\S+)\s*$} $log -> nclk nin] && [string is double -strict $nclk] &&
         [string is double -strict $nin]} {
         set nclk [expr {round($nclk)}]; set nin [expr {round($nin)}]
         set edges_ok [expr {$nclk == $nin && $nin == $nper}]
+    }
+    if {$is_tog && !$edges_ok} {
+        incr tog_fail
+        lappend tog [list clkbuf_toggle $l $nclk $nin - FAIL]
+        puts [format "%-28s TOGGLE CHECK: CLK rises %s vs input cycles %s (expected %d) FAIL" $l $nclk $nin $nper]
+        continue
     }
     if {!$edges_ok} {
         lappend rows [list "# SKIPPED CYCLES $l: CLK rises $nclk, input cycles $nin in window"] [list $row $l 0 %]
@@ -199,12 +231,17 @@ foreach c $cases {
     set du [num $log duty_pct]; set im [num $log i_ma]
     if {$du eq "" || $im eq ""} {
         # CLK did not toggle nper times after settling: a measured failure, recorded as 0 %
+        if {$is_tog} {
+            incr tog_fail; lappend tog [list clkbuf_toggle $l $nclk $nin - FAIL]
+            puts [format "%-28s TOGGLE CHECK: CLK did not cross VDD/2 %d times FAIL" $l $nper]
+            continue
+        }
         lappend rows [list "# NO TOGGLE $l"] [list $row $l 0 %]
         puts [format "%-28s %9s %12s  NO TOGGLE (CLK did not cross VDD/2 %d times) FAIL" $l - "$duty_min_pct..$duty_max_pct" $nper]
         continue
     }
     set du [format %.4f $du]; set im [format %.4f $im]
-    lappend rows [list $row $l $du %]
+    if {$is_tog} { lappend tog [list clkbuf_toggle $l $nclk $nin $du PASS] } else { lappend rows [list $row $l $du %] }
     lappend cur [list clkbuf_current $l $im mA]
     set tk "tank ?"
     if {[regexp -line {^RESULT tank (\S+) (\S+) (\S+) (\S+)\s*$} $log -> cp cn rp rn] &&
@@ -214,13 +251,19 @@ foreach c $cases {
         set okt [expr {max($cp,$cn) <= $cload_max_ff && min($rp,$rn) >= $rload_min_kohm ? "PASS" : "FAIL"}]
         set tk [format "%6.2f/%-6.2f %7.1f/%-7.1f %s" $cp $cn $rp $rn $okt]
     } else { die "no tank-load result for $l (log $dir/ngspice.out)" }
-    set ok [expr {$du >= $duty_min_pct && $du <= $duty_max_pct ? "PASS" : "FAIL"}]
     set oki [expr {$im <= $i_max_ma ? "PASS" : "FAIL"}]
-    puts [format "%-28s %9s %12s %8s %9s  %s  duty %s  I %s" $l $du "$duty_min_pct..$duty_max_pct" $im "<= $i_max_ma" $tk $ok $oki]
+    if {$is_tog} {
+        puts [format "%-28s %9s %12s %8s %9s  %s  toggle %d/%d PASS (duty for information)  I %s" $l $du "(info)" $im \
+                  "<= $i_max_ma" $tk $nclk $nper $oki]
+    } else {
+        set ok [expr {$du >= $duty_min_pct && $du <= $duty_max_pct ? "PASS" : "FAIL"}]
+        puts [format "%-28s %9s %12s %8s %9s  %s  duty %s  I %s" $l $du "$duty_min_pct..$duty_max_pct" $im "<= $i_max_ma" $tk $ok $oki]
+    }
 }
 set hdr "# clock buffer benches (scripts/run_clkbuf_benches.tcl[expr {$short ? " --short" : ""}])"
 foreach {name list cols} [list results.tsv $rows "row_id corner value unit" current.tsv $cur "row_id corner value unit" \
-                              tankload.tsv $tank "id case Cp_fF Cn_fF Rp_kohm Rn_kohm" offcurrent.tsv $off "row_id corner value unit"] {
+                              tankload.tsv $tank "id case Cp_fF Cn_fF Rp_kohm Rn_kohm" offcurrent.tsv $off "row_id corner value unit" \
+                              toggle.tsv $tog "id case clk_rises input_cycles duty_pct_info verdict"] {
     set f [open [file join $out $name.tmp] w]
     puts $f "$hdr: $cols"
     foreach r $list { puts $f [join $r \t] }
@@ -237,7 +280,13 @@ if {[llength $ds] > 1} {
 }
 set dc {}; foreach r $rows { if {[lindex $r 0] eq "duty_corner"} { lappend dc [lindex $r 2] } }
 if {[llength $dc]} { puts [format "duty_corner: %d runs min %.3f max %.3f %%" [llength $dc] [tcl::mathfunc::min {*}$dc] [tcl::mathfunc::max {*}$dc]] }
+set td {}; foreach r $tog { if {[lindex $r 5] eq "PASS"} { lappend td [lindex $r 4] } }
+if {[llength $tog]} {
+    puts [format "toggle (outside the band, 2.85-2.95 GHz): %d runs, %d skipped a cycle%s" [llength $tog] $tog_fail \
+              [expr {[llength $td] ? [format "; duty for information %.3f .. %.3f %%" [tcl::mathfunc::min {*}$td] [tcl::mathfunc::max {*}$td]] : ""}]]
+}
 set is {}; foreach r $cur { lappend is [lindex $r 2] }
 if {[llength $is]} { puts [format "current: %d runs max %.4f mA (limit <= %s mA)" [llength $is] [tcl::mathfunc::max {*}$is] $i_max_ma] }
 puts [format "wrote %s, current.tsv, tankload.tsv, offcurrent.tsv (%d runs, %.1f s)" [file join $out results.tsv] \
       [llength $cases] [expr {([clock milliseconds]-$t_start)/1000.0}]]
+if {$tog_fail} { die "$tog_fail toggle case(s) outside the band skipped a CLK cycle (see OUT/toggle.tsv)" }

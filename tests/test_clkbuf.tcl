@@ -1,14 +1,17 @@
 # tests/test_clkbuf.tcl — clock buffer (rev B): short-form benches against the spec and the block limits.
-# Runs scripts/run_clkbuf_benches.tcl --short (6 corners incl. ss -40 C 1.08 V at 2.85 GHz / 0.15 V and ff -40 C
-# 1.32 V at 2.85 GHz / 0.6 V, MC seeds 1..5, EN-low off case; 2 jobs; each transient case also checks that the CLK
-# edge count equals the input cycle count, else duty 0 %), then:
+# Runs scripts/run_clkbuf_benches.tcl --short (duty cases in the band of use, 2.4-2.6 GHz: typical, ss -40 C 1.08 V
+# 0.15 V, ff -40 C 1.32 V 0.6 V, the two skews, ff -40 C 1.08 V at 0.15 V and 0.6 V (the full form's highest and
+# lowest duty); the toggle case fs -40 C 1.08 V 0.15 V 2.95 GHz; MC seeds 1..5; EN-low off case; 2 jobs; each
+# transient case also checks that the CLK edge count equals the input cycle count), then:
+#   - the runner must not crash (exit 0, or exit 1 for a skipped toggle cycle only: judged below);
 #   - scripts/check_spec.tcl on build/clkbuf/results.tsv for rows duty_mc, duty_corner (47..53 %; known open at
-#     2.85 GHz / 1.08 V, reported as OPEN);
+#     ff -40 C 1.08 V with a large input at 2.55-2.6 GHz, reported as OPEN);
+#   - toggle outside the band: CLK rises = input cycles (8) at fs -40 C 1.08 V 0.15 V 2.95 GHz (known open, OPEN);
 #   - supply current (EN high) <= 0.30 mA in every case (build/clkbuf/current.tsv);
 #   - tank load per side <= 10 fF and parallel loss >= 5 kOhm per side (build/clkbuf/tankload.tsv);
 #   - EN-low supply current <= 10 nA at ff 27 C 1.32 V (build/clkbuf/offcurrent.tsv);
 #   - MC seed 1 re-run alone into build/clkbuf/rerun gives the identical duty string (bit for bit).
-# Sourced by tests/run_tests.tcl (uses tests/lib.tcl: check, assert_eq, run_cmd).
+# Sourced by tests/run_tests.tcl (uses tests/lib.tcl: check, check_open, assert_eq, run_cmd).
 set ::clk_root $::t::root
 set ::clk_out  [file join $::clk_root build clkbuf]
 
@@ -34,10 +37,13 @@ proc clk_num {x what} {
     return $x
 }
 
+lassign [run_cmd tclsh [file join $::clk_root scripts run_clkbuf_benches.tcl] --short -j 2] ::clk_rc ::clk_out_txt
+puts $::clk_out_txt
+# exit 1 with the toggle message is the toggle check failing (judged by clkbuf_toggles_every_cycle); anything else
+# (xschem, a crashed or timed-out ngspice run, a missing measure) fails here
 check clkbuf_short_benches_run {
-    lassign [run_cmd tclsh [file join $::clk_root scripts run_clkbuf_benches.tcl] --short -j 2] rc out
-    puts $out
-    assert_eq $rc 0 "run_clkbuf_benches.tcl --short exit code"
+    set tog [regexp -line {^run_clkbuf_benches: FAIL: \d+ toggle case\(s\) outside the band skipped} $::clk_out_txt]
+    if {$::clk_rc != 0 && !($::clk_rc == 1 && $tog)} { error "run_clkbuf_benches.tcl --short exit code $::clk_rc" }
 }
 
 lassign [run_cmd tclsh [file join $::clk_root scripts check_spec.tcl] [file join $::clk_out results.tsv] \
@@ -47,17 +53,28 @@ puts $::clk_spec_out
 check clkbuf_duty_judged {
     if {$::clk_spec_rc ni {0 1}} { error "check_spec exit $::clk_spec_rc (malformed or missing results)" }
 }
-# KNOWN OPEN (issue 4): rev B meets 47..53 % at 2.25-2.4 GHz at all 45 corners and over 30 MC seeds, but not at
-# 2.85 GHz with VDD 1.08 V (11 of 225 full-form cases, blocks/clkbuf/README.md); the short form includes the worst
-# of them (fs -40 C 1.08 V 2.85 GHz). This runs every time and turns into a FAIL the day it passes.
+# KNOWN OPEN (issue 4): with the spec's stated conditions (band of use, 2.25-2.60 GHz) rev B meets 47..53 % in 224
+# of 225 full-form corner cases and over 30 MC seeds; ff -40 C 1.08 V 0.6 V 2.6 GHz reads 44.85 % (also 45.95 % at
+# 2.55 GHz, blocks/clkbuf/README.md). The short form includes that case. Turns into a FAIL the day it passes.
 check_open clkbuf_duty_meets_spec "issue 4" {
     assert_eq $::clk_spec_rc 0 "check_spec duty_mc,duty_corner exit code (47..53 %, see the table above)"
+}
+# KNOWN OPEN (issue 4): outside the band CLK must toggle on every cycle (the calibration counts edges); the full form
+# skips cycles at fs -40 C 1.08 V 0.15 V 2.95 GHz (1 rise in 8 cycles; 3 in 8 at 2.9 GHz, 8 in 8 at 2.85 GHz).
+check_open clkbuf_toggles_every_cycle "issue 4" {
+    set rows [clk_table [file join $::clk_out toggle.tsv] clkbuf_toggle]
+    if {![llength $rows]} { error "no toggle case in toggle.tsv" }
+    foreach fl $rows {
+        lassign $fl - case nclk nin du v
+        puts "clkbuf toggle $case: CLK rises $nclk, input cycles $nin (limit: equal, 8), duty $du % (information)"
+        if {$v ne "PASS"} { error "$case: CLK rises $nclk for $nin input cycles (limit: every cycle, 8 of 8)" }
+    }
 }
 
 check clkbuf_current_within_budget {
     set lim 0.30
     set rows [clk_table [file join $::clk_out current.tsv] clkbuf_current]
-    if {[llength $rows] < 10} { error "expected >= 10 current figures (5 corners + 5 seeds), got [llength $rows]" }
+    if {[llength $rows] < 12} { error "expected >= 12 current figures (7 corners + 5 seeds), got [llength $rows]" }
     set worst 0; set wc ""
     foreach fl $rows {
         set v [clk_num [lindex $fl 2] "current [lindex $fl 1]"]

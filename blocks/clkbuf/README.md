@@ -1,6 +1,6 @@
-# blocks/clkbuf — clock buffer (rev B, schematic level; duty row still open at 2.85 GHz / 1.08 V)
+# blocks/clkbuf — clock buffer (rev B; duty row open at ff −40 °C 1.08 V 0.6 V 2.55–2.6 GHz, toggle open at 2.9–2.95 GHz)
 
-Converts the tank (TANKP/TANKN, common mode at VDD, 0.15–0.6 V single-ended amplitude, 2.25–2.85 GHz) to a CMOS
+Converts the tank (TANKP/TANKN, common mode at VDD, 0.15–0.6 V single-ended amplitude, 2.25–2.95 GHz) to a CMOS
 clock CLK. Pins `TANKP TANKN EN CLK VDD VSS` (EN high = on; EN low = every branch open). 53 devices:
 17 sg13_lv_nmos, 17 sg13_lv_pmos, 11 cap_cmim, 8 rppd; no ideal element.
 
@@ -37,37 +37,59 @@ Files: `xschem/clkbuf.sch` + `.sym` (block), `xschem/tb_duty.sch` (bench; ideal 
 7. **EN low**: Mbs and Msw (2 µm, the divider/string foot) open, `pb` pulled to VDD (all PMOS off), `vc` pulled to
    VSS, the comparator output pulled to VDD so CLK = VDD and the CLK divider has no voltage across it.
 
-## Results (full form: `tclsh scripts/run_clkbuf_benches.tcl --out build/clkbuf/full -j 2`, 256 runs, 21 min)
-45 PVT corners (tt/ss/ff/sf/fs × 1.08/1.2/1.32 V × −40/27/85 °C), nominal res/cap, CLK into 20 fF, each at five tank
-inputs; duty measured at VDD/2 over 8 periods after 50 ns; every run passed the skipped-cycle check (8 CLK rises
-for 8 input cycles).
+## Results (full form: `tclsh scripts/run_clkbuf_benches.tcl --out build/clkbuf/full -j 2`, 436 runs, 37 min)
+Conditions as spec/ablo_spec.tcl states them (row duty_corner): duty is held over the band of use (2.30–2.55 GHz),
+measured at 2.25, 2.40 and 2.60 GHz, 0.15–0.6 V; outside the band (2.85 and 2.95 GHz, up to code 0) CLK must toggle
+on every cycle (the next release's counter-based calibration counts edges) and its duty is information only.
+45 PVT corners (tt/ss/ff/sf/fs × 1.08/1.2/1.32 V × −40/27/85 °C), nominal res/cap, CLK into 20 fF; duty measured at
+VDD/2 over 8 periods after 50 ns; every duty case also passes the skipped-cycle check (8 CLK rises for 8 input cycles).
 
 | tank input | runs | duty % min … max | in 47–53 % |
 |---|---|---|---|
-| 0.15 V, 2.40 GHz | 45 | 48.79 … 50.24 | 45 |
 | 0.15 V, 2.25 GHz | 45 | 48.69 … 50.05 | 45 |
+| 0.15 V, 2.40 GHz | 45 | 48.79 … 50.24 | 45 |
+| 0.15 V, 2.60 GHz | 45 | 48.88 … 52.01 | 45 |
 | 0.60 V, 2.25 GHz | 45 | 48.86 … 50.28 | 45 |
-| 0.15 V, 2.85 GHz | 45 | 44.24 … 76.04 | 37 (**fail**: tt 27/85 °C, ss 85 °C, ff −40/27 °C, fs −40/27/85 °C, all at 1.08 V) |
-| 0.60 V, 2.85 GHz | 45 | 41.25 … 52.61 | 42 (**fail**: ff −40 °C 1.08 V, sf −40 °C 1.08 V, ff −40 °C 1.2 V) |
+| 0.60 V, 2.60 GHz | 45 | 44.85 … 50.53 | 44 (**fail**: ff −40 °C 1.08 V, 44.85 %) |
 | MC, 30 seeds (tt 27 °C 1.2 V, 0.15 V, 2.4 GHz) | 30 | 47.86 … 50.95, mean 49.59, σ 0.84 | 30 |
 
-- Supply current, EN high: max 0.261 mA over all 255 runs (fs 85 °C 1.32 V 0.15 V 2.85 GHz); max 0.234 mA at
-  2.4 GHz; limit 0.30 mA. With EN high and the tank at rest (the ≈100 ns before the tail is released) the loop holds
-  CLK at ≈ VDD/2: 0.097 mA (ss −40 °C 1.08 V) … 0.233 mA (ff 27 °C 1.32 V).
-- EN low, ff 27 °C 1.32 V: 6.4 nA (limit 10 nA); no static path.
-- Tank load per side (fundamental of the source current, in the runner): C ≤ 7.2 fF (limit 10 fF); parallel loss
-  ≥ 12.9 kΩ per side (limit 5 kΩ: two of them add ≤ 2.2 % to 1/Rp_diff of the worst tank, 221 Ω, hand analysis §4).
+Toggle check outside the band (runner exit 1 if a cycle is skipped; duty for information only, not a duty row):
 
-**Open**: row duty_corner is not met at 2.85 GHz with VDD 1.08 V (11 of 225 cases; one at 1.2 V). There the
-comparator and output inverters are at the edge of their speed: the open-loop duty-vs-vc slope reaches 3.7 %/10 mV
-and the path's state wanders from cycle to cycle, so the loop cannot hold it (a larger Cc or a longer settle did not
-help; a larger comparator and first inverter made it worse). The tank's own band is 2.30–2.55 GHz, where all
-corners pass. Next steps: more gain before the comparator at 1.08 V within the current budget, or a comparator with
-hysteresis-free regeneration.
+| tank input | runs | every cycle | duty % (information) |
+|---|---|---|---|
+| 0.15 V, 2.85 GHz | 45 | 45 | 44.24 … 76.04 |
+| 0.60 V, 2.85 GHz | 45 | 45 | 41.25 … 52.61 |
+| 0.15 V, 2.95 GHz | 45 | 44 (**fail**: fs −40 °C 1.08 V, 1 CLK rise in 8 cycles) | 41.91 … 61.10 |
+| 0.60 V, 2.95 GHz | 45 | 45 | 44.68 … 51.85 |
+
+Probes at the two failing corners (`--cases`, same bench): ff −40 °C 1.08 V 0.6 V reads 47.28 % at 2.50 GHz and
+45.95 % at 2.55 GHz, and at 2.6 GHz 45.56 % with 0.45 V, 48.14 % with 0.3 V: the duty row fails inside the band of
+use at the largest inputs of that one corner. fs −40 °C 1.08 V skips cycles at 2.90 GHz too (3 rises in 8) with
+0.15 V, and toggles 8 of 8 at 2.95 GHz with 0.2 V.
+
+- Supply current, EN high: max 0.2675 mA over all 434 runs (fs 85 °C 1.32 V 0.15 V 2.95 GHz); max 0.2461 mA in the
+  band (fs 85 °C 1.32 V 0.15 V 2.6 GHz); limit 0.30 mA. With EN high and the tank at rest (the ≈100 ns before the
+  tail is released) the loop holds CLK at ≈ VDD/2: 0.097 mA (ss −40 °C 1.08 V) … 0.233 mA (ff 27 °C 1.32 V).
+- EN low, ff 27 °C 1.32 V: 6.45 nA (limit 10 nA); no static path.
+- Tank load per side (fundamental of the source current, in the runner): C ≤ 7.20 fF (limit 10 fF); parallel loss
+  ≥ 12.8 kΩ per side (limit 5 kΩ: two of them add ≤ 2.2 % to 1/Rp_diff of the worst tank, 221 Ω, hand analysis §4).
+- VDD/4 trim (Rrb 189 µm) **not re-centred**: the MC mean at 2.4 GHz sits 0.41 % low (49.59 %), but with 2.60 GHz in
+  the row the corner spread at 0.15 V is 48.69 … 52.01 %, i.e. centred at 50.35 %; raising the trim by 0.4 % would
+  take 0.4 % off the high-side margin (0.99 % left at ff −40 °C 1.08 V 0.15 V 2.6 GHz) and does nothing for the one
+  failing case (5.3 % below its window centre, on the low side).
+
+**Open** (issue 4): row duty_corner fails at ff −40 °C 1.08 V with 0.45–0.6 V input at 2.55–2.6 GHz (44.85 % at
+2.6 GHz, 0.6 V), and CLK skips cycles at fs −40 °C 1.08 V with 0.15 V at 2.9–2.95 GHz (code 0). Both are the
+speed limit described in rev B (comparator and output inverters at 1.08 V, −40 °C; at ff −40 °C 1.08 V the gain of
+the two stages is lowest, 1.8 at 2.85 GHz). A circuit change (more gain before the comparator at 1.08 V within the
+current budget) is for the circuit owner; the tests keep both as known-open checks (OPEN in `make test`).
 
 ## Short form (CI)
-`tclsh tests/run_tests.tcl clkbuf`: 6 corners (tt 2.4 GHz; ss −40 °C 1.08 V 2.85 GHz 0.15 V; ff −40 °C 1.32 V
-2.85 GHz 0.6 V; sf 85 °C 1.08 V; fs −40 °C 1.32 V; fs −40 °C 1.08 V 2.85 GHz — the worst full-form case, so the
-open duty check shows as OPEN), MC seeds 1–5, the EN-low case, and a bit-for-bit re-run of seed 1. Plain checks:
-current ≤ 0.30 mA, tank load ≤ 10 fF and ≥ 5 kΩ per side, EN-low ≤ 10 nA, seed reproducibility.
-Transient step 5 ps: the duty agrees within 0.01 % with a 1 ps run (tt) at a quarter of the time.
+`tclsh tests/run_tests.tcl clkbuf` (tests/test_clkbuf.tcl; 84 s with the MC re-run on the shared 8-core machine):
+7 duty cases (tt 2.4 GHz; ss −40 °C 1.08 V 0.15 V 2.6 GHz; ff −40 °C 1.32 V 0.6 V 2.6 GHz; sf 85 °C 1.08 V and
+fs −40 °C 1.32 V 0.15 V 2.4 GHz; ff −40 °C 1.08 V 2.6 GHz at 0.15 V and 0.6 V, the highest and the lowest duty of the
+full form), the toggle case fs −40 °C 1.08 V 0.15 V 2.95 GHz, MC seeds 1–5, the EN-low case, and a bit-for-bit
+re-run of seed 1. Known-open checks (OPEN): duty_corner/duty_mc via scripts/check_spec.tcl, and toggling at
+2.95 GHz. Plain checks: the runner does not crash, current ≤ 0.30 mA, tank load ≤ 10 fF and ≥ 5 kΩ per side,
+EN-low ≤ 10 nA, seed reproducibility. Transient step 5 ps: the duty agrees within 0.01 % with a 1 ps run (tt) at a
+quarter of the time.
