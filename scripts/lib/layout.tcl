@@ -4,10 +4,12 @@
 # All coordinates are microns, snapped to the 5 nm grid. docs/layout_flow.md explains the conventions.
 #
 #   lay::begin CELL                    start (or restart) the top cell CELL and make it the edit cell
-#   lay::mos NAME TYPE X Y ORIENT w W l L ?ng NG? ?m M? ?gate top|bottom|both? ?gx GX? -> device dict
+#   lay::mos NAME TYPE X Y ORIENT w W l L ?ng NG? ?m M? ?gate top|bottom|both? ?gx GX? ?xp PARAMS? -> device dict
 #        TYPE nmos|pmos (kit sg13_lv_*), schematic parameters: w = TOTAL width (xschem/kit convention),
 #        ng fingers (gencell w = W/ng per finger); the gate contact row is on the `gate` side(s);
 #        gx: shift the device in x so that its first gate contact is centred on x = GX.
+#        xp: extra gencell parameters {key value ...} passed as they are (e.g. gate_to_polycont 0.3: the kit
+#        generator's gate contact sits too close to the column metal of very narrow devices, M1.b).
 #        Source/drain columns reach metal2 (stubs lengthened to the 0.144 um2 minimum area), gates metal1.
 #   lay::device NAME GENCELL X Y ORIENT PARAMS     any kit gencell (rppd, cap_cmim, ...) -> device dict
 #        The bounding box of the placed instance has its lower-left corner at (X, Y); ORIENT is
@@ -340,9 +342,9 @@ proc lay::shift_t {t dx dy} {
 }
 
 proc lay::mos {name type x y orient args} {
-    array set p {w "" l "" ng 1 m 1 gate both gx ""}
+    array set p {w "" l "" ng 1 m 1 gate both gx "" xp {}}
     foreach {k v} $args {
-        if {![info exists p($k)]} { error "lay::mos $name: unknown option '$k' (w l ng m gate gx)" }
+        if {![info exists p($k)]} { error "lay::mos $name: unknown option '$k' (w l ng m gate gx xp)" }
         set p($k) $v
     }
     if {$type ni {nmos pmos}} { error "lay::mos $name: type '$type' (nmos or pmos)" }
@@ -357,7 +359,7 @@ proc lay::mos {name type x y orient args} {
         default { error "lay::mos $name: gate '$p(gate)' (top, bottom or both)" }
     }
     # gate contacts stay on metal1 (viagate 0): the generator routes them; source/drain reach metal2
-    set params [list w [format %g $wf] l $p(l) nf $p(ng) m $p(m) {*}$tb viagate 0 viasrc 100 viadrn 100]
+    set params [list w [format %g $wf] l $p(l) nf $p(ng) m $p(m) {*}$tb viagate 0 viasrc 100 viadrn 100 {*}$p(xp)]
     set dev [device $name sg13g2::sg13_lv_$type $x $y $orient $params]
     # gx: put the first gate contact's centre at x = gx (aligns a PMOS over its NMOS: the generator's cell
     # width depends on w, so equal X would not align the gates)

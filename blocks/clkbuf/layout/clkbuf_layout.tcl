@@ -1,0 +1,597 @@
+# blocks/clkbuf/layout/clkbuf_layout.tcl — layout generator of the clock buffer (cell clkbuf).
+# Run (from the repo root): tclsh scripts/gen_layout.tcl -block clkbuf     -> build/clkbuf/clkbuf.gds
+#   sign-off: make layout BLOCK=clkbuf (= tclsh scripts/signoff_block.tcl -block clkbuf)
+# Sourced inside batch Magic after scripts/lib/layout.tcl. Every device SIZE is read from
+# blocks/clkbuf/xschem/clkbuf.sch (lay::sch_devices); the connectivity table below is the schematic's
+# (LVS checks it against the schematic).
+#
+# Floorplan (x right, y up; origin = lower-left of the outer p+ ring = VSS). Sections left to right:
+#   B duty-loop OTA + integrator | A bias | C gain stage 1 | D gain stage 2 | E comparator | F output inverters
+# so that the integrator (Cc, vc) sits at the far left, away from CLK, which leaves at the right edge.
+#   bottom band   rppd, one gencell each, nseg series segments of <= 50 um (both ends at the top):
+#                 Rrt|Rrb (VDD/4 divider, side by side) | Rin|Rin2 (matched pair, side by side) Rv | Rc3 | Rf|Rd
+#   NMOS row      in its own p+ guard ring (VSS); sources on metal1 to the ring's bottom side; gate pads on top
+#   channel       NT metal3 tracks (pitch 0.7 um); every net between rows, resistors and caps meets here
+#   PMOS row      inside an n-well tap ring (VDD); sources on metal1 to the ring's top side; gate pads at the bottom
+#   cap band      the 11 cap_cmim; each top plate (TopMetal1) is reached through TopVia2 -> a TopMetal2 bridge ->
+#                 TopVia2 onto a TopMetal1 pad below the cap -> TopVia1 -> Metal5 -> Via4 -> a Metal4 riser;
+#                 bottom plates by a Metal5 tab (VSS caps: up to the outer ring; Cpb: down to the VDD rail)
+#   TANKP/TANKN   two parallel metal3 lines of equal length and layer in the cap band, from the LEFT edge (the
+#                 edge that faces the core) to the input caps Cn1/Cp1 (TANKP) and the load-matching cap Cd (TANKN)
+# Routing: devices reach their net's track on a metal2 vertical (columns directly; gates through a metal1 jog
+# and via1 beside the pad); resistors (from below) and caps (from above) on metal4 risers. Tracks are assigned
+# by a constrained left-edge algorithm: a vertical from below must end on a lower track than a vertical of
+# another net from above that it would otherwise touch. Metal2 and metal4 of different nets are checked for
+# spacing before the GDS is written.
+# Pins: TANKP, TANKN, EN metal3 on the left edge; CLK metal3 on the right edge (its channel track);
+# VDD / VSS metal2 rails over the n-well ring's top side / the outer ring's bottom side, full width.
+# LAYOUT_FAULT: none defined for this block (any name is refused).
+
+set root [file normalize [file join [file dirname [info script]] .. .. ..]]
+set fault [expr {[info exists ::env(LAYOUT_FAULT)] ? $::env(LAYOUT_FAULT) : ""}]
+if {$fault ne ""} { error "clkbuf_layout: unknown LAYOUT_FAULT '$fault' (this block defines none)" }
+set sch [lay::sch_devices [file join $root blocks clkbuf xschem clkbuf.sch]]
+proc P {name key} {
+    if {![dict exists $::sch $name]} { error "clkbuf_layout: device $name is not in clkbuf.sch" }
+    return [dict get $::sch $name $key]
+}
+
+# ---- rules of this floorplan (um)
+set ring_w   0.6    ;# tap ring width (psd/nsd + contacts + metal1); also the rail width
+set TP       0.7    ;# channel track pitch: 0.4 um via pads + 0.21 um spacing, rounded up
+set NT       18     ;# channel tracks (the generator stops if the nets need more)
+set w_m3     0.3
+set gjog     0.55   ;# gate pad centre to its via1 (clears the column metal2 of L = 0.13 um devices)
+set dgap     1.0    ;# gap between MOS cells in a row
+set sgap     1.6    ;# gap between sections
+set seg_max  50.0   ;# longest rppd segment
+set sep      0.61   ;# centre distance below which two verticals with 0.4 um via pads touch (0.4 + 0.21)
+set w_narrow 0.5    ;# devices narrower than this: gate contact moved out (the kit gencell's sits 0.12 um from the
+set g2pc     0.32   ;#   column metal, M1.b) to gate_to_polycont g2pc, and column metal1 grown to the 0.09 um2 M1.d
+# lay::mos with the floorplan's extras for narrow devices
+proc mos {d type x y o gate} {
+    set xp {}
+    if {[P $d w_um] < $::w_narrow} { set xp [list gate_to_polycont $::g2pc] }
+    return [lay::mos $d $type $x $y $o w [P $d w_um] l [P $d l_um] gate $gate xp $xp]
+}
+
+# ---- connectivity (the schematic's): MOS {D G S}, rppd {end1 end2} (body VSS), cap_cmim {top bottom}
+set NETS [dict create \
+    Mei {enb EN VSS}  M1 {g g VSS}  M1b {nv g VSS}  Mo {nv nv VSS}  Mob {pb nv VSS} \
+    Mpb1 {pb VDD xp1} Mn1 {a xn1 VSS} Mpb2 {pb VDD xp2} Mn2 {b xn2 VSS} Mpb3 {pb VDD xp3} Mn3 {c xn3 VSS} \
+    Mi3n {clkb c VSS} Mi4n {CLK clkb VSS} Msw {vss_sw EN VSS} Mma {md md VSS} Mmb {vc md VSS} Mvo {vc enb VSS} \
+    Meip {enb EN VDD} Mbs {vs enb VDD} Mbp {pb pb VDD} Mbpo {pb EN VDD} \
+    Mfb1 {a VSS xn1} Ml1 {sp1 pb VDD} Mp1 {a xp1 sp1} Mfb2 {b VSS xn2} Ml2 {sp2 pb VDD} Mp2 {b xp2 sp2} \
+    Mp3 {c xp3 VDD} Mco {c EN VDD} Mi3p {clkb c VDD} Mi4p {CLK clkb VDD} Mt2 {ce pb VDD} Mea {md fp ce} Meb {vc fr ce} \
+    Rin {vs g} Rin2 {vs nv} Rv {g VSS} Rc3 {vc xn3} Rf {CLK fp} Rd {fp vss_sw} Rrt {VDD fr} Rrb {fr vss_sw} \
+    Cpb {pb VDD} Cn1 {TANKP xn1} Cp1 {TANKP xp1} Cn2 {a xn2} Cp2 {a xp2} Cn3 {b xn3} Cp3 {b xp3} \
+    Cd {TANKN VSS} Cf {fp VSS} Cr {fr VSS} Cc {vc VSS}]
+set LOCAL {sp1 sp2}   ;# nets joined by a metal1 bridge between abutting columns (no channel track)
+# rows: sections of {device orientation}; N = the gencell's D column on the left, FN = S on the left
+set ROWN {
+    {{Mma N} {Mmb FN} {Mvo N} {Msw N}}
+    {{Mei N} {M1 N} {M1b FN} {Mo N} {Mob FN}}
+    {{Mn1 N} {Mpb1 N}}
+    {{Mn2 N} {Mpb2 N}}
+    {{Mn3 N} {Mpb3 N}}
+    {{Mi3n N} {Mi4n N}}
+}
+set ROWP {
+    {{Mt2 N} {Mea N} {Meb FN}}
+    {{Meip N} {Mbs N} {Mbp N} {Mbpo N}}
+    {{Mfb1 N} {Ml1 FN} {Mp1 FN}}
+    {{Mfb2 N} {Ml2 FN} {Mp2 FN}}
+    {{Mp3 N} {Mco N}}
+    {{Mi3p N} {Mi4p N}}
+}
+set BAND {{Rrt Rrb} {Rin Rin2 Rv} {} {} {Rc3} {Rf Rd}}     ;# resistors under the sections
+set CAPS {Cc Cr Cpb Cd Cn1 Cp1 Cn2 Cp2 Cn3 Cp3 Cf}        ;# cap band, left to right
+# every schematic device is placed exactly once
+set placed {}
+foreach r [concat $ROWN $ROWP] { foreach d $r { lappend placed [lindex $d 0] } }
+foreach s $BAND { lappend placed {*}$s }
+lappend placed {*}$CAPS
+foreach d [dict keys $sch] { if {$d ni $placed} { error "clkbuf_layout: schematic device $d has no place in the floorplan" } }
+foreach d $placed {
+    if {![dict exists $sch $d]} { error "clkbuf_layout: floorplan device $d is not in the schematic" }
+    if {[lsearch -all $placed $d] ne [lsearch $placed $d]} { error "clkbuf_layout: $d placed twice" }
+    if {[P $d m] != 1 || [P $d ng] != 1} { error "clkbuf_layout: $d has m=[P $d m] ng=[P $d ng]; the floorplan draws m=1 ng=1" }
+}
+proc net {d i} { return [lindex [dict get $::NETS $d] $i] }
+proc is_mos {d} { return [string match sg13_lv_* [P $d sym]] }
+
+lay::begin clkbuf
+
+# ---------------------------------------------------------------------------------------------------
+# registries for the spacing checks and the channel
+# ---------------------------------------------------------------------------------------------------
+set REG(m2) {}; set REG(m4) {}
+proc reg {m x0 y0 x1 y1 net} {
+    lappend ::REG($m) [list [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}] $net]
+}
+proc reg_check {m} {
+    set L $::REG($m); set n [llength $L]; set bad {}
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $L $i] a0 b0 a1 b1 an
+        for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+            lassign [lindex $L $j] c0 d0 c1 d1 cn
+            if {$an eq $cn} continue
+            if {$a0 < $c1+0.209 && $c0 < $a1+0.209 && $b0 < $d1+0.209 && $d0 < $b1+0.209} {
+                lappend bad "$an {$a0 $b0 $a1 $b1} / $cn {$c0 $d0 $c1 $d1}"
+            }
+        }
+    }
+    if {[llength $bad]} { error "clkbuf_layout: $m of different nets closer than 0.21 um:\n[join [lrange $bad 0 20] \n]" }
+}
+# channel pins: {net x layer side}; side below (ends on its track from under) | above | edge (track end only)
+#               | thru (crosses the whole channel: no track, must keep clear of every other vertical)
+set PINS {}
+proc pin {net x layer side} { lappend ::PINS [list $net $x $layer $side] }
+
+# ---------------------------------------------------------------------------------------------------
+# bottom band: resistors
+# ---------------------------------------------------------------------------------------------------
+# nseg even (both ends on one side), segment length on the 5 nm grid and <= seg_max
+proc rsegs {d} {
+    set L [expr {double([P $d l_um])}]
+    for {set n 2} {$n <= 200} {incr n 2} {
+        set ls [expr {$L/$n}]
+        if {$ls <= $::seg_max + 1e-9 && abs($ls/0.005 - round($ls/0.005)) < 1e-6} { return [list $n [format %g $ls]] }
+    }
+    error "clkbuf_layout: $d l = $L um cannot be cut into an even number of grid-aligned segments <= $::seg_max um"
+}
+set yR [expr {$ring_w + 0.7}]
+set RES {}
+proc place_res {d x} {
+    lassign [rsegs $d] n ls
+    # FS: the gencell's ends (R2_*) go to the top, towards the NMOS row
+    set R [lay::device $d sg13g2::rppd $x $::yR FS [list w [P $d w_um] l $ls nx $n]]
+    for {set i 0} {$i < $n-1} {incr i} {
+        set side [expr {$i % 2 == 0 ? "R1" : "R2"}]
+        foreach m {m1 m2} {
+            set a [lay::term $R ${side}_$i $m]; set b [lay::term $R ${side}_[expr {$i+1}] $m]
+            lay::rect [expr {$m eq "m1" ? "metal1" : "metal2"}] [lindex $a 0] [lindex $a 1] [lindex $b 2] [lindex $a 3]
+        }
+    }
+    for {set i 0} {$i < $n} {incr i} {
+        foreach side {R1 R2} {
+            lassign [lay::term $R ${side}_$i m1] a b c dd
+            lay::rect metal1 $a [expr {$b-0.03}] $c [expr {$dd+0.03}]   ;# end pads: CntB.h1 (docs/layout_flow.md)
+        }
+    }
+    dict set R ends [list R2_0 R2_[expr {$n-1}]]
+    dict set R nseg $n; dict set R lseg $ls
+    lappend ::RES $d
+    set ::DEV($d) $R
+    return $R
+}
+
+# ---------------------------------------------------------------------------------------------------
+# x placement: sections (rows and band aligned per section)
+# ---------------------------------------------------------------------------------------------------
+# provisional rows: NMOS at yN, PMOS at yP (computed below from the band height and NT); first the band
+set x [expr {$ring_w + 0.9}]
+set SECX {}
+set hR 0
+for {set s 0} {$s < [llength $BAND]} {incr s} {
+    lappend SECX $x
+    foreach d [lindex $BAND $s] {
+        set R [place_res $d $x]
+        set x [expr {[lindex [dict get $R bbox] 2] + 1.0}]
+        set hR [expr {max($hR, [lindex [dict get $R bbox] 3])}]
+    }
+}
+set bandR $x
+
+# NMOS ring bottom above the band (the resistor ends' via stacks sit inside the gencells)
+set nr0 [expr {$hR + 0.8}]
+set yN [expr {$nr0 + $ring_w + 0.7}]
+# NMOS row, section by section (rows and band are not aligned: risers reach any track)
+set rx0 [expr {$ring_w + 0.6}]                       ;# inner rings' left outer edge
+set x [expr {$rx0 + $ring_w + 0.8}]
+set sx {}
+for {set s 0} {$s < [llength $ROWN]} {incr s} {
+    lappend sx $x
+    foreach dd [lindex $ROWN $s] {
+        lassign $dd d o
+        set D [mos $d nmos $x $yN $o top]
+        set DEV($d) $D; set ORI($d) $o
+        set x [expr {[lindex [dict get $D bbox] 2] + $dgap}]
+    }
+    set x [expr {$x - $dgap + $sgap}]
+}
+set rowN_end $x
+
+# ---------------------------------------------------------------------------------------------------
+# vertical plan above the NMOS row: NMOS ring top, channel, n-well ring, PMOS row
+# ---------------------------------------------------------------------------------------------------
+set yv_max 0
+foreach s $ROWN { foreach dd $s {
+    set d [lindex $dd 0]
+    set yv_max [expr {max($yv_max, [lay::cy [lay::gate $DEV($d) 0]] + $gjog)}]
+} }
+set nr1 [expr {$yv_max + 0.2 + 0.25 + $ring_w}]     ;# NMOS ring, outer edge of its top side
+set ych [expr {$nr1 + 0.55}]                         ;# track 0
+proc ty {k} { return [expr {$::ych + $k*$::TP}] }
+set pr0 [expr {[ty [expr {$NT-1}]] + 0.55}]          ;# n-well ring, outer edge of its bottom side
+set yP  [expr {$pr0 + $ring_w + 0.85}]
+set x [lindex $sx 0]
+for {set s 0} {$s < [llength $ROWP]} {incr s} {
+    set x [expr {max($x, [lindex $sx $s])}]
+    foreach dd [lindex $ROWP $s] {
+        lassign $dd d o
+        set D [mos $d pmos $x $yP $o bottom]
+        set DEV($d) $D; set ORI($d) $o
+        set gv [expr {[lay::cy [lay::gate $D 0]] - $gjog}]
+        if {$gv - 0.2 - 0.18 < $pr0 + $ring_w} { error "clkbuf_layout: $d gate via at y $gv comes too close to the n-well ring" }
+        set x [expr {[lindex [dict get $D bbox] 2] + $dgap}]
+    }
+    set x [expr {$x - $dgap + $sgap}]
+}
+set rowP_end $x
+set ptop 0
+foreach s $ROWP { foreach dd $s { set ptop [expr {max($ptop, [lindex [dict get $DEV([lindex $dd 0]) bbox] 3])}] } }
+set pr1 [expr {$ptop + 0.6 + $ring_w}]               ;# n-well ring, outer edge of its top side (VDD rail)
+
+# ---------------------------------------------------------------------------------------------------
+# cap band
+# ---------------------------------------------------------------------------------------------------
+set y_tn [expr {$pr1 + 0.31 + 0.7}]                  ;# TANKN line
+set y_tp [expr {$y_tn + $TP}]                        ;# TANKP line
+set y_v2 [expr {$y_tp + 1.6}]                        ;# TopVia2 / TopVia1 row of the top-plate pads
+set yC   [expr {$y_v2 + 0.95 + 1.64 - 0.8 + 0.35}]   ;# cap bboxes (Metal5 plate) bottom: pad 1.64 um from the plate
+                                                     ;# (and from the 1.9 um TopMetal1 of TopVia2 on a 2 um cap)
+set x [expr {$ring_w + 2.5}]
+set ctop 0
+foreach d $CAPS {
+    set C [lay::device $d sg13g2::cap_cmim $x $yC N [list w [P $d w_um] l [P $d l_um]]]
+    set DEV($d) $C
+    set b [dict get $C bbox]
+    set ctop [expr {max($ctop, [lindex $b 3])}]
+    set x [expr {[lindex $b 2] + 2.4}]
+}
+set capR $x
+
+# ---------------------------------------------------------------------------------------------------
+# block outline
+# ---------------------------------------------------------------------------------------------------
+set W [expr {max(max($bandR, $rowN_end), max($rowP_end, $capR)) + 1.2 + $ring_w}]
+set H [expr {$ctop + 2.2 + $ring_w}]
+set rx1 [expr {$W - $ring_w - 0.6}]                  ;# inner rings' right outer edge
+
+# ---------------------------------------------------------------------------------------------------
+# MOS terminals
+# ---------------------------------------------------------------------------------------------------
+# label (D or S) of column i of a one-finger device, from the label points
+proc collab {D i} {
+    set cx [lindex [dict get [lindex [dict get $D cols] $i] pt] 0]
+    set best ""; set bd 1e9
+    foreach lab {D S} {
+        set lx [lindex [dict get [dict get $D term] $lab pt] 0]
+        if {abs($lx-$cx) < $bd} { set bd [expr {abs($lx-$cx)}]; set best $lab }
+    }
+    return $best
+}
+foreach row {N P} {
+    set rail [expr {$row eq "N" ? "VSS" : "VDD"}]
+    set other [expr {$row eq "N" ? "VDD" : "VSS"}]
+    set side [expr {$row eq "N" ? "below" : "above"}]
+    set dir [expr {$row eq "N" ? 1 : -1}]
+    foreach s [set ROW$row] { foreach dd $s {
+        set d [lindex $dd 0]; set D $DEV($d)
+        set cn {}
+        for {set i 0} {$i < 2} {incr i} {
+            set lab [collab $D $i]
+            set n [net $d [expr {$lab eq "D" ? 0 : 2}]]
+            lappend cn $n
+            set c2 [lay::col $D $i m2]
+            reg m2 {*}$c2 $n
+            set c1 [lay::col $D $i m1]
+            lassign $c1 a0 b0 a1 b1
+            if {($a1-$a0)*($b1-$b0) < 0.09} {
+                set need [expr {0.095/($a1-$a0) - ($b1-$b0)}]
+                if {$row eq "N"} { lay::rect metal1 $a0 [expr {$b0-$need}] $a1 $b1 } else { lay::rect metal1 $a0 $b0 $a1 [expr {$b1+$need}] }
+            }
+            if {$n eq $rail} {
+                set c [lay::col $D $i m1]
+                if {$row eq "N"} {
+                    lay::rect metal1 [lindex $c 0] [expr {$nr0 + $ring_w - 0.05}] [lindex $c 2] [lindex $c 3]
+                } else {
+                    lay::rect metal1 [lindex $c 0] [lindex $c 1] [lindex $c 2] [expr {$pr1 - $ring_w + 0.05}]
+                }
+            } elseif {$n in $LOCAL} {
+                lappend LOC($n) [list $d $i]
+            } else {
+                pin $n [lay::cx $c2] m2 $side
+                set COLDROP($n,[lay::cx $c2]) [list [lay::cy $c2] $side]
+            }
+        }
+        # gate: via1 beside the pad, on a column of the same net, of the rail, of a local net, or at the gate
+        set g [net $d 1]
+        set gp [lay::gate $D 0 m1]
+        set gx [lay::cx $gp]; set gy [lay::cy $gp]
+        set yv [expr {$gy + $dir*$gjog}]
+        set xv ""
+        if {[P $d l_um] >= 0.5} { set xv $gx }
+        foreach want [list $g $rail {*}$LOCAL] {
+            if {$xv ne ""} break
+            set i [lsearch $cn $want]
+            if {$i >= 0} { set xv [lay::cx [lay::col $D $i m2]] }
+        }
+        if {$xv eq ""} { error "clkbuf_layout: no place for the gate via of $d (columns $cn)" }
+        lay::rect metal1 [expr {$gx-0.13}] [expr {min($gy,$yv)}] [expr {$gx+0.13}] [expr {max($gy,$yv)}]
+        lay::rect metal1 [expr {min($gx,$xv)-0.13}] [expr {$yv-0.13}] [expr {max($gx,$xv)+0.13}] [expr {$yv+0.13}]
+        lay::via 1 2 $xv $yv
+        reg m2 [expr {$xv-0.2}] [expr {$yv-0.2}] [expr {$xv+0.2}] [expr {$yv+0.2}] $g
+        set ig [lsearch $cn $g]
+        if {$ig >= 0 && abs($xv - [lay::cx [lay::col $D $ig m2]]) < 1e-6} {
+            # diode with the via on its own column: the column's drop passes the via
+        } elseif {$g eq $other} {
+            # gate tied to the other rail: a short track of that rail, tapped from its ring (below)
+            pin $g $xv m2 $side
+            set COLDROP($g,$xv) [list $yv $side]
+            lappend RAILG($g) $xv
+        } else {
+            pin $g $xv m2 $side
+            set COLDROP($g,$xv) [list $yv $side]
+        }
+    } }
+}
+# local nets: metal1 bridge between the two abutting columns, at the middle of the shorter column
+foreach n $LOCAL {
+    if {![info exists LOC($n)] || [llength $LOC($n)] != 2} { error "clkbuf_layout: local net $n needs exactly two columns" }
+    lassign $LOC($n) a b
+    set ca [lay::col $DEV([lindex $a 0]) [lindex $a 1] m1]; set cb [lay::col $DEV([lindex $b 0]) [lindex $b 1] m1]
+    if {[lindex $ca 0] > [lindex $cb 0]} { lassign [list $ca $cb] cb ca }
+    set y0 [expr {max([lindex $ca 1], [lindex $cb 1])}]; set y1 [expr {min([lindex $ca 3], [lindex $cb 3])}]
+    set ym [expr {($y0+$y1)/2.0}]
+    lay::rect metal1 [lindex $ca 0] [expr {$ym-0.2}] [lindex $cb 2] [expr {$ym+0.2}]
+}
+
+# ---------------------------------------------------------------------------------------------------
+# resistor terminals: ends up on metal4 risers (VSS end onto its own guard ring, VDD end to the rail)
+# ---------------------------------------------------------------------------------------------------
+foreach d $RES {
+    set R $DEV($d)
+    lassign [dict get $R ends] e0 e1
+    foreach lab [list $e0 $e1] n [dict get $NETS $d] {
+        set p2 [lay::term $R $lab m2]
+        set x [lay::cx $p2]; set y [lay::cy $p2]
+        if {$n eq "VSS"} {
+            # onto the gencell's guard ring side next to this end (the outermost segment)
+            set p1 [lay::term $R $lab m1]
+            set rb [dict get $R bbox]
+            if {$lab eq $e0} { lay::rect metal1 [expr {[lindex $rb 0]+0.3}] [lindex $p1 1] [lindex $p1 2] [lindex $p1 3] } \
+            else             { lay::rect metal1 [lindex $p1 0] [lindex $p1 1] [expr {[lindex $rb 2]-0.3}] [lindex $p1 3] }
+            lay::rect metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]   ;# M2.d: the lone end pad
+            continue
+        }
+        lay::via 2 4 $x $y
+        reg m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] $n
+        if {$n eq "VDD"} {
+            set ye [expr {$pr1 - $ring_w/2}]
+            lay::rect metal4 [expr {$x-0.15}] $y [expr {$x+0.15}] $ye
+            lay::via 2 4 $x $ye
+            reg m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$ye+0.2}] VDD
+            pin VDD $x m4 thru
+        } else {
+            pin $n $x m4 below
+            set RISER($n,$x) [list $y below]
+        }
+    }
+    # guard ring (body, VSS) to the outer ring's bottom side
+    set rb [dict get $R bbox]
+    set cx [lay::cx $rb]
+    lay::rect metal1 [expr {$cx-1.0}] [expr {$ring_w-0.05}] [expr {$cx+1.0}] [expr {[lindex $rb 1]+0.5}]
+}
+
+# ---------------------------------------------------------------------------------------------------
+# cap terminals
+# ---------------------------------------------------------------------------------------------------
+# top plate: TopVia2 on the plate, a TopMetal2 bridge down to a TopMetal1 pad below the cap (TopVia2), TopVia1
+# beside it, Metal5, Via4, Metal4 at x_tv1 = cap centre - 2 um (left of the cap's bottom-plate tab)
+set TANKX {}
+foreach d $CAPS {
+    set C $DEV($d)
+    set b [dict get $C bbox]
+    lassign [dict get $NETS $d] nt nb
+    set tp [lay::term $C C1 m6]
+    set xc [lay::cx $tp]; set yc [lay::cy $tp]
+    set xt [expr {$xc - 2.0}]
+    lay::via 6 7 $xc $yc
+    lay::wire metal7 2.0 $xc $yc $xc $y_v2
+    lay::via 6 7 $xc $y_v2
+    lay::rect metal6 [expr {$xt-0.82}] [expr {$y_v2-0.95}] [expr {$xc+0.95}] [expr {$y_v2+0.95}]
+    lay::via 4 6 $xt $y_v2
+    reg m4 [expr {$xt-0.2}] [expr {$y_v2-0.2}] [expr {$xt+0.2}] [expr {$y_v2+0.2}] $nt
+    if {$nt in {TANKP TANKN}} {
+        set yl [expr {$nt eq "TANKP" ? $y_tp : $y_tn}]
+        lay::rect metal4 [expr {$xt-0.15}] $yl [expr {$xt+0.15}] $y_v2
+        lay::via 3 4 $xt $yl
+        reg m4 [expr {$xt-0.2}] [expr {$yl-0.2}] [expr {$xt+0.2}] [expr {$y_v2+0.2}] $nt
+        dict lappend TANKX $nt $xt
+    } else {
+        pin $nt $xt m4 above
+        set RISER($nt,$xt) [list $y_v2 above]
+    }
+    # bottom plate: Metal5 tab to the right (Via4 >= 0.81 um from the MIM: MIM.i)
+    set bp [lay::term $C C2 m5]
+    set xb [expr {[lindex $b 2] + 0.45}]
+    set yb [lay::cy $bp]
+    if {$nb eq "VSS"} {
+        # up to the outer ring's top side
+        set xs [expr {$xc + 1.2}]
+        lay::rect metal5 [expr {$xs-0.5}] [lindex $bp 3] [expr {$xs+0.5}] [expr {$H - $ring_w/2 + 0.3}]
+        lay::via 1 5 $xs [expr {$H - $ring_w/2}]
+    } elseif {$nb eq "VDD"} {
+        set ye [expr {$pr1 - $ring_w/2}]
+        lay::rect metal5 [expr {[lindex $bp 2]-0.1}] [expr {$ye-0.3}] [expr {$xb+0.3}] [expr {$yb+0.5}]
+        lay::via 2 5 $xb $ye
+        reg m4 [expr {$xb-0.2}] [expr {$ye-0.2}] [expr {$xb+0.2}] [expr {$ye+0.2}] VDD
+    } else {
+        lay::rect metal5 [lindex $bp 2] [expr {$yb-0.5}] [expr {$xb+0.3}] [expr {$yb+0.5}]
+        lay::via 4 5 $xb $yb
+        reg m4 [expr {$xb-0.2}] [expr {$yb-0.2}] [expr {$xb+0.2}] [expr {$yb+0.2}] $nb
+        pin $nb $xb m4 above
+        set RISER($nb,$xb) [list $yb above]
+    }
+}
+
+# ---------------------------------------------------------------------------------------------------
+# channel: track assignment (left edge with vertical constraints), then verticals and tracks
+# ---------------------------------------------------------------------------------------------------
+# rail taps for the gates tied to the other rail: VSS from the NMOS ring's top side (below), VDD from the n-well
+# ring's bottom side (above), at the nearest x that keeps clear of the verticals coming from the same side
+foreach {rn tside ytap} [list VSS below [expr {$nr1 - $ring_w/2}] VDD above [expr {$pr0 + $ring_w/2}]] {
+    if {![info exists RAILG($rn)]} continue
+    set x0 [tcl::mathfunc::min {*}$RAILG($rn)]
+    set found ""
+    for {set k 0} {$k < 400 && $found eq ""} {incr k} {
+        foreach xt [list [expr {$x0 - 0.6 - $k*0.05}] [expr {$x0 + 0.6 + $k*0.05}]] {
+            if {$xt < $rx0 + 1.0 || $xt > $rx1 - 1.0} continue
+            set ok 1
+            foreach p $PINS {
+                lassign $p n x m sd
+                if {$m ne "m2" || $n eq $rn} continue
+                if {($sd eq $tside || $sd eq "thru") && abs($x-$xt) < $sep} { set ok 0; break }
+            }
+            if {$ok} { set found $xt; break }
+        }
+    }
+    if {$found eq ""} { error "clkbuf_layout: no free x for the $rn tap in the channel" }
+    lay::via 1 2 $found $ytap
+    reg m2 [expr {$found-0.2}] [expr {$ytap-0.2}] [expr {$found+0.2}] [expr {$ytap+0.2}] $rn
+    pin $rn $found m2 $tside
+    set COLDROP($rn,$found) [list $ytap $tside]
+}
+pin EN 0 m3 edge
+pin CLK $W m3 edge
+set XS [dict create]
+foreach p $PINS {
+    lassign $p n x m s
+    if {$s eq "thru"} continue
+    dict lappend XS $n $x
+}
+# a net with a single point would be a dangling track
+dict for {n xs} $XS { if {[llength $xs] < 2} { error "clkbuf_layout: net $n has a single point in the channel ($xs)" } }
+# constraints: a vertical from below of net A within `sep` of one from above of net B (same layer): A under B
+set PRED [dict create]
+dict for {n xs} $XS { dict set PRED $n {} }
+foreach p $PINS {
+    lassign $p na xa ma sa
+    foreach q $PINS {
+        lassign $q nb xb mb sb
+        if {$na eq $nb || $ma ne $mb || $ma eq "m3"} continue
+        if {abs($xa-$xb) >= $sep} continue
+        if {$sa eq "thru" || $sb eq "thru"} {
+            error "clkbuf_layout: $ma vertical of $na at x $xa ($sa) within $sep um of $nb at x $xb ($sb), one crosses the channel"
+        }
+        if {$sa eq "below" && $sb eq "above"} {
+            if {$na ni [dict get $PRED $nb]} { dict lappend PRED $nb $na }
+        }
+    }
+}
+set TRK [dict create]
+set left [dict keys $XS]
+set k 0
+while {[llength $left]} {
+    if {$k >= $NT} { error "clkbuf_layout: the channel needs more than NT = $NT tracks (left: $left)" }
+    set cand {}
+    foreach n $left {
+        set ok 1
+        foreach p [dict get $PRED $n] { if {![dict exists $TRK $p]} { set ok 0; break } }
+        if {$ok} { lappend cand [list $n [expr {[tcl::mathfunc::min {*}[dict get $XS $n]] - 0.2}] [expr {[tcl::mathfunc::max {*}[dict get $XS $n]] + 0.2}]] }
+    }
+    if {![llength $cand]} { error "clkbuf_layout: cyclic vertical constraints among $left" }
+    set xe -1e9; set placedk {}
+    foreach c [lsort -real -index 1 $cand] {
+        lassign $c n a b
+        if {$a >= $xe + 0.3} { dict set TRK $n $k; lappend placedk $n; set xe $b }
+    }
+    set rest {}
+    foreach n $left { if {$n ni $placedk} { lappend rest $n } }
+    set left $rest
+    incr k
+}
+puts [format "clkbuf: channel uses %d of NT = %d tracks" $k $NT]
+# verticals onto their tracks; on one track, via2 cuts of one net closer than 0.45 um are merged (the second
+# vertical joins the first via on a metal2 bridge) and the metal3 between pads closer than 0.7 um is filled
+set V2AT {}
+foreach p [lsort -real -index 1 $PINS] {
+    lassign $p n x m s
+    if {$s eq "thru" || $m eq "m3"} continue
+    set y [ty [dict get $TRK $n]]
+    if {$m eq "m2"} {
+        lassign $COLDROP($n,$x) y0
+        lay::rect metal2 [expr {$x-0.1}] [expr {min($y0,$y)}] [expr {$x+0.1}] [expr {max($y0,$y)}]
+        reg m2 [expr {$x-0.1}] [expr {min($y0,$y)}] [expr {$x+0.1}] [expr {max($y0,$y)}] $n
+        set near ""
+        foreach v $V2AT { lassign $v vn vx; if {$vn eq $n && abs($vx-$x) < 0.45} { set near $vx } }
+        if {$near ne ""} {
+            lay::rect metal2 [expr {min($x,$near)-0.2}] [expr {$y-0.2}] [expr {max($x,$near)+0.2}] [expr {$y+0.2}]
+            reg m2 [expr {min($x,$near)-0.2}] [expr {$y-0.2}] [expr {max($x,$near)+0.2}] [expr {$y+0.2}] $n
+        } else {
+            lay::via 2 3 $x $y
+            reg m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] $n
+            lappend V2AT [list $n $x]
+        }
+    } elseif {$m eq "m4"} {
+        lassign $RISER($n,$x) y0
+        lay::rect metal4 [expr {$x-0.15}] [expr {min($y0,$y)}] [expr {$x+0.15}] [expr {max($y0,$y)}]
+        lay::via 3 4 $x $y
+        reg m4 [expr {$x-0.15}] [expr {min($y0,$y)}] [expr {$x+0.15}] [expr {max($y0,$y)}] $n
+        reg m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] $n
+    }
+    dict lappend PADX $n $x
+}
+dict for {n xs} $PADX {
+    set xs [lsort -real $xs]; set y [ty [dict get $TRK $n]]
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        set a [lindex $xs [expr {$i-1}]]; set b [lindex $xs $i]
+        if {$b - $a < 0.7 && $b > $a} { lay::rect metal3 [expr {$a-0.2}] [expr {$y-0.2}] [expr {$b+0.2}] [expr {$y+0.2}] }
+    }
+}
+dict for {n xs} $XS {
+    set y [ty [dict get $TRK $n]]
+    set a [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]; set b [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
+    if {$n eq "EN"} { set a 0 }
+    if {$n eq "CLK"} { set b $W }
+    lay::rect metal3 $a [expr {$y-$w_m3/2}] $b [expr {$y+$w_m3/2}]
+}
+reg_check m2
+reg_check m4
+
+# ---------------------------------------------------------------------------------------------------
+# TANKP / TANKN lines (metal3, equal length from the left edge to the farthest pad of each net)
+# ---------------------------------------------------------------------------------------------------
+set xend [tcl::mathfunc::max {*}[dict get $TANKX TANKP] {*}[dict get $TANKX TANKN]]
+foreach n {TANKP TANKN} y [list $y_tp $y_tn] {
+    lay::rect metal3 0 [expr {$y-$w_m3/2}] [expr {$xend+0.2}] [expr {$y+$w_m3/2}]
+}
+
+# ---------------------------------------------------------------------------------------------------
+# rings, rails, pins
+# ---------------------------------------------------------------------------------------------------
+lay::ptap_ring 0 0 $W $H $ring_w
+lay::ptap_ring $rx0 $nr0 $rx1 $nr1 $ring_w
+lay::ntap_ring $rx0 $pr0 $rx1 $pr1 $ring_w
+# NMOS ring to the outer ring (metal1 at both ends)
+lay::rect metal1 [expr {$ring_w-0.05}] [expr {$nr0+0.1}] [expr {$rx0+0.05}] [expr {$nr0+$ring_w-0.1}]
+lay::rect metal1 [expr {$rx1-0.05}] [expr {$nr0+0.1}] [expr {$W-$ring_w+0.05}] [expr {$nr0+$ring_w-0.1}]
+lay::rect metal2 0 0 $W $ring_w
+lay::rect metal2 0 [expr {$pr1 - $ring_w}] $W $pr1
+for {set xv 0.5} {$xv < $W - 0.4} {set xv [expr {$xv + 2.0}]} { lay::via 1 2 $xv [expr {$ring_w/2}] }
+for {set xv [expr {$rx0 + 0.5}]} {$xv < $rx1 - 0.4} {set xv [expr {$xv + 2.0}]} { lay::via 1 2 $xv [expr {$pr1 - $ring_w/2}] }
+# pin order = the schematic's: TANKP TANKN EN CLK VDD VSS
+set yen [ty [dict get $TRK EN]]; set yclk [ty [dict get $TRK CLK]]
+lay::pin TANKP metal3 0 [expr {$y_tp-$w_m3/2}] 0.6 [expr {$y_tp+$w_m3/2}] 1 in
+lay::pin TANKN metal3 0 [expr {$y_tn-$w_m3/2}] 0.6 [expr {$y_tn+$w_m3/2}] 2 in
+lay::pin EN metal3 0 [expr {$yen-$w_m3/2}] 0.6 [expr {$yen+$w_m3/2}] 3 in
+lay::pin CLK metal3 [expr {$W-0.6}] [expr {$yclk-$w_m3/2}] $W [expr {$yclk+$w_m3/2}] 4 out
+lay::pin VDD metal2 0 [expr {$pr1 - $ring_w}] $W $pr1 5 power
+lay::pin VSS metal2 0 0 $W $ring_w 6 ground
+
+puts [format "clkbuf: cell %.2f x %.2f um = %.5f mm2; resistors %s" $W $H [expr {$W*$H*1e-6}] \
+    [join [lmap d $RES {format "%s %dx%s" $d [dict get $DEV($d) nseg] [dict get $DEV($d) lseg]}] ", "]]
+puts [format "clkbuf: TANKP y %.3f, TANKN y %.3f, EN y %.3f (left edge); CLK y %.3f (right edge, x %.2f)" $y_tp $y_tn $yen $yclk $W]
+lay::write_gds $::env(LAYOUT_GDS)
