@@ -100,21 +100,26 @@ foreach c $cases {
         }
         continue
     }
+    # a case whose CLK skipped cycles has duty 0 % in results.tsv and no current; it fails its checks
     foreach k {pre post} {
-        foreach {arr what} {D duty I current T tank} {
-            if {![dict exists [set ${arr}($k)] $l]} { die "no $what result for $l ($k): see $out/$k.log" }
-        }
-        set du($k) [lindex [dict get $D($k) $l] 0]; set im($k) [lindex [dict get $I($k) $l] 0]
-        set tk($k) [dict get $T($k) $l]
+        if {![dict exists $D($k) $l]} { die "no duty result for $l ($k): see $out/$k.log" }
+        set du($k) [lindex [dict get $D($k) $l] 0]
+        set im($k) [expr {[dict exists $I($k) $l] ? [lindex [dict get $I($k) $l] 0] : "-"}]
+        set tk($k) [expr {[dict exists $T($k) $l] ? [dict get $T($k) $l] : {- - - -}}]
     }
-    puts [format "%-28s %9.3f %9.3f %+7.3f   %8.4f %8.4f %+7.2f   %-13s %-13s" $l $du(pre) $du(post) [expr {$du(post)-$du(pre)}] \
-        $im(pre) $im(post) [expr {($im(post)/$im(pre)-1)*100}] "[lindex $tk(pre) 0]/[lindex $tk(pre) 1]" "[lindex $tk(post) 0]/[lindex $tk(post) 1]"]
+    set dd [expr {[string is double -strict $du(post)] ? [format %+7.3f [expr {$du(post)-$du(pre)}]] : "-"}]
+    set di [expr {[string is double -strict $im(post)] && [string is double -strict $im(pre)] ? [format %+7.2f [expr {($im(post)/$im(pre)-1)*100}]] : "-"}]
+    puts [format "%-28s %9s %9s %7s   %8s %8s %7s   %-13s %-13s" $l $du(pre) $du(post) $dd $im(pre) $im(post) $di \
+        "[lindex $tk(pre) 0]/[lindex $tk(pre) 1]" "[lindex $tk(post) 0]/[lindex $tk(post) 1]"]
     foreach k {pre post} {
-        check "$l $k duty" [expr {$du($k) >= $LIM(dmin) && $du($k) <= $LIM(dmax)}] "$du($k) %" "$LIM(dmin)..$LIM(dmax) %"
-        check "$l $k supply current" [expr {$im($k) <= $LIM(i_mA)}] "$im($k) mA" "<= $LIM(i_mA) mA"
+        set skip [expr {$du($k) == 0 ? " (CLK skipped cycles)" : ""}]
+        check "$l $k duty" [expr {$du($k) >= $LIM(dmin) && $du($k) <= $LIM(dmax)}] "$du($k) %$skip" "$LIM(dmin)..$LIM(dmax) %"
+        check "$l $k supply current" [expr {[string is double -strict $im($k)] && $im($k) <= $LIM(i_mA)}] "$im($k) mA" "<= $LIM(i_mA) mA"
         lassign $tk($k) cp cn rp rn
-        check "$l $k tank load C per side" [expr {max($cp,$cn) <= $LIM(c_fF)}] "$cp/$cn fF" "<= $LIM(c_fF) fF"
-        check "$l $k tank loss R per side" [expr {min($rp,$rn) >= $LIM(r_kohm)}] "$rp/$rn kOhm" ">= $LIM(r_kohm) kOhm"
+        set okc [expr {[string is double -strict $cp] && [string is double -strict $cn] && max($cp,$cn) <= $LIM(c_fF)}]
+        set okr [expr {[string is double -strict $rp] && [string is double -strict $rn] && min($rp,$rn) >= $LIM(r_kohm)}]
+        check "$l $k tank load C per side" $okc "$cp/$cn fF" "<= $LIM(c_fF) fF"
+        check "$l $k tank loss R per side" $okr "$rp/$rn kOhm" ">= $LIM(r_kohm) kOhm"
     }
 }
 puts [format "run time %.1f s (%d cases x pre/post, %d ngspice at once)" $dt [llength $cases] $jobs]

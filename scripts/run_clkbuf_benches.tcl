@@ -25,7 +25,7 @@
 #   skip check: CLK rising edges (VDD/2) must equal the input cycles (rising zero crossings of TANKP-TANKN) and
 #   both must be 8 (each counted over 8 periods starting half a period before its own first edge), else a duty case
 #   is written as duty 0 % with "# SKIPPED CYCLES" (fails the row) and a toggle case fails the run;
-#   tank load per side: fundamental of the source current, C = (2/T_w) int(i cos wt) / (A w), G = (2/T_w) int(i sin wt) / A
+#   tank load per side (written for every transient case, also one that skipped cycles): fundamental of the source current, C = (2/T_w) int(i cos wt) / (A w), G = (2/T_w) int(i sin wt) / A
 #   (A = +amp for TANKP, -amp for TANKN); written as C in fF and the parallel loss resistance 1/G in kOhm.
 # Writes OUT/results.tsv (`row_id corner value unit`, spec checker format: duty_corner, duty_mc), OUT/toggle.tsv
 # (clkbuf_toggle case clk_rises input_cycles duty_pct_info PASS|FAIL), OUT/current.tsv (clkbuf_current case mA, every
@@ -216,6 +216,14 @@ foreach c $cases {
         set nclk [expr {round($nclk)}]; set nin [expr {round($nin)}]
         set edges_ok [expr {$nclk == $nin && $nin == $nper}]
     }
+    # tank load: measured over the fixed window, whatever CLK did
+    set tkv {}
+    if {[regexp -line {^RESULT tank (\S+) (\S+) (\S+) (\S+)\s*$} $log -> cp cn rp rn] &&
+        [string is double -strict $cp] && [string is double -strict $cn] && [string is double -strict $rp] &&
+        [string is double -strict $rn]} {
+        set tkv [list $cp $cn $rp $rn]
+        lappend tank [list clkbuf_tank $l [format %.3f $cp] [format %.3f $cn] [format %.2f $rp] [format %.2f $rn]]
+    } else { die "no tank-load result for $l (log $dir/ngspice.out)" }
     if {$is_tog && !$edges_ok} {
         incr tog_fail
         lappend tog [list clkbuf_toggle $l $nclk $nin - FAIL]
@@ -243,14 +251,9 @@ foreach c $cases {
     set du [format %.4f $du]; set im [format %.4f $im]
     if {$is_tog} { lappend tog [list clkbuf_toggle $l $nclk $nin $du PASS] } else { lappend rows [list $row $l $du %] }
     lappend cur [list clkbuf_current $l $im mA]
-    set tk "tank ?"
-    if {[regexp -line {^RESULT tank (\S+) (\S+) (\S+) (\S+)\s*$} $log -> cp cn rp rn] &&
-        [string is double -strict $cp] && [string is double -strict $cn] && [string is double -strict $rp] &&
-        [string is double -strict $rn]} {
-        lappend tank [list clkbuf_tank $l [format %.3f $cp] [format %.3f $cn] [format %.2f $rp] [format %.2f $rn]]
-        set okt [expr {max($cp,$cn) <= $cload_max_ff && min($rp,$rn) >= $rload_min_kohm ? "PASS" : "FAIL"}]
-        set tk [format "%6.2f/%-6.2f %7.1f/%-7.1f %s" $cp $cn $rp $rn $okt]
-    } else { die "no tank-load result for $l (log $dir/ngspice.out)" }
+    lassign $tkv cp cn rp rn
+    set okt [expr {max($cp,$cn) <= $cload_max_ff && min($rp,$rn) >= $rload_min_kohm ? "PASS" : "FAIL"}]
+    set tk [format "%6.2f/%-6.2f %7.1f/%-7.1f %s" $cp $cn $rp $rn $okt]
     set oki [expr {$im <= $i_max_ma ? "PASS" : "FAIL"}]
     if {$is_tog} {
         puts [format "%-28s %9s %12s %8s %9s  %s  toggle %d/%d PASS (duty for information)  I %s" $l $du "(info)" $im \

@@ -6,18 +6,21 @@
 # (LVS checks it against the schematic).
 #
 # Floorplan (x right, y up; origin = lower-left of the outer p+ ring = VSS). Sections left to right:
-#   B duty-loop OTA + integrator | A bias | C gain stage 1 | D gain stage 2 | E comparator | F output inverters
-# so that the integrator (Cc, vc) sits at the far left, away from CLK, which leaves at the right edge.
-#   bottom band   rppd, one gencell each, nseg series segments of <= 50 um (both ends at the top):
-#                 Rrt|Rrb (VDD/4 divider, side by side) | Rin|Rin2 (matched pair, side by side) Rv | Rc3 | Rf|Rd
+#   C gain stage 1 | D gain stage 2 | E comparator | F output inverters | A bias | B duty-loop OTA + integrator
+# Each section sits under its group of caps in the cap band (the coupling caps over the stage they feed); the
+# tank inputs come in at the left edge next to Cn1/Cp1/Cd; the integrator cap Cc is in the far right corner.
+#   bottom band   rppd, one gencell each, nseg series segments of <= 50 um (both ends at the top, top-aligned):
+#                 Rin|Rin2 (matched pair, side by side) Rv | Rc3 (under the comparator) | Rf|Rd (CLK/2 divider,
+#                 side by side, under the output stage) | Rrt|Rrb (VDD/4 divider, side by side)
 #   NMOS row      in its own p+ guard ring (VSS); sources on metal1 to the ring's bottom side; gate pads on top
 #   channel       NT metal3 tracks (pitch 0.7 um); every net between rows, resistors and caps meets here
 #   PMOS row      inside an n-well tap ring (VDD); sources on metal1 to the ring's top side; gate pads at the bottom
 #   cap band      the 11 cap_cmim; each top plate (TopMetal1) is reached through TopVia2 -> a TopMetal2 bridge ->
 #                 TopVia2 onto a TopMetal1 pad below the cap -> TopVia1 -> Metal5 -> Via4 -> a Metal4 riser;
 #                 bottom plates by a Metal5 tab (VSS caps: up to the outer ring; Cpb: down to the VDD rail)
-#   TANKP/TANKN   two parallel metal3 lines of equal length and layer in the cap band, from the LEFT edge (the
-#                 edge that faces the core) to the input caps Cn1/Cp1 (TANKP) and the load-matching cap Cd (TANKN)
+#   TANKP/TANKN   two parallel metal3 lines in the cap band with a VSS metal3 shield between them, from the LEFT
+#                 edge (the edge that faces the core) to the input caps Cn1/Cp1 (TANKP) and the load-matching cap Cd
+#                 (TANKN), which sit at the left end of the cap band
 # Routing: devices reach their net's track on a metal2 vertical (columns directly; gates through a metal1 jog
 # and via1 beside the pad); resistors (from below) and caps (from above) on metal4 risers. Tracks are assigned
 # by a constrained left-edge algorithm: a vertical from below must end on a lower track than a vertical of
@@ -39,7 +42,7 @@ proc P {name key} {
 # ---- rules of this floorplan (um)
 set ring_w   0.6    ;# tap ring width (psd/nsd + contacts + metal1); also the rail width
 set TP       0.7    ;# channel track pitch: 0.4 um via pads + 0.21 um spacing, rounded up
-set NT       18     ;# channel tracks (the generator stops if the nets need more)
+set NT       13     ;# channel tracks (the generator stops if the nets need more)
 set w_m3     0.3
 set gjog     0.55   ;# gate pad centre to its via1 (clears the column metal2 of L = 0.13 um devices)
 set dgap     1.0    ;# gap between MOS cells in a row
@@ -67,29 +70,33 @@ set NETS [dict create \
     Cpb {pb VDD} Cn1 {TANKP xn1} Cp1 {TANKP xp1} Cn2 {a xn2} Cp2 {a xp2} Cn3 {b xn3} Cp3 {b xp3} \
     Cd {TANKN VSS} Cf {fp VSS} Cr {fr VSS} Cc {vc VSS}]
 set LOCAL {sp1 sp2}   ;# nets joined by a metal1 bridge between abutting columns (no channel track)
-# rows: sections of {device orientation}; N = the gencell's D column on the left, FN = S on the left
+# rows: sections of {device orientation}; N = the gencell's D column on the left, FN = S on the left.
+# Sections left to right: C stage 1 | D stage 2 | E comparator | F output inverters | A bias | B duty-loop OTA
 set ROWN {
-    {{Mma N} {Mmb FN} {Mvo N} {Msw N}}
-    {{Mei N} {M1 N} {M1b FN} {Mo N} {Mob FN}}
     {{Mn1 N} {Mpb1 N}}
     {{Mn2 N} {Mpb2 N}}
     {{Mn3 N} {Mpb3 N}}
     {{Mi3n N} {Mi4n N}}
+    {{Mei N} {M1 N} {M1b FN} {Mo N} {Mob FN}}
+    {{Mma N} {Mmb FN} {Mvo N} {Msw N}}
 }
 set ROWP {
-    {{Mt2 N} {Mea N} {Meb FN}}
-    {{Meip N} {Mbs N} {Mbp N} {Mbpo N}}
     {{Mfb1 N} {Ml1 FN} {Mp1 FN}}
     {{Mfb2 N} {Ml2 FN} {Mp2 FN}}
     {{Mp3 N} {Mco N}}
     {{Mi3p N} {Mi4p N}}
+    {{Meip N} {Mbs N} {Mbp N} {Mbpo N}}
+    {{Mt2 N} {Mea N} {Meb FN}}
 }
-set BAND {{Rrt Rrb} {Rin Rin2 Rv} {} {} {Rc3} {Rf Rd}}     ;# resistors under the sections
-set CAPS {Cc Cr Cpb Cd Cn1 Cp1 Cn2 Cp2 Cn3 Cp3 Cf}        ;# cap band, left to right
+# cap band: one group over each section, so that every coupling cap sits over the stage it feeds
+set CAPG {{Cd Cn1 Cp1} {Cn2 Cp2} {Cn3 Cp3} {Cf} {Cpb} {Cr Cc}}
+set CAPS [concat {*}$CAPG]
+# bottom band, left to right: the bias resistors, Rc3 under the comparator, Rf|Rd under the output stage, Rrt|Rrb
+set BAND {Rin Rin2 Rv Rc3 Rf Rd Rrt Rrb}
 # every schematic device is placed exactly once
 set placed {}
 foreach r [concat $ROWN $ROWP] { foreach d $r { lappend placed [lindex $d 0] } }
-foreach s $BAND { lappend placed {*}$s }
+lappend placed {*}$BAND
 lappend placed {*}$CAPS
 foreach d [dict keys $sch] { if {$d ni $placed} { error "clkbuf_layout: schematic device $d has no place in the floorplan" } }
 foreach d $placed {
@@ -144,8 +151,9 @@ set yR [expr {$ring_w + 0.7}]
 set RES {}
 proc place_res {d x} {
     lassign [rsegs $d] n ls
-    # FS: the gencell's ends (R2_*) go to the top, towards the NMOS row
-    set R [lay::device $d sg13g2::rppd $x $::yR FS [list w [P $d w_um] l $ls nx $n]]
+    # FS: the gencell's ends (R2_*) go to the top, towards the NMOS row; shorter segments sit higher so that
+    # every resistor's ends are at the band's top
+    set R [lay::device $d sg13g2::rppd $x [expr {$::yR + $::seg_max - $ls}] FS [list w [P $d w_um] l $ls nx $n]]
     for {set i 0} {$i < $n-1} {incr i} {
         set side [expr {$i % 2 == 0 ? "R1" : "R2"}]
         foreach m {m1 m2} {
@@ -167,19 +175,14 @@ proc place_res {d x} {
 }
 
 # ---------------------------------------------------------------------------------------------------
-# x placement: sections (rows and band aligned per section)
+# x placement: the band left to right, then the rows section by section (not aligned: risers reach any track)
 # ---------------------------------------------------------------------------------------------------
-# provisional rows: NMOS at yN, PMOS at yP (computed below from the band height and NT); first the band
 set x [expr {$ring_w + 0.9}]
-set SECX {}
 set hR 0
-for {set s 0} {$s < [llength $BAND]} {incr s} {
-    lappend SECX $x
-    foreach d [lindex $BAND $s] {
-        set R [place_res $d $x]
-        set x [expr {[lindex [dict get $R bbox] 2] + 1.0}]
-        set hR [expr {max($hR, [lindex [dict get $R bbox] 3])}]
-    }
+foreach d $BAND {
+    set R [place_res $d $x]
+    set x [expr {[lindex [dict get $R bbox] 2] + 1.0}]
+    set hR [expr {max($hR, [lindex [dict get $R bbox] 3])}]
 }
 set bandR $x
 
@@ -188,9 +191,17 @@ set nr0 [expr {$hR + 0.8}]
 set yN [expr {$nr0 + $ring_w + 0.7}]
 # NMOS row, section by section (rows and band are not aligned: risers reach any track)
 set rx0 [expr {$ring_w + 0.6}]                       ;# inner rings' left outer edge
+# cap x positions first (a gencell cap is w + 1.2 um wide): each row section starts under its cap group
+set x [expr {$ring_w + 2.5}]
+set gx {}
+foreach grp $CAPG {
+    lappend gx $x
+    foreach d $grp { set CX($d) $x; set x [expr {$x + [P $d w_um] + 1.2 + 2.4}] }
+}
 set x [expr {$rx0 + $ring_w + 0.8}]
 set sx {}
 for {set s 0} {$s < [llength $ROWN]} {incr s} {
+    set x [expr {max($x, [lindex $gx $s])}]
     lappend sx $x
     foreach dd [lindex $ROWN $s] {
         lassign $dd d o
@@ -237,20 +248,20 @@ set pr1 [expr {$ptop + 0.6 + $ring_w}]               ;# n-well ring, outer edge 
 # cap band
 # ---------------------------------------------------------------------------------------------------
 set y_tn [expr {$pr1 + 0.31 + 0.7}]                  ;# TANKN line
-set y_tp [expr {$y_tn + $TP}]                        ;# TANKP line
+set y_sh [expr {$y_tn + $TP}]                        ;# VSS shield line between them
+set y_tp [expr {$y_sh + $TP}]                        ;# TANKP line
 set y_v2 [expr {$y_tp + 1.6}]                        ;# TopVia2 / TopVia1 row of the top-plate pads
 set yC   [expr {$y_v2 + 0.95 + 1.64 - 0.8 + 0.35}]   ;# cap bboxes (Metal5 plate) bottom: pad 1.64 um from the plate
                                                      ;# (and from the 1.9 um TopMetal1 of TopVia2 on a 2 um cap)
-set x [expr {$ring_w + 2.5}]
 set ctop 0
 foreach d $CAPS {
-    set C [lay::device $d sg13g2::cap_cmim $x $yC N [list w [P $d w_um] l [P $d l_um]]]
+    set C [lay::device $d sg13g2::cap_cmim $CX($d) $yC N [list w [P $d w_um] l [P $d l_um]]]
     set DEV($d) $C
     set b [dict get $C bbox]
     set ctop [expr {max($ctop, [lindex $b 3])}]
-    set x [expr {[lindex $b 2] + 2.4}]
+    if {abs([lindex $b 2] - $CX($d) - [P $d w_um] - 1.2) > 1e-3} { error "clkbuf_layout: $d is [expr {[lindex $b 2]-$CX($d)}] um wide, not w + 1.2" }
+    set capR [expr {[lindex $b 2] + 2.4}]
 }
-set capR $x
 
 # ---------------------------------------------------------------------------------------------------
 # block outline
@@ -382,7 +393,7 @@ foreach d $RES {
     # guard ring (body, VSS) to the outer ring's bottom side
     set rb [dict get $R bbox]
     set cx [lay::cx $rb]
-    lay::rect metal1 [expr {$cx-1.0}] [expr {$ring_w-0.05}] [expr {$cx+1.0}] [expr {[lindex $rb 1]+0.5}]
+    lay::rect metal1 [expr {$cx-1.0}] [expr {$ring_w-0.05}] [expr {$cx+1.0}] [expr {[lindex $rb 1]+0.5}]   ;# (long for a short one)
 }
 
 # ---------------------------------------------------------------------------------------------------
@@ -516,7 +527,7 @@ while {[llength $left]} {
 puts [format "clkbuf: channel uses %d of NT = %d tracks" $k $NT]
 # verticals onto their tracks; on one track, via2 cuts of one net closer than 0.45 um are merged (the second
 # vertical joins the first via on a metal2 bridge) and the metal3 between pads closer than 0.7 um is filled
-set V2AT {}
+set V2AT {}; set M4R [dict create]
 foreach p [lsort -real -index 1 $PINS] {
     lassign $p n x m s
     if {$s eq "thru" || $m eq "m3"} continue
@@ -541,6 +552,13 @@ foreach p [lsort -real -index 1 $PINS] {
         lay::via 3 4 $x $y
         reg m4 [expr {$x-0.15}] [expr {min($y0,$y)}] [expr {$x+0.15}] [expr {max($y0,$y)}] $n
         reg m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] $n
+        # a riser of the same net closer than 0.61 um: fill the gap over their common height (no notch)
+        foreach r [expr {[dict exists $M4R $n] ? [dict get $M4R $n] : {}}] {
+            lassign $r rx ra rb
+            set a [expr {max($ra, min($y0,$y)-0.2)}]; set b [expr {min($rb, max($y0,$y)+0.2)}]
+            if {abs($rx-$x) < $sep && $b > $a} { lay::rect metal4 [expr {min($rx,$x)}] $a [expr {max($rx,$x)}] $b }
+        }
+        dict lappend M4R $n [list $x [expr {min($y0,$y)-0.2}] [expr {max($y0,$y)+0.2}]]
     }
     dict lappend PADX $n $x
 }
@@ -562,12 +580,19 @@ reg_check m2
 reg_check m4
 
 # ---------------------------------------------------------------------------------------------------
-# TANKP / TANKN lines (metal3, equal length from the left edge to the farthest pad of each net)
+# TANKP / TANKN lines: metal3 from the left edge to the last pad of each net, with a VSS metal3 shield between
+# them (tied to the outer ring's left side) so that the two tank pins do not couple to each other
 # ---------------------------------------------------------------------------------------------------
-set xend [tcl::mathfunc::max {*}[dict get $TANKX TANKP] {*}[dict get $TANKX TANKN]]
+set xend 0
 foreach n {TANKP TANKN} y [list $y_tp $y_tn] {
-    lay::rect metal3 0 [expr {$y-$w_m3/2}] [expr {$xend+0.2}] [expr {$y+$w_m3/2}]
+    set xe [expr {[tcl::mathfunc::max {*}[dict get $TANKX $n]] + 0.2}]
+    set xend [expr {max($xend, $xe)}]
+    lay::rect metal3 0 [expr {$y-$w_m3/2}] $xe [expr {$y+$w_m3/2}]
 }
+lay::rect metal3 [expr {$ring_w/2 - 0.2}] [expr {$y_sh-$w_m3/2}] [expr {$xend+0.4}] [expr {$y_sh+$w_m3/2}]
+lay::via 1 3 [expr {$ring_w/2}] $y_sh
+puts [format "clkbuf: tank lines TANKP %.2f um, TANKN %.2f um long, VSS shield between" \
+    [expr {[tcl::mathfunc::max {*}[dict get $TANKX TANKP]] + 0.2}] [expr {[tcl::mathfunc::max {*}[dict get $TANKX TANKN]] + 0.2}]]
 
 # ---------------------------------------------------------------------------------------------------
 # rings, rails, pins
