@@ -26,7 +26,8 @@
 # by a constrained left-edge algorithm: a vertical from below must end on a lower track than a vertical of
 # another net from above that it would otherwise touch. Metal2 and metal4 of different nets are checked for
 # spacing before the GDS is written.
-# Pins: TANKP, TANKN, EN metal3 on the left edge; CLK metal3 on the right edge (its channel track);
+# Pins: TANKP, TANKN, EN metal3 on the left edge; CLK metal3 on the right edge at the bottom (a metal3 line above
+# the outer ring's bottom side, fed by a metal4 riser from the CLK track: away from the integrator node vc);
 # VDD / VSS metal2 rails over the n-well ring's top side / the outer ring's bottom side, full width.
 # LAYOUT_FAULT: none defined for this block (any name is refused).
 
@@ -476,7 +477,32 @@ foreach {rn tside ytap} [list VSS below [expr {$nr1 - $ring_w/2}] VDD above [exp
     set COLDROP($rn,$found) [list $ytap $tside]
 }
 pin EN 0 m3 edge
-pin CLK $W m3 edge
+# CLK leaves along the bottom of the block: a metal4 riser from its track down through the NMOS row and the
+# resistor band to a metal3 line above the outer ring's bottom side, out to the right edge (away from the duty
+# loop's integrator vc, which stays in the channel)
+set y_clk [expr {$ring_w + 0.35}]
+set xc0 [lay::cx [lay::col $DEV(Mi4n) 1 m2]]
+set x_clk ""
+for {set k 0} {$k < 400 && $x_clk eq ""} {incr k} {
+    foreach xt [list [expr {$xc0 + $k*0.05}] [expr {$xc0 - $k*0.05}]] {
+        set ok 1
+        foreach p $PINS {
+            lassign $p n x m sd
+            if {$m eq "m4" && $n ne "CLK" && ($sd eq "below" || $sd eq "thru") && abs($x-$xt) < $sep} { set ok 0; break }
+        }
+        foreach d $RES {
+            lassign [dict get $DEV($d) bbox] a b c e
+            if {$xt > $a - 0.5 && $xt < $c + 0.5 && [lindex [dict get $DEV($d) bbox] 1] < $y_clk + 1} { set ok 0 }
+        }
+        if {$ok} { set x_clk $xt; break }
+    }
+}
+if {$x_clk eq ""} { error "clkbuf_layout: no free x for the CLK riser" }
+lay::via 3 4 $x_clk $y_clk
+reg m4 [expr {$x_clk-0.2}] [expr {$y_clk-0.2}] [expr {$x_clk+0.2}] [expr {$y_clk+0.2}] CLK
+lay::rect metal3 [expr {$x_clk-0.2}] [expr {$y_clk-$w_m3/2}] $W [expr {$y_clk+$w_m3/2}]
+pin CLK $x_clk m4 below
+set RISER(CLK,$x_clk) [list $y_clk below]
 set XS [dict create]
 foreach p $PINS {
     lassign $p n x m s
@@ -573,7 +599,6 @@ dict for {n xs} $XS {
     set y [ty [dict get $TRK $n]]
     set a [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]; set b [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]
     if {$n eq "EN"} { set a 0 }
-    if {$n eq "CLK"} { set b $W }
     lay::rect metal3 $a [expr {$y-$w_m3/2}] $b [expr {$y+$w_m3/2}]
 }
 reg_check m2
@@ -608,7 +633,7 @@ lay::rect metal2 0 [expr {$pr1 - $ring_w}] $W $pr1
 for {set xv 0.5} {$xv < $W - 0.4} {set xv [expr {$xv + 2.0}]} { lay::via 1 2 $xv [expr {$ring_w/2}] }
 for {set xv [expr {$rx0 + 0.5}]} {$xv < $rx1 - 0.4} {set xv [expr {$xv + 2.0}]} { lay::via 1 2 $xv [expr {$pr1 - $ring_w/2}] }
 # pin order = the schematic's: TANKP TANKN EN CLK VDD VSS
-set yen [ty [dict get $TRK EN]]; set yclk [ty [dict get $TRK CLK]]
+set yen [ty [dict get $TRK EN]]; set yclk $y_clk
 lay::pin TANKP metal3 0 [expr {$y_tp-$w_m3/2}] 0.6 [expr {$y_tp+$w_m3/2}] 1 in
 lay::pin TANKN metal3 0 [expr {$y_tn-$w_m3/2}] 0.6 [expr {$y_tn+$w_m3/2}] 2 in
 lay::pin EN metal3 0 [expr {$yen-$w_m3/2}] 0.6 [expr {$yen+$w_m3/2}] 3 in
