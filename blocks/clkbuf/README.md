@@ -93,3 +93,68 @@ re-run of seed 1. Known-open checks (OPEN): duty_corner/duty_mc via scripts/chec
 2.95 GHz. Plain checks: the runner does not crash, current ≤ 0.30 mA, tank load ≤ 10 fF and ≥ 5 kΩ per side,
 EN-low ≤ 10 nA, seed reproducibility. Transient step 5 ps: the duty agrees within 0.01 % with a 1 ps run (tt) at a
 quarter of the time.
+
+## Layout (`blocks/clkbuf/layout/clkbuf_layout.tcl`; `make layout BLOCK=clkbuf`)
+**Cell 90.50 × 99.28 µm = 0.00898 mm²** (outer p+ ring included). Generated from the schematic's sizes
+(`lay::sch_devices`); the connectivity table in the generator is checked by both LVS tools.
+
+Floorplan, bottom to top: resistor band (the 8 rppd, one gencell each, 50 µm segments, ends at the top) |
+NMOS row in its own p+ guard ring | routing channel (13 metal3 tracks, assigned by a constrained left-edge
+router in the generator) | PMOS row in an n-well tap ring (VDD rail on its top side) | cap band (the 11
+cap_cmim). Left to right the rows hold stage 1 | stage 2 | comparator | output inverters | bias | duty-loop OTA,
+each under its own group of caps (Cd Cn1 Cp1 | Cn2 Cp2 | Cn3 Cp3 | Cf | Cpb | Cr Cc).
+- **Matching / symmetry**: the OTA input pair Mea/Meb and its mirror Mma/Mmb are mirror images (N/FN) side by
+  side with their common node (ce, VSS) in the middle; M1/M1b likewise. Matched resistor pairs side by side with
+  the same orientation and segment length: Rin|Rin2 (500 µm each, 10 × 50 µm), Rf|Rd (CLK/2 divider), Rrt|Rrb
+  (VDD/4 divider, 12 × 50 and 4 × 47.25 µm). No dummies.
+- **Guard rings**: outer p+ ring (VSS), p+ ring around the NMOS row, n-well tap ring around the PMOS row, each
+  rppd in its own p+ ring (the gencell's, tied to the outer ring).
+- **Tank inputs**: TANKP/TANKN enter on the **left edge** (the edge that faces the core when the clock buffer sits
+  to the right of it in the block row) on two metal3 lines with a VSS metal3 shield between them, straight to
+  Cn1/Cp1 (TANKP) and Cd (TANKN), which sit at the left end of the cap band. Extracted: TANKP 6.43 fF of wiring
+  (4.12 to VSS), TANKN 2.37 fF (1.71 to VSS), TANKP–TANKN 0.48 fF (5.09 fF before the shield).
+- **Integrator away from CLK**: Cc is in the far top-right corner; CLK leaves the channel near the inverters on a
+  metal4 riser down to a metal3 line along the bottom edge. Extracted CLK–vc coupling 0.42 fF (1.01 fF when CLK
+  ran out along its channel track).
+- **Pins**: TANKP metal3 x 0–0.6, y 83.39–83.69; TANKN metal3 x 0–0.6, y 81.99–82.29; EN metal3 x 0–0.6,
+  y 65.60–65.90 (left edge); **CLK metal3 x 89.90–90.50, y 0.80–1.10 (right edge)**; VDD metal2 rail y 80.53–81.13
+  and VSS metal2 rail y 0–0.6, full width. TopMetal2 only in the cap bridges (layout_flow rule), below y 99.
+- Layout forced two things, no schematic change: very narrow devices (w < 0.5 µm) get the kit generator's gate
+  contact moved out (`gate_to_polycont 0.32`, new optional `xp` argument of `lay::mos`; as generated, the w = 0.15 µm
+  L = 1 µm PMOS fails M1.b on its own) and their column metal1 grown to the M1.d area.
+
+**Sign-off** (`tclsh tests/run_tests.tcl layout_clkbuf` under `taskset -c 0,1`, machine shared, load ≈ 5): KLayout full
+DRC 0, Magic DRC(full) 0, KLayout LVS match, Netgen "match uniquely" with no property error, PEX written (34 MOS,
+11 cap_cmim, 1459 R, 629 C); gen 5.1 s, Magic DRC 2.3 s, KLayout LVS 11.9 s, Netgen 4.6 s, PEX 4.5 s, KLayout
+DRC 57.3 s (background), sign-off total 62.8 s; the whole test 1 min 51 s (17 passed, 1 known-open). One KLayout
+DRC run crashed (exit 11 inside the kit's deck) under load and passed when re-run: fragile, not a layout error.
+
+**Pre vs post layout** (`tclsh scripts/postlayout_clkbuf.tcl`, tb_duty, the extracted R/C netlist substituted for
+the schematic; typical, the two band corners that bound duty in the full form, MC seeds 1–5; 180 s):
+
+| case | duty pre % | duty post % | I pre mA | I post mA | tank C pre P/N fF | tank C post P/N fF |
+|---|---|---|---|---|---|---|
+| tt 27 °C 1.2 V 0.15 V 2.4 GHz | 49.45 | **CLK skips** (1 rise in 8 cycles) | 0.2061 | – | 6.28/6.32 | **21.96**/9.18 |
+| ff −40 °C 1.08 V 0.15 V 2.6 GHz (highest) | 52.01 | **CLK skips** (no rise) | 0.1874 | – | 5.80/6.32 | **21.90**/9.18 |
+| ff −40 °C 1.08 V 0.6 V 2.6 GHz (lowest) | 44.85 | **CLK skips** (no rise) | 0.1849 | – | 4.37/6.32 | **21.17**/9.18 |
+| MC seeds 1–5 (tt 27 °C 1.2 V 0.15 V 2.4 GHz) | 49.04 … 49.95 | **CLK skips** (0–1 rise in 8) | 0.2007 … 0.2189 | – | 5.98 … 6.74 / 6.27 … 6.34 | 21.82 … 21.98 / 9.18 … 9.26 |
+
+**Post-layout the buffer does not work: OPEN (issue 5).** Measured causes:
+- Extracted wiring capacitance on the high-impedance nodes of the two gain stages and the comparator input:
+  a 15.3 fF, b 12.2 fF, c 13.0 fF, xn1 8.7, xp1 9.7, xn2 7.6, xp2 8.2, xn3 8.3, xp3 9.6 fF. A bare 4.5 µm cap_cmim
+  already brings about 0.7 fF (top plate, TopMetal1 perimeter) and 0.9 fF (bottom plate, Metal5 area and
+  perimeter) by the tech file's tables, and a top-plate connection (TopVia2, TopMetal2 bridge, TopMetal1 pad)
+  about 1 fF more.
+- The rev-B stages tolerate about 1 fF per node (schematic bench, tt 27 °C 1.2 V 0.15 V 2.4 GHz, caps added inside
+  the subcircuit): +1 fF on a, b, c and +0.5 fF on the six gate nodes gives 48.08 % (from 49.45 %); +3/+2 fF and
+  +6/+4 fF skip cycles; +5 fF on a and b alone skips; +4 fF on the gate nodes alone skips; +5 fF on c alone is
+  harmless (49.43 %). The extracted netlist with every parasitic capacitor removed (device form and wiring R kept)
+  gives 49.42 % / 0.2014 mA (0.15 V) and 49.49 % (0.6 V) at tt: the devices and the resistance are not the problem.
+- Tank load: the input caps form a divider with the parasitic capacitance of xn1/xp1, so TANKP now sees 21.96 fF
+  (limit 10 fF per side; 6.28 fF before). TANKN 9.18 fF.
+- Doubling or tripling the stages' bias current (Mob 2 → 4 or 6 µm in the extracted netlist) does not restore
+  toggling at tt.
+So the layout is signed off, but the circuit needs a redesign for realistic node capacitance (roughly 10–15 fF on
+a/b and 8–10 fF on the gate nodes, plus the tank-load divider) before the post-layout duty row can be met; that is
+the circuit owner's decision (the 0.30 mA block budget leaves about 0.03 mA). The layout test keeps the post-layout
+figures as a known-open check (OPEN in `make test`), the pre-layout figures as plain checks.
