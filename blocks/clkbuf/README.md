@@ -1,4 +1,4 @@
-# blocks/clkbuf — clock buffer (rev B; duty row open at ff −40 °C 1.08 V 0.6 V 2.55–2.6 GHz, toggle open at 2.9–2.95 GHz)
+# blocks/clkbuf — clock buffer (rev B; laid out and signed off, but fails post-layout; duty open at ff −40 °C 1.08 V 0.6 V 2.55–2.6 GHz, toggle open at 2.9–2.95 GHz)
 
 Converts the tank (TANKP/TANKN, common mode at VDD, 0.15–0.6 V single-ended amplitude, 2.25–2.95 GHz) to a CMOS
 clock CLK. Pins `TANKP TANKN EN CLK VDD VSS` (EN high = on; EN low = every branch open). 53 devices:
@@ -118,7 +118,7 @@ each under its own group of caps (Cd Cn1 Cp1 | Cn2 Cp2 | Cn3 Cp3 | Cf | Cpb | Cr
   ran out along its channel track).
 - **Pins**: TANKP metal3 x 0–0.6, y 83.39–83.69; TANKN metal3 x 0–0.6, y 81.99–82.29; EN metal3 x 0–0.6,
   y 65.60–65.90 (left edge); **CLK metal3 x 89.90–90.50, y 0.80–1.10 (right edge)**; VDD metal2 rail y 80.53–81.13
-  and VSS metal2 rail y 0–0.6, full width. TopMetal2 only in the cap bridges (layout_flow rule), below y 99.
+  and VSS metal2 rail y 0–0.6, full width. TopMetal2 only in the 11 cap top-plate bridges (layout_flow rule).
 - Layout forced two things, no schematic change: very narrow devices (w < 0.5 µm) get the kit generator's gate
   contact moved out (`gate_to_polycont 0.32`, new optional `xp` argument of `lay::mos`; as generated, the w = 0.15 µm
   L = 1 µm PMOS fails M1.b on its own) and their column metal1 grown to the M1.d area.
@@ -141,10 +141,10 @@ the schematic; typical, the two band corners that bound duty in the full form, M
 
 **Post-layout the buffer does not work: OPEN (issue 5).** Measured causes:
 - Extracted wiring capacitance on the high-impedance nodes of the two gain stages and the comparator input:
-  a 15.3 fF, b 12.2 fF, c 13.0 fF, xn1 8.7, xp1 9.7, xn2 7.6, xp2 8.2, xn3 8.3, xp3 9.6 fF. A bare 4.5 µm cap_cmim
-  already brings about 0.7 fF (top plate, TopMetal1 perimeter) and 0.9 fF (bottom plate, Metal5 area and
-  perimeter) by the tech file's tables, and a top-plate connection (TopVia2, TopMetal2 bridge, TopMetal1 pad)
-  about 1 fF more.
+  a 15.3 fF, b 12.2 fF, c 13.0 fF, xn1 8.7, xp1 9.7, xn2 7.6, xp2 8.2, xn3 8.3, xp3 9.6 fF (sum of the
+  extracted capacitors on each net, to VSS/VDD and to other nets). Estimated from the extraction tech file's
+  tables (not measured separately): a bare 4.5 µm cap_cmim brings about 0.7 fF to its top-plate net (TopMetal1
+  perimeter) and 0.9 fF to its bottom-plate net (Metal5 area and perimeter), and a 20 µm Metal4 riser about 1.3 fF.
 - The rev-B stages tolerate about 1 fF per node (schematic bench, tt 27 °C 1.2 V 0.15 V 2.4 GHz, caps added inside
   the subcircuit): +1 fF on a, b, c and +0.5 fF on the six gate nodes gives 48.08 % (from 49.45 %); +3/+2 fF and
   +6/+4 fF skip cycles; +5 fF on a and b alone skips; +4 fF on the gate nodes alone skips; +5 fF on c alone is
