@@ -11,11 +11,15 @@ foreach ::t::file [lsort [glob -nocomplain -directory [file join $::t::root test
     set ::t::name [file tail $::t::file]
     puts "== $::t::name"
     set ::t::fs [clock seconds]
+    set ::t::globals [info globals]
     if {[catch {source $::t::file} msg]} {
         incr ::t::failed; lappend ::t::failures $::t::name
         puts "FAIL $::t::name: the test file itself stopped: $msg"
     }
     puts "   ($::t::name: [expr {[clock seconds]-$::t::fs}] s)"
+    # each file starts from the same globals: a name one file left (an array `x0`, say) must not
+    # change what the next file's checks do
+    foreach ::t::g [info globals] { if {$::t::g ni $::t::globals} { unset -nocomplain ::$::t::g } }
 }
 if {[llength $::t::failures]} { puts "failed: [join $::t::failures {, }]" }
 puts "total time [expr {[clock seconds]-$t0}] s"

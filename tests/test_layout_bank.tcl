@@ -29,11 +29,11 @@ check layout_bank_pins {
     # TANKP/TANKN on TopMetal1 at the top edge, >= 6 um wide, symmetric about the centre; B0..B3 metal3 at the left edge
     if {![regexp -line {^bank: cell ([0-9.]+) x ([0-9.]+) um} $::lb_log -> W H]} { error "no cell size line" }
     foreach p {TANKP TANKN} {
-        if {![regexp -line "^bank: pin \\d+ $p +\\S+ +metal6 +(\\S+) +(\\S+) +(\\S+) +(\\S+)" $::lb_log -> x0($p) y0 x1($p) y1]} { error "no metal6 pin $p" }
+        if {![regexp -line "^bank: pin \\d+ $p +\\S+ +metal6 +(\\S+) +(\\S+) +(\\S+) +(\\S+)" $::lb_log -> px0($p) y0 px1($p) y1]} { error "no metal6 pin $p" }
         if {abs($y1 - $H) > 1e-3} { error "$p pin top $y1, cell top $H" }
-        if {$x1($p) - $x0($p) < 6.0} { error "$p pin [expr {$x1($p)-$x0($p)}] um wide, < 6 um" }
+        if {$px1($p) - $px0($p) < 6.0} { error "$p pin [expr {$px1($p)-$px0($p)}] um wide, < 6 um" }
     }
-    assert_close [expr {$x0(TANKP) + $x1(TANKN)}] $W 1e-6 "TANKP/TANKN symmetric about the centre (x0_P + x1_N = W)"
+    assert_close [expr {$px0(TANKP) + $px1(TANKN)}] $W 1e-6 "TANKP/TANKN symmetric about the centre (x0_P + x1_N = W)"
     foreach b {B0 B1 B2 B3} {
         if {![regexp -line "^bank: pin \\d+ $b +in +metal3 +0.000 " $::lb_log]} { error "$b is not a metal3 pin at the left edge" }
     }
