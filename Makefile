@@ -12,7 +12,7 @@ REFS_SRC ?= ../shared/refs
 TOOLS    := ngspice xschem magic netgen klayout tclsh
 
 .DEFAULT_GOAL := datasheet
-.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq postlayout-bias mc-bias postlayout-bank faults clean
+.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq postlayout-bias mc-bias postlayout-bank faults signoff clean
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-15s %s\n", $$1, $$2}'
@@ -68,6 +68,9 @@ postlayout-bank: tools ## cap bank before vs after layout: Q, per-bit R, tank be
 
 datasheet: tools venv ## the main job: run every bench of record and write docs/datasheet.md
 	tclsh scripts/make_datasheet.tcl
+
+signoff: tools ## layout sign-off of every block + planted faults -> docs/signoff.md (RESULTS=/POST= results files for the spec rows)
+	tclsh scripts/make_signoff.tcl -results "$(RESULTS)" -post "$(POST)"
 
 test: tools venv refs ## CI short form: every test, ends with "N passed, N failed"
 	tclsh tests/run_tests.tcl

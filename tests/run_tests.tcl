@@ -6,6 +6,7 @@
 source [file join [file dirname [info script]] lib.tcl]
 set pattern [expr {$argc > 0 ? [lindex $argv 0] : "*"}]
 set t0 [clock seconds]
+set ::t::stages {}
 # loop state lives in ::t:: because test files are sourced at global level
 foreach ::t::file [lsort [glob -nocomplain -directory [file join $::t::root tests] test_*$pattern*.tcl]] {
     set ::t::name [file tail $::t::file]
@@ -17,10 +18,13 @@ foreach ::t::file [lsort [glob -nocomplain -directory [file join $::t::root test
         puts "FAIL $::t::name: the test file itself stopped: $msg"
     }
     puts "   ($::t::name: [expr {[clock seconds]-$::t::fs}] s)"
+    lappend ::t::stages $::t::name [expr {[clock seconds]-$::t::fs}]
     # each file starts from the same globals: a name one file left (an array `x0`, say) must not
     # change what the next file's checks do
     foreach ::t::g [info globals] { if {$::t::g ni $::t::globals} { unset -nocomplain ::$::t::g } }
 }
+puts "== stage times (wall, s)"
+foreach {::t::n ::t::s} $::t::stages { puts [format "  %-28s %5d" $::t::n $::t::s] }
 if {[llength $::t::failures]} { puts "failed: [join $::t::failures {, }]" }
 puts "total time [expr {[clock seconds]-$t0}] s"
 if {$::t::open} { puts "known open (skipped, not passing): [join $::t::opens {, }]" }
