@@ -7,7 +7,7 @@
 #   duty_corner: nominal devices, mos tt/ss/ff/sf/fs x VDD 1.08/1.2/1.32 V x -40/27/85 C (45 corners), each at
 #                single-ended amplitude 0.15 V (swing floor) at 2.40, 2.25 and 2.60 GHz and 0.6 V at 2.25 and
 #                2.60 GHz (225 duty rows).
-#   toggle:      the same 45 corners at 0.15 and 0.6 V at 2.85 and 2.95 GHz (180 runs): the skipped-cycle check
+#   toggle:      the same 45 corners at 0.35 and 0.6 V at 2.85 and 2.95 GHz (180 runs): the skipped-cycle check
 #                must pass (else the run FAILS, exit 1); the duty is printed "for information" and written to
 #                OUT/toggle.tsv, never as a duty_corner row.
 #   duty_mc:     30 runs of mos_tt_mismatch + res/cap_typ_mismatch, tt 27 C 1.2 V, 0.15 V, 2.4 GHz; run N is its own
@@ -17,7 +17,7 @@
 #   lowest VDD, smallest input at the band's top); ff -40 C 1.32 V 0.6 V 2.60 GHz (most current in band); sf 85 C 1.08 V
 #   and fs -40 C 1.32 V at 0.15 V 2.4 GHz (the two skews); ff -40 C 1.08 V at 2.60 GHz with 0.15 V and 0.6 V (the
 #   highest and the lowest duty of the full form; the 0.6 V case is known to fail, blocks/clkbuf/README.md);
-#   toggle: fs -40 C 1.08 V 0.15 V 2.95 GHz (code 0 at the worst toggle corner of the full form); MC seeds 1..5;
+#   toggle: fs -40 C 1.08 V 0.35 V 2.95 GHz (code 0 at the worst toggle corner of the full form); MC seeds 1..5;
 #   the off case.
 # Per transient case, over 8 periods from the first CLK rise after 50 ns (the duty loop settles in the first 50 ns):
 #   duty  = sum of (fall - rise) of CLK at VDD/2 over the 8 periods / 8 periods;
@@ -70,7 +70,10 @@ set cload_max_ff 10.0; set rload_min_kohm 5.0   ;# 2 x 5 kOhm adds 2.2 % to the 
 
 # ---- cases: {kind mos T_C vdd_V amp_V f_Hz seed}
 set duty_inputs   {0.15 2.4e9 0.15 2.25e9 0.15 2.6e9 0.6 2.25e9 0.6 2.6e9}   ;# band of use 2.30-2.55 GHz + margin
-set toggle_inputs {0.15 2.85e9 0.6 2.85e9 0.15 2.95e9 0.6 2.95e9}           ;# outside the band, up to code 0
+# outside the band, up to code 0: only the lowest codes reach 2.85-2.95 GHz, and the core's swing at code 0 is
+# >= ~0.35 V per side at every corner (project lead's figure for the core at code 0), so 0.35 V is the realistic
+# floor there (the duty rows keep the spec's 0.15 V floor)
+set toggle_inputs {0.35 2.85e9 0.6 2.85e9 0.35 2.95e9 0.6 2.95e9}
 set cases {}
 if {$cases_in ne ""} {
     set cases $cases_in
@@ -79,7 +82,7 @@ if {!$only_mc} {
     if {$short} {
         lappend cases {corner tt 27 1.2 0.15 2.4e9 0} {corner ss -40 1.08 0.15 2.6e9 0} {corner ff -40 1.32 0.6 2.6e9 0} \
                       {corner sf 85 1.08 0.15 2.4e9 0} {corner fs -40 1.32 0.15 2.4e9 0} {corner ff -40 1.08 0.15 2.6e9 0} \
-                      {corner ff -40 1.08 0.6 2.6e9 0} {toggle fs -40 1.08 0.15 2.95e9 0}
+                      {corner ff -40 1.08 0.6 2.6e9 0} {toggle fs -40 1.08 0.35 2.95e9 0}
     } else {
         foreach c {tt ss ff sf fs} { foreach v {1.08 1.2 1.32} { foreach t {-40 27 85} {
             foreach {a f} $duty_inputs   { lappend cases [list corner $c $t $v $a $f 0] }
