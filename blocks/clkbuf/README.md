@@ -130,7 +130,8 @@ the two stages is lowest, 1.8 at 2.85 GHz). A circuit change (more gain before t
 current budget) is for the circuit owner; the test keeps it as a known-open check (OPEN in `make test`).
 
 ## Short form (CI)
-`tclsh tests/run_tests.tcl clkbuf` (tests/test_clkbuf.tcl; 84 s with the MC re-run on the shared 8-core machine):
+`tclsh tests/run_tests.tcl clkbuf` (tests/test_clkbuf.tcl; 84 s with the MC re-run on the shared 8-core machine; 142 s
+under `taskset -c 0,1` at load ≈ 7, and 262 s together with test_layout_clkbuf, which the same pattern also selects):
 7 duty cases (tt 2.4 GHz; ss −40 °C 1.08 V 0.15 V 2.6 GHz; ff −40 °C 1.32 V 0.6 V 2.6 GHz; sf 85 °C 1.08 V and
 fs −40 °C 1.32 V 0.15 V 2.4 GHz; ff −40 °C 1.08 V 2.6 GHz at 0.15 V and 0.6 V, the highest and the lowest duty of the
 full form), the toggle case fs −40 °C 1.08 V 0.35 V 2.95 GHz, MC seeds 1–5, the EN-low case, and a bit-for-bit
