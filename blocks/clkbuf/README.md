@@ -74,6 +74,41 @@ Measured causes:
   signals, or a different converter; this is open (issue 5). The schematic, layout and the tests' post-layout
   known-open check are unchanged.
 
+### Rev C study, part 2: CML front end + class-A conversion (this session; still not reached)
+Deck `explore/lumped_cmlc.tcl` (usage in its header): Vt-referenced EN-gated bias (rppd + diode NMOS, 4.26 µA tt 27 °C
+1.2 V, 4.68 µA ss −40 °C 1.08 V, mirrored ×23 into the tails: 98 / 112 µA), DC-coupled NMOS CML stage(s) (pair
+W 6 µm L 0.13 µm, rppd 1×25 µm ≈ 6.5 kΩ loads), two complementary 5-transistor OTA converters, inverters, CLK (20 fF);
+ideal `cpar` on every internal node (bench only). Small-signal (`.ac`, differential gain at 2.4 GHz, 0.15 V is not used):
+
+| case | cpar | stage 1 | stage 2 | to converter outputs (ya−yb) | tank load of the block |
+|---|---|---|---|---|---|
+| tt 27 °C 1.2 V, tails 100 µA | 10 fF | 1.33 | 1.11 | 3.28 | 11.7 fF/side |
+| same | 4 fF | 1.53 | 1.19 | 5.85 | 12.5 fF/side |
+| ss −40 °C 1.08 V, tails 112 µA | 10 fF | 1.59 | 1.26 | 5.43 | 12.3 fF/side |
+| ss −40 °C 1.08 V, tails 224 µA | 10 fF | 2.21 | 1.42 | 8.72 | 15.8 fF/side |
+
+- The kit NMOS has ≈ 0.6 fF/µm gate overlap (op point, W 16 µm: cgdol 9.7 fF, cgsol 10.0 fF, intrinsic cgg 2.9 fF):
+  wide pairs do not help (stage-1 gain at 2.4 GHz 1.38 / 1.32 / 1.25 for W 4 / 6 / 8 µm, tt, 10 fF). With the gates
+  DC-coupled at the tank common mode (VDD) a W 16 µm pair sits at Vds 0.19 V (gain 1.19); AC coupling (cmim 5×5 µm,
+  rppd bias at 0.75·VDD) restores Vds 0.47 V but the input divider (cmim 38 fF vs 10 fF + Miller) leaves 0.46 overall.
+- Transient, 0.15 V per side, cpar 10 fF unless stated — **every variant skips cycles at tt 27 °C 1.2 V 2.4 GHz and at
+  ss −40 °C 1.08 V 2.6 GHz**: 5T converters (tails 2×38 µA) into plain inverters: ya 0.59–0.80 V, below/above the
+  inverter threshold, CLK never toggles; + rppd feedback 10 kΩ around the first inverters: xa swings 0.57–0.65 V only;
+  feedback 100 kΩ and inverters 1.5/3 µm: skips at 10 and 5 fF, at 2 fF tt reads 86.3 % (0.505 mA: the converter's DC
+  output current flows through the feedback resistor, an offset); CML latch load (cross-coupled W 3 µm): stuck at ss;
+  the part-1 deck with these CML stages (W 6 µm, 6.5 kΩ) + AC-coupled self-biased inverters: skips at tt and ss.
+- Converter tails raised to ≈ 130 µA each: ya swings 0.36–0.89 V and CLK toggles at tt (76.95 %, **0.939 mA**), still
+  skips at ss. Measured cause: the class-A converter is slew-limited, not gain-limited (its small-signal gain is ample,
+  table above): a node of ≈ 20 fF (10 fF + devices) must move ≈ 0.8 V in a quarter period, I ≥ C·ΔV·4f ≈ 0.17 mA per
+  output node at 2.6 GHz (hand estimate), twice that for a balanced pair, on top of ≈ 0.2 mA for the CML stages.
+- Conclusion: with 10 fF per node, a CML front end plus a class-A CML-to-CMOS conversion does not fit 0.45 mA; the
+  CML stages themselves give only 1.1–1.6 per stage at 2.4–2.6 GHz for 100 µA. What is left for the circuit owner /
+  lead (issue 5): (a) a layout that holds the high-impedance nodes to ≈ 2–4 fF (then re-run this deck with cpar 3;
+  at 2 fF the chain toggles but the DC centring of the converter output still has to be solved); (b) a class-AB
+  conversion (inverters that take over from a CML swing of ≥ ±0.25 V with their DC level held by something other than
+  an AC-coupled gate, e.g. the CML output common mode designed to the inverter threshold with a replica); or (c) a
+  larger current budget. The block (schematic, layout, tests, current check 0.30 mA) is still rev B.
+
 **Toggle amplitude (changed in rev B's benches):** outside the band (2.85–2.95 GHz) only the lowest codes apply, and
 the core swing at code 0 is ≥ ~0.35 V per side (project lead's figure), so the toggle cases now use 0.35 V (and 0.6 V)
 instead of 0.15 V; the duty rows keep 0.15–0.6 V. Rev B pre-layout, 0.35 V, 2.95 GHz: CLK toggles 8 of 8 at tt, ss, ff,
