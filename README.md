@@ -41,7 +41,7 @@ served under its own name at the pinned version; no substitute package was neede
 | spiral: model, π-model (+ centre-tapped), Y11 bench (CACE + plain ngspice), layout, DRC (KLayout + Magic), layout with the centre tap drawn (cell `spiral_ct`), layout check, LVS (the kit's 3-terminal `inductor3` device), 3-terminal RC extraction, top-level symbol `spiral_ct.sym`, 3 planted faults | `scripts/spiral_model.tcl`, `blocks/spiral/` (its README says how each step runs) |
 | core + bank (`blocks/core`, `blocks/bank`) | schematics and a short-form tank bench (`scripts/run_core_benches.tcl`): band, step, core current and swing pass at typical + extremes with the centre-tapped spiral model; not yet on the datasheet |
 | bias + sequencer (`blocks/bias`, `blocks/seq`) | schematics, PVT bench (135 points) and XSPICE-vs-transistor equivalence (`scripts/run_bias_benches.tcl`) |
-| clock buffer (`blocks/clkbuf`) | rev B schematic and benches (spec conditions: duty at 2.25–2.60 GHz, toggle check at 2.85–2.95 GHz): duty 44.85–52.01 % over 45 corners × 5 inputs (1 of 225 out: ff −40 °C 1.08 V 0.6 V 2.6 GHz), MC 47.9–51.0 % (30 seeds), ≤ 0.268 mA, tank ≤ 7.2 fF/side; CLK toggles every cycle at 2.95 GHz with a code-0 swing of 0.35 V (10 corners at 1.08 V). Rev C (post-layout fix) not reached: sizing study in blocks/clkbuf/README.md. Laid out (90.5 × 99.3 µm, `make layout BLOCK=clkbuf` clean) but **fails post-layout** (stages tolerate ~1 fF per node, layout adds 8–15 fF; blocks/clkbuf/README.md). Known-open checks in `make test` |
+| clock buffer (`blocks/clkbuf`) | rev B schematic and benches (spec conditions: duty at 2.25–2.60 GHz, toggle check at 2.85–2.95 GHz): duty 44.85–52.01 % over 45 corners × 5 inputs (1 of 225 out: ff −40 °C 1.08 V 0.6 V 2.6 GHz), MC 47.9–51.0 % (30 seeds), ≤ 0.268 mA, tank ≤ 7.2 fF/side; CLK toggles every cycle at 2.95 GHz with a code-0 swing of 0.35 V (10 corners at 1.08 V). Rev C (post-layout fix) not reached: sizing study in blocks/clkbuf/README.md (part 2: a CML front end with a class-A converter does not fit 0.45 mA at 10 fF per node). Laid out (90.5 × 99.3 µm, `make layout BLOCK=clkbuf` clean) but **fails post-layout** (stages tolerate ~1 fF per node, layout adds 8–15 fF; blocks/clkbuf/README.md). Known-open checks in `make test` |
 | layout flow + sequencer layout | `scripts/lib/layout.tcl`, `scripts/signoff_block.tcl` (`make layout BLOCK=seq`: GDS, KLayout + Magic DRC, KLayout + Netgen LVS, R/C extraction), `docs/layout_flow.md`; `blocks/seq` laid out and signed off, post-layout delay in its window (`blocks/seq/README.md`, Layout) |
 | cap bank layout | `blocks/bank/layout/bank_layout.tcl` (unit-cap rows, `make layout BLOCK=bank` signs off), `make postlayout-bank` (Q, per-bit R, tank bench pre vs post; `blocks/bank/README.md`, Layout) |
 | ablo_top, layout of bias, core, clkbuf | not yet (issues 4 and 5); rows without a bench of record show hand estimates, marked as such |

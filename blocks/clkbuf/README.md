@@ -1,4 +1,4 @@
-# blocks/clkbuf — clock buffer (rev B; laid out and signed off, but fails post-layout; duty open at ff −40 °C 1.08 V 0.6 V 2.55–2.6 GHz; rev C not reached, see "Rev C study")
+# blocks/clkbuf — clock buffer (rev B; laid out and signed off, but fails post-layout; duty open at ff −40 °C 1.08 V 0.6 V 2.55–2.6 GHz; rev C not reached, see "Rev C study" parts 1 and 2)
 
 Converts the tank (TANKP/TANKN, common mode at VDD, 0.15–0.6 V single-ended amplitude, 2.25–2.95 GHz) to a CMOS
 clock CLK. Pins `TANKP TANKN EN CLK VDD VSS` (EN high = on; EN low = every branch open). 53 devices:
