@@ -94,7 +94,7 @@ ideal `cpar` on every internal node (bench only). Small-signal (`.ac`, different
 - Transient, 0.15 V per side, cpar 10 fF unless stated — **every variant skips cycles at tt 27 °C 1.2 V 2.4 GHz and at
   ss −40 °C 1.08 V 2.6 GHz**: 5T converters (tails 2×38 µA) into plain inverters: ya 0.59–0.80 V, below/above the
   inverter threshold, CLK never toggles; + rppd feedback 10 kΩ around the first inverters: xa swings 0.57–0.65 V only;
-  feedback 100 kΩ and inverters 1.5/3 µm: skips at 10 and 5 fF, at 2 fF tt reads 86.3 % (0.505 mA: the converter's DC
+  feedback 100 kΩ and inverters 1.5/3 µm: skips at 10, 5 and 3 fF (tt and ss), at 2 fF tt reads 86.3 % (0.505 mA: the converter's DC
   output current flows through the feedback resistor, an offset); CML latch load (cross-coupled W 3 µm): stuck at ss;
   the part-1 deck with these CML stages (W 6 µm, 6.5 kΩ) + AC-coupled self-biased inverters: skips at tt and ss.
 - Converter tails raised to ≈ 130 µA each: ya swings 0.36–0.89 V and CLK toggles at tt (76.95 %, **0.939 mA**), still
