@@ -1,15 +1,18 @@
 #!/usr/bin/env tclsh
 # scripts/drc_klayout.tcl — the kit's full KLayout DRC deck (run_drc.py, density off) on one cell; generic.
-# Run: tclsh scripts/drc_klayout.tcl -gds FILE.gds -topcell CELL [-run_dir DIR] [-density 1]
+# Run: tclsh scripts/drc_klayout.tcl -gds FILE.gds -topcell CELL [-run_dir DIR] [-density 1] [-threads N]
+#   -threads N: KLayout threads of the deck (run_drc.py --density_thr, which it uses for every table; its default
+#   is the machine's core count). KLayout 0.30.8 crashed once in four runs on ablo_top with 8 threads
+#   (signal 11 in the threaded deep-mode processor, KLayout issue #1022); default unchanged.
 #   (default run_dir build/drc_klayout/CELL; density and fill are checked only on a finished tile: -density 1)
 # Prints the violation count per rule (from the result databases *.lyrdb) and the total; exits 0 only if
 # the deck ran to the end and reported 0 violations; exits 1 on any violation or if the tool crashed.
 set root [file normalize [file join [file dirname [info script]] ..]]
 proc fail {msg} { puts stderr "drc_klayout: ERROR: $msg"; exit 1 }
 source [file join [file dirname [info script]] lib signoff.tcl]
-set usage "usage: drc_klayout.tcl -gds FILE.gds -topcell CELL \[-run_dir DIR\] \[-density 1\]"
+set usage "usage: drc_klayout.tcl -gds FILE.gds -topcell CELL \[-run_dir DIR\] \[-density 1\] \[-threads N\]"
 
-set opt [dict create -gds "" -topcell "" -run_dir "" -density 0]
+set opt [dict create -gds "" -topcell "" -run_dir "" -density 0 -threads ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k] || $v eq ""} { fail $usage }
     dict set opt $k $v
@@ -24,6 +27,10 @@ set py [signoff::klayout_python]
 
 set args [list --path=$gds --topcell=${-topcell} --run_dir=$run_dir --mp=1]
 if {!${-density}} { lappend args --no_density }
+if {${-threads} ne ""} {
+    if {![string is integer -strict ${-threads}] || ${-threads} < 1} { fail "-threads must be an integer >= 1, got '${-threads}'" }
+    lappend args --density_thr=${-threads}
+}
 set t0 [clock milliseconds]
 set code [catch {exec $py $deck {*}$args 2>@1} out]
 set f [open [file join $run_dir run_drc.log] w]; puts $f $out; close $f

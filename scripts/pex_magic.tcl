@@ -2,6 +2,7 @@
 # scripts/pex_magic.tcl — Magic R/C extraction of one block's GDS into a post-layout netlist; generic.
 # Run: tclsh scripts/pex_magic.tcl -gds FILE.gds -topcell CELL -pins "P1 P2 ..." -out FILE.spice [-run_dir DIR]
 #        [-rc 1|0] [-rmin OHM] [-merge rows|all|none] [-rtol T] [-rskip "NET ..."]
+#        [-erase_ind CELL] [-add_line "LINE"]
 #   -rc 1 (default): R and C. Each net as a resistor network (extresist) with its capacitance to substrate
 #          spread over the network's nodes, plus coupling capacitors between nets (lumped on the nets'
 #          main nodes). -rc 0: C only, one node per net (no extresist). Both give the same capacitance on
@@ -14,6 +15,11 @@
 #          device -> the schematic's form; faster, the kit's per-device fringe C then counted once);
 #          none: Magic's one device per finger (ng = 1, pessimistic with the kit's models).
 #   -rtol  extresist tolerance (default 10); -rskip nets left without R (extresist ignore), default none.
+#   -erase_ind CELL: a cell whose R, L and C come from its own model, not from extraction (the spiral,
+#          docs/spiral_centre_tap.md): its conductor inside its IND marker (GDS 27/0: TopMetal1/2 and their
+#          vias) is erased before extraction, so only its leads outside the marker are extracted.
+#   -add_line LINE: a line written into the .subckt before .ends (the model instance of that cell, e.g.
+#          "XL1 TANKP TANKN VDD VSS spiral_ct"; its nodes must be pins of the .subckt).
 #   -pins: the schematic's pin order; the netlist's .subckt must be CELL with exactly these pins in this
 #          order (the generator numbers its ports so), else the script fails naming both lists.
 #   (default run_dir build/pex/CELL)
@@ -33,7 +39,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 proc fail {msg} { puts stderr "pex_magic: ERROR: $msg"; exit 1 }
 source [file join [file dirname [info script]] lib signoff.tcl]
 set usage "usage: pex_magic.tcl -gds FILE.gds -topcell CELL -pins \"P1 P2 ...\" -out FILE.spice \[-run_dir DIR\] \[-rc 1|0\] \[-rtol T\] \[-merge all|rows|none\] \[-rmin OHM\] \[-rskip \"NET ...\"\]"
-set opt [dict create -gds "" -topcell "" -pins "" -out "" -run_dir "" -rc 1 -rtol 10 -merge rows -rmin 1 -rskip ""]
+set opt [dict create -gds "" -topcell "" -pins "" -out "" -run_dir "" -rc 1 -rtol 10 -merge rows -rmin 1 -rskip "" -erase_ind "" -add_line ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k] || ($v eq "" && $k ne "-rskip")} { fail $usage }
     dict set opt $k $v
@@ -48,6 +54,22 @@ set gds [file normalize ${-gds}]; set top ${-topcell}; set out [file normalize $
 if {![file readable $gds]} { fail "cannot read '$gds'" }
 file delete -force $out
 set run_dir [signoff::fresh_dir ${-run_dir} $root pex $top]
+set erase ""
+if {${-erase_ind} ne ""} {
+    source [file join $root blocks spiral layout gds.tcl]
+    set g [gds::read $gds]
+    if {![dict exists $g cells ${-erase_ind}]} { fail "-erase_ind: no cell ${-erase_ind} in $gds" }
+    set ind [gds::rects $g ${-erase_ind} 27 0]
+    if {![llength $ind]} { fail "-erase_ind: cell ${-erase_ind} has no IND marker (27/0)" }
+    set erase "load {${-erase_ind}}\n"
+    foreach b $ind {
+        lassign $b x0 y0 x1 y1
+        append erase "box values ${x0}um ${y0}um ${x1}um ${y1}um; erase metal6,metal7,via5,via6\n"
+    }
+}
+if {${-add_line} ne ""} {
+    foreach n [lrange ${-add_line} 1 end-1] { if {$n ni ${-pins}} { fail "-add_line: node '$n' is not a pin ({${-pins}})" } }
+}
 set rc [signoff::kit_file "Magic rc file" magic ihp-sg13g2.magicrc]
 
 set f [open [file join $run_dir pex.tcl] w]
@@ -64,11 +86,12 @@ set rc_cmds [expr {${-rc} ? {
     ext2spice extresist on} : {
     ext2spice lvs
     ext2spice cthresh 0}}]
-puts $f [string map [list @GDS@ $gds @TOP@ $top @FIX@ [file join $root scripts lib pex_fix.tcl] @TOL@ ${-rtol} @SKIP@ [list {*}${-rskip}]] [string map [list @RC@ $rc_cmds] {
+puts $f [string map [list @ERASE@ $erase @GDS@ $gds @TOP@ $top @FIX@ [file join $root scripts lib pex_fix.tcl] @TOL@ ${-rtol} @SKIP@ [list {*}${-rskip}]] [string map [list @RC@ $rc_cmds] {
 if {[catch {
     source {@FIX@}
     gds read {@GDS@}
     if {[lsearch -exact [cellname list allcells] {@TOP@}] < 0} { error "cell @TOP@ not in the GDS" }
+    @ERASE@
     load {@TOP@}
     flatten {@TOP@_flat}
     load {@TOP@_flat}
@@ -92,7 +115,7 @@ if {![regexp -line -nocase "^\\.subckt\\s+${top}_flat\\s+(.*)$" $txt -> pl]} { f
 set pins [regexp -all -inline {\S+} $pl]
 set after [string range $txt [expr {[string first $pl $txt] + [string length $pl]}] end]
 while {[regexp {^\n\+([^\n]*)(.*)$} $after -> more after]} { lappend pins {*}[regexp -all -inline {\S+} $more] }
-if {$pins ne ${-pins}} { fail "extracted pins {$pins} differ from the schematic's {${-pins}} (order matters)" }
+if {$pins ne [lrange ${-pins} 0 end]} { fail "extracted pins {$pins} differ from the schematic's {${-pins}} (order matters)" }
 regsub -line -nocase "^\\.subckt\\s+${top}_flat\\s" $txt ".subckt $top " txt
 # fingers back into multi-finger devices (docs/pex.md)
 source [file join $root scripts lib pex_fix.tcl]
@@ -108,7 +131,7 @@ if {${-rc} && ${-rmin} > 0} {
     if {[catch {pexfix::collapse_r $txt ${-rmin} $pins} r]} { fail "resistor collapse: $r" }
     lassign $r txt nr_magic - nmerged
 }
-regsub -line -nocase "^\\.ends\\s+${top}_flat\\s*$" $txt ".ends $top" txt
+regsub -line -nocase "^\\.ends\\s+${top}_flat\\s*$" $txt "[expr {${-add_line} ne "" ? "[string map {& \\& \\ \\\\} ${-add_line}]\n" : ""}].ends $top" txt
 proc si {v} {
     if {![regexp -nocase {^([-+0-9.eE]+)(meg|[afpnumkgt])?} $v -> n s]} { return 0.0 }
     set m [dict create "" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12]
@@ -199,5 +222,5 @@ puts [format "  net C vs .ext: worst %.2f %% %s (limit %.0f %%)" [expr {$worst*1
 if {${-merge} ne "none"} { puts [format "  MOS: %d fingers written as %d devices (%d multi-finger rows)" $nfing $nmos $nrows] }
 puts [format "  devices = %d, resistors = %d, capacitors = %d, total C = %.1f fF" $nx $nr $nc [expr {$ctot*1e15}]]
 if {$ndrop} { puts [format "  removed %d capacitors (%.1f fF) on %d floating resistor-body nodes (in the rppd model already)" $ndrop [expr {$cdrop*1e15}] [llength $floating]] }
-puts "  .subckt $top $pins"
+puts "  .subckt $top [join $pins]"
 puts "pex_magic: PASS"
