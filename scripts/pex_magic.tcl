@@ -158,7 +158,9 @@ if {${-rc} && ${-rmin} > 0} {
     if {[catch {pexfix::collapse_r $txt ${-rmin} $pins} r]} { fail "resistor collapse: $r" }
     lassign $r txt nr_magic - nmerged
 }
-regsub -line -nocase "^\\.ends\\s+${top}_flat\\s*$" $txt "[expr {${-add_line} ne "" ? "[string map {& \\& \\ \\\\} ${-add_line}]\n" : ""}].ends $top" txt
+# (this Magic writes a bare ".ends"; the flattened netlist has one .subckt)
+if {[regexp -all -line -nocase {^\.ends\M} $txt] != 1} { fail "expected one .ends in Magic's flattened netlist" }
+regsub -line -nocase "^\\.ends(\\s+${top}_flat)?\\s*$" $txt "[expr {${-add_line} ne "" ? "[string map {& \\& \\ \\\\} ${-add_line}]\n" : ""}].ends $top" txt
 proc si {v} {
     if {![regexp -nocase {^([-+0-9.eE]+)(meg|[afpnumkgt])?} $v -> n s]} { return 0.0 }
     set m [dict create "" 1 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9 t 1e12]

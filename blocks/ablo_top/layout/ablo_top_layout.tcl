@@ -48,7 +48,8 @@ set tm2_w    2.0    ;# TopMetal2 signal track width (TM2.a 1.64 min)
 set tm2_sp   2.5    ;# TopMetal2 track to track (Magic's TM2.b asks 2 um)
 set m3_w     0.3    ;# Metal3 signal width
 set m4_w     0.4    ;# Metal4 signal width
-set core_bank_gap 0.5 ;# core ring to bank ring (the bank's streets end at its top edge under the core's tail cap)
+set core_bank_gap 0.0 ;# core ring abuts the bank ring (both VSS; the bank's streets end at its top edge, 2.3 um
+                      ;# under the core's tail-cap TopMetal1: TM1.b 1.64 um, checked by both DRC decks)
 set blk_gap  3.0    ;# between other blocks (rings never touch, room for one Metal3 track)
 
 # ---- block databases: copy each block's Magic cells into this run dir (Magic finds cells by name here).
@@ -280,6 +281,19 @@ foreach side {P N} {
     }
 }
 set tank_len [expr {$plate_y1 - ($stop - 2.0)}]
+# probe points of the tank route (top-cell coordinates, TopMetal1), for scripts/tank_route_rc.tcl: the spiral's
+# port end, the core's tank pin, the bank's street top; written beside the GDS
+set cpx [expr {($cp0 + $cp1)/2.0}]
+set probes [dict create \
+    P_spiral [list [expr {($la0+$la1)/2.0+$SX}] [expr {$yport+0.5+$SY}]] \
+    P_core   [list [expr {$cpx+$SX}] [expr {$plate_y1-0.5+$SY}]] \
+    P_bank   [list [expr {($bar_x0+$bar_x1)/2.0+$SX}] [expr {$stop-1.0+$SY}]] \
+    N_spiral [list [expr {($lb0+$lb1)/2.0+$SX}] [expr {$yport+0.5+$SY}]] \
+    N_core   [list [expr {[mx $cpx]+$SX}] [expr {$plate_y1-0.5+$SY}]] \
+    N_bank   [list [expr {[mx [expr {($bar_x0+$bar_x1)/2.0}]]+$SX}] [expr {$stop-1.0+$SY}]]]
+set f [open [file join [file dirname $::env(LAYOUT_GDS)] ablo_top_probes.tcl] w]
+puts $f "# tank-route probe points (um, top cell, TopMetal1), written by ablo_top_layout.tcl\nset probes {$probes}"
+close $f
 puts [format "ablo_top: tank route per side: plate %.2f x %.2f um, bar %.2f x %.2f um (TopMetal1), bars at x %.3f..%.3f / %.3f..%.3f" \
     [expr {$plate_x1-$plate_x0}] [expr {$plate_y1-$plate_y0}] [expr {$bar_x1-$bar_x0}] $tank_len $bar_x0 $bar_x1 [mx $bar_x1] [mx $bar_x0]]
 
@@ -408,15 +422,15 @@ w metal3 $m3_w $x_left_ib $y_core_ib $core_x $y_core_ib
 # EN: seq (mirrored: right edge) -> right edge of the outline
 lassign [P seq EN] - - - sx1 -
 set y_en [Pcy seq EN]
-w metal3 $m3_w $sx1 $y_en $x_vddr1 $y_en
+w metal3 $m3_w $sx1 $y_en [expr {$x_vddr1 - $m3_w/2.0}] $y_en
 # CLK: clkbuf right edge -> right edge of the outline
 lassign [P clkbuf CLK] - - - cx1 -
 set y_clk [Pcy clkbuf CLK]
-w metal3 $m3_w $cx1 $y_clk $x_vddr1 $y_clk
+w metal3 $m3_w $cx1 $y_clk [expr {$x_vddr1 - $m3_w/2.0}] $y_clk
 # BAND[i] = bank B<i>: left edge of the bank -> left edge of the outline
 foreach i {0 1 2 3} {
     set y_b($i) [Pcy bank B$i]
-    w metal3 $m3_w $fx0 $y_b($i) $bank_x $y_b($i)
+    w metal3 $m3_w [expr {$fx0 + $m3_w/2.0}] $y_b($i) $bank_x $y_b($i)   ;# wire ends extend w/2: stop at the edge
 }
 
 # ---- pins (index = position in ablo_top.sch's .subckt: EN BAND[3] BAND[2] BAND[1] BAND[0] VDD VSS TANKP TANKN CLK)
