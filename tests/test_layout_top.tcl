@@ -91,3 +91,45 @@ check layout_top_missing_blocks_refused {
     assert_match "*no Magic database of block*" $out "error message"
     if {[file exists $gds]} { error "a GDS was written for a refused run" }
 }
+
+# the extracted netlist works as a circuit: DC operating point at tt 27 C 1.2 V with EN high, the spiral model
+# instance in place (its model written from geometry/spiral.tcl): the tank sits at VDD through the spiral's centre
+# tap and the core draws its tail current (a missing model instance or an open tank path shows at once)
+check layout_top_pex_dc_op {
+    set d [file join $::LT_OUT pex_op]
+    file mkdir $d
+    lassign [run_cmd tclsh [file join $::t::root scripts spiral_model.tcl] [file join $::t::root geometry spiral.tcl] --subckt-ct [file join $d spiral_ct.spice]] rc out
+    if {$rc} { error "spiral_model.tcl failed: $out" }
+    set f [open [file join $d op.cir] w]
+    puts $f "* ablo_top post-layout DC check (tests/test_layout_top.tcl)
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include spiral_ct.spice
+.include [file join $::LT_OUT pex ablo_top_pex.spice]
+VDD vdd 0 1.2
+VSS vss 0 0
+VEN en 0 1.2
+VB3 b3 0 0
+VB2 b2 0 0
+VB1 b1 0 0
+VB0 b0 0 0
+X1 en b3 b2 b1 b0 vdd vss tp tn clk ablo_top
+.control
+op
+print v(tp) v(tn) i(VDD)
+quit
+.endc
+.end"
+    close $f
+    source [file join $::t::root scripts lib spiceinit.tcl]
+    spiceinit::write $d
+    lassign [run_cmd sh -c "cd '$d' && timeout 300 ngspice -b op.cir"] rc out
+    if {![regexp -line {^v\(tp\) = (\S+)} $out -> vp] || ![regexp -line {^v\(tn\) = (\S+)} $out -> vn] || ![regexp -line {^i\(vdd\) = (\S+)} $out -> i]} {
+        error "ngspice gave no operating point:\n[string range $out end-800 end]"
+    }
+    set i_ma [expr {-$i*1e3}]
+    puts [format "   post-layout op (tt 27 C 1.2 V, EN high): V(TANKP) %.4f V, V(TANKN) %.4f V, I(VDD) %.3f mA" $vp $vn $i_ma]
+    if {$vp < 1.15 || $vn < 1.15} { error "tank not at VDD through the spiral: V(TANKP) $vp, V(TANKN) $vn V (expected > 1.15 V)" }
+    if {$i_ma < 1.0 || $i_ma > 3.0} { error "supply current $i_ma mA outside 1.0..3.0 mA (core tail + bias + clock buffer)" }
+}
