@@ -12,7 +12,7 @@ REFS_SRC ?= ../shared/refs
 TOOLS    := ngspice xschem magic netgen klayout tclsh
 
 .DEFAULT_GOAL := datasheet
-.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq postlayout-bias mc-bias postlayout-bank faults clean
+.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq postlayout-bias mc-bias postlayout-bank layout-top postlayout-top layout-png faults clean
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-15s %s\n", $$1, $$2}'
@@ -65,6 +65,16 @@ mc-bias: tools ## bias mismatch Monte Carlo on the schematic, 5 seeds at typ and
 
 postlayout-bank: tools ## cap bank before vs after layout: Q, per-bit R, tank bench f/Vpp at typ + band extremes (~40 min; needs make layout BLOCK=bank)
 	tclsh scripts/postlayout_bank.tcl
+
+layout-top: tools ## lay out the whole oscillator (ablo_top) and sign it off: blocks, GDS, both DRCs, KLayout+Netgen LVS, PEX, area -> build/ablo_top/
+	tclsh scripts/signoff_top.tcl
+
+postlayout-top: tools ## top benches of record on the extracted ablo_top, pre and post, typ + extremes + short MC -> build/postlayout_top/results.tsv (~30 min; needs make layout-top)
+	tclsh scripts/postlayout_top.tcl -pre 1
+	tclsh scripts/check_spec.tcl build/postlayout_top/results.tsv
+
+layout-png: ## render docs/ablo_top_layout.png from build/ablo_top/ablo_top.gds with KLayout in batch (needs make layout-top)
+	klayout -zz -r scripts/render_layout.py -rd gds=$(BUILD)/ablo_top/ablo_top.gds -rd out=docs/ablo_top_layout.png
 
 datasheet: tools venv ## the main job: run every bench of record and write docs/datasheet.md
 	tclsh scripts/make_datasheet.tcl

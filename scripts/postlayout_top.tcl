@@ -1,98 +1,132 @@
 #!/usr/bin/env tclsh
-# scripts/postlayout_top.tcl — ablo_top before and after layout: one start-up transient per case on the
-# schematic netlist and on the extracted netlist (build/ablo_top/pex/ablo_top_pex.spice + the spiral model), the
-# same deck otherwise; prints f, Vpp (TANKP-TANKN), I(VDD) over the last 30 ns of the window, and when the
-# tank reaches 90 % of that swing. A smoke comparison, not the benches of record (scripts/run_top_benches.tcl,
-# branch top, measures the spec rows; it needs a netlist option to take the extracted netlist).
-# Run: tclsh scripts/postlayout_top.tcl [-pex FILE] [-out DIR] [-cases "tt:0 tt:15"] [-tstop_ns 250]
-#   case = mos corner : band code (cap/res typ, 27 C, 1.2 V; mos tt|ss|ff|sf|fs). EN rises at 1 ns.
-# Two ngspice jobs at once (.spiceinit with one thread). Exits 1 if a run fails or a measure is missing.
+# scripts/postlayout_top.tcl — ablo_top after layout: the SAME benches of record as the schematic
+# (cace/templates/tb_top_static.sch, tb_top_startup.sch, tb_top_off.sch, netlisted and substituted by
+# scripts/lib/top_bench.tcl exactly as scripts/run_top_benches.tcl does), with the DUT = the extracted netlist
+# (build/ablo_top/pex/ablo_top_pex.spice: Magic R/C, the spiral as its model instance XL1 spiral_ct, whose
+# model the bench includes from geometry/spiral.tcl) instead of the xschem netlist. With -pre 1 the same runs
+# are made on the schematic netlist too (pre vs post from one script, same decks).
+# Run: tclsh scripts/postlayout_top.tcl [-form short|ci] [-pre 0|1] [-pex FILE] [-out DIR] [-j 2]
+#   -form short (default, ~30 min on 2 cores with -pre 1): typical + the two extremes per row, as the
+#         benches' short set (cace/ablo_top.yaml) chooses them:
+#         static  tt/typ/typ/1.2 V/27 C codes 0 and 15; band_lo worst ff/bcs/bcs/1.32 V/-40 C/L-5 % code 15;
+#                 band_hi worst ss/wcs/wcs/1.08 V/85 C/L+5 % code 0; swing worst ss/wcs/wcs/1.08 V/85 C/L-5 %
+#                 code 15; current worst ff/bcs/bcs/1.32 V/85 C code 0; duty sf/typ/typ/1.08 V/85 C code 8;
+#                 Monte Carlo (mismatch libraries, tt 27 C 1.2 V) seeds 1-3 code 8 (duty_mc, short)
+#         startup code 15 (lowest Rp, slowest growth): typ; sf/wcs/wcs/1.08 V/-40 C; ff/bcs/bcs/1.32 V/85 C
+#         off     tt 1.2 V and ff 1.32 V at 27 C (leakage worst at ff 1.32 V)
+#   -form ci: static typ code 15 only (tests/test_layout_top.tcl; the extracted start-up run alone takes ~11 min,
+#         measured, too long for CI's 2 cores: the start-up rows are post-layout checked by -form short)
+# The start-up bench is 430 ns long (EN high 400 ns; i_avg adds the off-state remainder of the 40 us period
+# analytically, see its header), so the full extracted netlist is simulated as it is, no reduction.
+# Writes OUT/results.tsv (`row_id corner value unit`, read by scripts/check_spec.tcl), OUT/info.tsv, and with
+# -pre 1 OUT/pre/results.tsv; prints each run's wall time. Exit 0 all ran, 1 a tool/simulation failed,
+# 2 a run's note forced a row to fail (e.g. the core did not start).
 set root [file normalize [file join [file dirname [info script]] ..]]
-proc fail {msg} { puts stderr "postlayout_top: ERROR: $msg"; exit 1 }
+source [file join $root scripts lib top_bench.tcl]
 source [file join $root scripts lib spiceinit.tcl]
-set opt [dict create -pex [file join $root build ablo_top pex ablo_top_pex.spice] -out [file join $root build ablo_top postlayout] \
-    -cases "tt:0 tt:15" -tstop_ns 250 -sch [file join $root build ablo_top netlist ablo_top_subckt.spice]]
+proc die {msg} { puts stderr "postlayout_top: FAIL: $msg"; exit 1 }
+set opt [dict create -form short -pre 0 -pex [file join $root build ablo_top pex ablo_top_pex.spice] \
+    -out [file join $root build postlayout_top] -j 2]
 foreach {k v} $argv {
-    if {![dict exists $opt $k] || $v eq ""} { fail "usage: postlayout_top.tcl \[-pex FILE\] \[-sch FILE\] \[-out DIR\] \[-cases \"tt:0 ...\"\] \[-tstop_ns N\]" }
+    if {![dict exists $opt $k] || $v eq ""} { die "usage: postlayout_top.tcl \[-form short|ci\] \[-pre 0|1\] \[-pex FILE\] \[-out DIR\] \[-j N\]" }
     dict set opt $k $v
 }
 dict with opt {}
-foreach f [list ${-pex} ${-sch}] { if {![file readable $f]} { fail "cannot read $f (run scripts/signoff_top.tcl first)" } }
-if {![string is double -strict ${-tstop_ns}] || ${-tstop_ns} < 150} { fail "-tstop_ns must be a number >= 150 (the sequencer releases the tail at ~105 ns), got '${-tstop_ns}'" }
+if {${-form} ni {short ci}} { die "-form '${-form}': short or ci" }
+if {${-pre} ni {0 1}} { die "-pre '${-pre}': 0 or 1" }
+if {![string is integer -strict ${-j}] || ${-j} < 1 || ${-j} > 2} { die "-j '${-j}': 1 or 2 (at most two heavy jobs at once)" }
+set pex [file normalize ${-pex}]
+if {![file readable $pex]} { die "cannot read the extracted netlist $pex (run scripts/signoff_top.tcl first)" }
+set f [open $pex]; set t [read $f]; close $f
+if {![regexp -line {^\.subckt ablo_top EN BAND\[3\] BAND\[2\] BAND\[1\] BAND\[0\] VDD VSS TANKP TANKN CLK\s*$} $t]} {
+    die "$pex: no '.subckt ablo_top' with the schematic's pins"
+}
+if {![regexp -line {^XL1 TANKP TANKN VDD VSS spiral_ct$} $t]} { die "$pex: no spiral model instance 'XL1 TANKP TANKN VDD VSS spiral_ct'" }
 set out [file normalize ${-out}]
-file mkdir $out
-if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { set env(PDK_ROOT) /opt/pdk }
 set env(PDK) ihp-sg13g2
-if {[catch {exec tclsh [file join $root scripts spiral_model.tcl] [file join $root geometry spiral.tcl] --subckt-ct [file join $out spiral_ct.spice] 2>@1} m]} { fail "spiral model: $m" }
-set t1 ${-tstop_ns}; set t0 [expr {$t1 - 30}]
-set runs {}
-foreach c ${-cases} {
-    if {![regexp {^(tt|ss|ff|sf|fs):(\d+)$} $c -> mos code] || $code > 15} { fail "case '$c': want MOS:CODE, MOS in tt ss ff sf fs, CODE 0..15" }
-    foreach {form net} [list pre ${-sch} post ${-pex}] {
-        set d [file join $out ${mos}_${code}_$form]
-        file mkdir $d
-        set bits {}
-        for {set b 3} {$b >= 0} {incr b -1} { lappend bits [expr {($code >> $b) & 1 ? 1.2 : 0}] }
-        set f [open [file join $d run.cir] w]
-        puts $f "* ablo_top $form-layout, mos $mos, code $code, 27 C, 1.2 V (scripts/postlayout_top.tcl)
-.lib cornerMOSlv.lib mos_$mos
-.lib cornerCAP.lib cap_typ
-.lib cornerRES.lib res_typ
-.include [file join $out spiral_ct.spice]
-.include $net
-VDD vdd 0 1.2
-VSS vss 0 0
-VEN en 0 PWL(0 0 1n 0 1.1n 1.2)
-VB3 b3 0 [lindex $bits 0]
-VB2 b2 0 [lindex $bits 1]
-VB1 b1 0 [lindex $bits 2]
-VB0 b0 0 [lindex $bits 3]
-X1 en b3 b2 b1 b0 vdd vss tp tn clk ablo_top
-.control
-tran 10p ${t1}n 0 10p
-let vd = v(tp)-v(tn)
-meas tran vmax MAX vd from=${t0}n to=${t1}n
-meas tran vmin MIN vd from=${t0}n to=${t1}n
-meas tran ta WHEN vd=0 RISE=10 from=${t0}n
-meas tran tb WHEN vd=0 RISE=30 from=${t0}n
-meas tran idd AVG i(VDD) from=${t0}n to=${t1}n
-let vpp = vmax - vmin
-let v90 = 0.45*vpp
-meas tran t90 WHEN vd=$&v90 RISE=1
-quit
-.endc
-.end"
-        close $f
-        spiceinit::write $d
-        lappend runs [list $c $form $d]
-    }
-}
-# two at a time
 set t_start [clock seconds]
-set pend $runs; set live {}
-while {[llength $pend] || [llength $live]} {
-    while {[llength $live] < 2 && [llength $pend]} {
-        set r [lindex $pend 0]; set pend [lrange $pend 1 end]
-        set d [lindex $r 2]
-        set fh [open "|sh -c {cd '$d' && timeout 3600 ngspice -b run.cir > run.log 2>&1; echo \$?}" r]
-        lappend live [list $fh $r]
-    }
-    set still {}
-    foreach l $live {
-        lassign $l fh r
-        if {[gets $fh line] >= 0} { close $fh } elseif {[eof $fh]} { close $fh } else { lappend still $l }
-    }
-    set live $still
-    after 500
+
+# ---- the runs {template condition}
+proc C {args} { topb::cond {*}$args }
+set runs {}
+if {${-form} eq "ci"} {
+    lappend runs [list tb_top_static [C tt typ typ 1.2 27 1 15 1]]
+} else {
+    foreach code {0 15} { lappend runs [list tb_top_static [C tt typ typ 1.2 27 1 $code 1]] }
+    lappend runs [list tb_top_static [C ff bcs bcs 1.32 -40 0.95 15 1]]
+    lappend runs [list tb_top_static [C ss wcs wcs 1.08 85 1.05 0 1]]
+    lappend runs [list tb_top_static [C ss wcs wcs 1.08 85 0.95 15 1]]
+    lappend runs [list tb_top_static [C ff bcs bcs 1.32 85 1 0 1]]
+    lappend runs [list tb_top_static [C sf typ typ 1.08 85 1 8 1]]
+    foreach s {1 2 3} { lappend runs [list tb_top_static [topb::mc_cond $s 8]] }
+    lappend runs [list tb_top_startup [C tt typ typ 1.2 27 1 15 1]]
+    lappend runs [list tb_top_startup [C sf wcs wcs 1.08 -40 1 15 1]]
+    lappend runs [list tb_top_startup [C ff bcs bcs 1.32 85 1 15 1]]
+    lappend runs [list tb_top_off [C tt typ typ 1.2 27 1 0 1]]
+    lappend runs [list tb_top_off [C ff typ typ 1.32 27 1 0 1]]
 }
-puts "postlayout_top: [llength $runs] runs, [expr {[clock seconds]-$t_start}] s (2 at a time), window ${t0}..${t1} ns"
-puts [format "%-6s %-4s %-5s %10s %9s %9s %10s" case form code f_GHz Vpp I_mA t90_ns]
-foreach r $runs {
-    lassign $r c form d
-    set f [open [file join $d run.log]]; set t [read $f]; close $f
-    foreach k {vmax vmin ta tb idd t90} {
-        if {![regexp -line "^$k\\s+=\\s+(\\S+)" $t -> v($k)]} { fail "$c $form: no measure $k (log $d/run.log)" }
+
+# ---- netlists: templates as CACE makes them, the spiral models, the two DUTs
+if {[catch {
+    topb::spiral_models [file join $out spiral_ct] [lmap r $runs { lindex $r 1 }]
+    foreach tm {tb_top_static tb_top_startup tb_top_off} { set tnet($tm) [topb::netlist_template [file join $root blocks] $tm [file join $out tmpl $tm]] }
+    set duts [dict create post $pex]
+    if {${-pre}} { dict set duts pre [topb::netlist_dut [file join $root blocks] [file join $out netlist]] }
+} msg]} { die $msg }
+
+# ---- run folders, two ngspice at once
+set todo {}; set items {}
+dict for {form dut} $duts {
+    foreach r $runs {
+        lassign $r tm c
+        set dir [file join $out runs $form [string range $tm 7 end]_[topb::corner_name $c]_c[dict get $c code]]
+        file delete -force $dir
+        file mkdir $dir
+        set vals [dict merge $c [dict create simpath $dir DUT_path $dut filename $tm N 0]]
+        set deck [topb::substitute $tnet($tm) $vals]
+        set sp [file join $out spiral_ct spiral_ct_T[dict get $c temperature]_L[dict get $c lscale].spice]
+        # the bench includes its spiral model from CACE{simpath}/../../../../spiral_ct/ (CACE's run layout): here
+        # the models are in OUT/spiral_ct
+        regsub -all {\.include \S*/spiral_ct/(spiral_ct_T\S+\.spice)} $deck ".include [file join $out spiral_ct]/\\1" deck
+        if {![string match "*$sp*" $deck]} { die "$tm: the deck does not include the spiral model $sp" }
+        set f [open [file join $dir $tm.spice] w]; puts -nonewline $f $deck; close $f
+        spiceinit::write $dir
+        lappend todo [list $dir $tm.spice]
+        lappend items [list $form $dir $tm $c]
     }
-    set fr [expr {20.0/($v(tb)-$v(ta))/1e9}]
-    puts [format "%-6s %-4s %-5s %10.4f %9.3f %9.3f %10.1f" [lindex [split $c :] 0] $form [lindex [split $c :] 1] $fr [expr {$v(vmax)-$v(vmin)}] [expr {-$v(idd)*1e3}] [expr {$v(t90)*1e9}]]
 }
+set todo [concat [lsearch -all -inline -glob $todo {*tb_top_startup.spice}] [lsearch -all -inline -not -glob $todo {*tb_top_startup.spice}]]
+puts "postlayout_top -form ${-form}: [llength $todo] runs ([join [dict keys $duts] { + }]), ${-j} at a time, out $out"
+set dt [topb::run_parallel $todo ${-j} "postlayout" 5400]
+
+# ---- figures: per-run wall time (ngspice's own), rows
+set failed {}
+foreach form [dict keys $duts] { set rec($form) {} }
+foreach it $items {
+    lassign $it form dir tm c
+    set wall ""
+    if {[file exists [file join $dir ngspice.out]]} {
+        set f [open [file join $dir ngspice.out]]; set lg [read $f]; close $f
+        regexp {Total elapsed time \(seconds\) = (\S+)} $lg -> wall
+        if {$wall eq ""} { regexp {Total analysis time \(seconds\) = (\S+)} $lg -> wall }
+    }
+    puts [format "  %-4s %-8s %-34s code %2d  %s s" $form [string range $tm 7 end] [topb::corner_name $c] [dict get $c code] $wall]
+    if {[catch {topb::read_run $dir $tm [file join $dir ${tm}_0.data]} v]} { lappend failed "$form [topb::corner_name $c]: $v"; continue }
+    lappend rec($form) [list $tm $c $v]
+}
+set nnotes 0
+foreach form [dict keys $duts] {
+    lassign [topb::rows $rec($form)] lines notes info
+    set d [expr {$form eq "post" ? $out : [file join $out pre]}]
+    set what [expr {$form eq "post" ? "extracted netlist [file tail $pex] (Magic R/C + spiral model)" : "schematic netlist (xschem)"}]
+    topb::write_tsv [file join $d results.tsv] "# ablo_top $form-layout (scripts/postlayout_top.tcl -form ${-form}, $what): row_id corner value unit" $lines
+    topb::write_tsv [file join $d info.tsv] "# ablo_top $form-layout figures for information: what corner value unit" $info
+    foreach n $notes { puts "NOTE $form: $n" }
+    incr nnotes [llength $notes]
+}
+foreach n $failed { puts "FAILED $n" }
+puts "postlayout_top: [llength $items] runs, $dt s wall; results [file join $out results.tsv][expr {${-pre} ? " and [file join $out pre results.tsv]" : ""}]"
+if {[llength $failed]} { exit 1 }
+if {$nnotes} { exit 2 }
+exit 0

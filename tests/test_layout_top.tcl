@@ -133,3 +133,16 @@ quit
     if {$vp < 1.15 || $vn < 1.15} { error "tank not at VDD through the spiral: V(TANKP) $vp, V(TANKN) $vn V (expected > 1.15 V)" }
     if {$i_ma < 1.0 || $i_ma > 3.0} { error "supply current $i_ma mA outside 1.0..3.0 mA (core tail + bias + clock buffer)" }
 }
+
+# short post-layout check (the bench of record, tb_top_static.sch, on the extracted netlist at tt 27 C 1.2 V code 15:
+# f, swing, core and active current, duty held against their spec rows by check_spec.tcl). The corners, start-up
+# and off benches run in `make postlayout-top` (scripts/postlayout_top.tcl -form short).
+check layout_top_postlayout_static_typ {
+    set d [file join $::LT_OUT postlayout]
+    lassign [run_cmd tclsh [file join $::t::root scripts postlayout_top.tcl] -form ci -pex [file join $::LT_OUT pex ablo_top_pex.spice] -out $d] rc out
+    puts [join [lsearch -all -inline -regexp [split $out \n] {^(  post|NOTE|FAILED|postlayout_top)}] \n]
+    if {$rc != 0} { error "postlayout_top.tcl -form ci exit $rc" }
+    lassign [run_cmd tclsh [file join $::t::root scripts check_spec.tcl] [file join $d results.tsv] --rows swing,i_core,i_active,duty_corner] rc out
+    puts $out
+    if {$rc != 0} { error "a post-layout figure misses its spec row (above)" }
+}
