@@ -73,8 +73,8 @@ postlayout-top: tools ## top benches of record on the extracted ablo_top, pre an
 	tclsh scripts/postlayout_top.tcl -pre 1
 	tclsh scripts/check_spec.tcl build/postlayout_top/results.tsv
 
-layout-png: ## render docs/ablo_top_layout.png from build/ablo_top/ablo_top.gds with KLayout in batch (needs make layout-top)
-	klayout -zz -r scripts/render_layout.py -rd gds=$(BUILD)/ablo_top/ablo_top.gds -rd out=docs/ablo_top_layout.png
+layout-png: ## render docs/ablo_top_layout.png from build/ablo_top/ablo_top.gds with KLayout in batch (IND marker hidden: it would cover the turns) (needs make layout-top)
+	klayout -zz -r scripts/render_layout.py -rd gds=$(BUILD)/ablo_top/ablo_top.gds -rd out=docs/ablo_top_layout.png -rd hide=27/0,27/2
 
 datasheet: tools venv ## the main job: run every bench of record and write docs/datasheet.md
 	tclsh scripts/make_datasheet.tcl

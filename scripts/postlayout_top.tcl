@@ -42,6 +42,13 @@ if {![regexp -line {^\.subckt ablo_top EN BAND\[3\] BAND\[2\] BAND\[1\] BAND\[0\
     die "$pex: no '.subckt ablo_top' with the schematic's pins"
 }
 if {![regexp -line {^XL1 TANKP TANKN VDD VSS spiral_ct$} $t]} { die "$pex: no spiral model instance 'XL1 TANKP TANKN VDD VSS spiral_ct'" }
+# the start-up bench probes the sequencer's output v(x1.en_tail) (its seq_delay figure). In the extracted
+# netlist that unlabelled top-level net carries the name Magic gave it (a block port, e.g. x_core.EN_TAIL): the
+# probe is pointed at it, nothing else in the deck changes
+set en_tail_pex ""
+foreach m [lsort -unique [regexp -all -inline {\m\S+\.EN_TAIL\M(?!\.)} $t]] { if {[string first " $m " $t] >= 0} { set en_tail_pex $m; break } }
+if {$en_tail_pex eq "" && [regexp -line {\mEN_TAIL\M(?!\.)} $t]} { set en_tail_pex EN_TAIL }
+if {$en_tail_pex eq ""} { die "$pex: no EN_TAIL net (the start-up bench probes it)" }
 set out [file normalize ${-out}]
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { set env(PDK_ROOT) /opt/pdk }
 set env(PDK) ihp-sg13g2
@@ -90,6 +97,7 @@ dict for {form dut} $duts {
         # the models are in OUT/spiral_ct
         regsub -all {\.include \S*/spiral_ct/(spiral_ct_T\S+\.spice)} $deck ".include [file join $out spiral_ct]/\\1" deck
         if {![string match "*$sp*" $deck]} { die "$tm: the deck does not include the spiral model $sp" }
+        if {$form eq "post"} { set deck [string map [list v(x1.en_tail) v(x1.[string tolower $en_tail_pex])] $deck] }
         set f [open [file join $dir $tm.spice] w]; puts -nonewline $f $deck; close $f
         spiceinit::write $dir
         lappend todo [list $dir $tm.spice]
