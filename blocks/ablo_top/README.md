@@ -92,4 +92,6 @@ session; the extracted start-up run takes **~14 min** of one core (schematic 5 m
 
 **CI** (`tests/test_layout_top.tcl`): sign-off, area (reported as OPEN), tank-route symmetry, bad input, a DC
 operating point of the extracted netlist, and the static bench of record on it at tt 27 °C code 15 (swing,
-i_core, i_active, duty_corner held by `check_spec.tcl`). Wall time under `taskset -c 0,1`: TEST_WALL.
+i_core, i_active, duty_corner held by `check_spec.tcl`). Wall time under `taskset -c 0,1`: **372 s** (measured, 20 pass; area and the post-layout static check reported OPEN: on the extracted netlist the
+static bench at tt code 15 gives f = 0 / no CLK edges, i.e. its measures fail, with a singular-matrix warning at
+the DC start recovered by gmin stepping — consistent with the clock buffer not toggling post-layout; open).
