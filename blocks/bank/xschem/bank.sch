@@ -6,7 +6,7 @@ v {xschem version=3.4.7 file_version=1.2
 * 28/2^i um long (14.6, 7.3, 3.7, 1.9 kohm: the same R*C ~ 3.5 ns per bit, so the node DC that
 * the large swing rectifies settles fast):
 * bit on -> nodes at 0 V (VGS = VDD); bit off -> nodes at VDD (switch reverse-biased, low Coff).
-* Never biased from EN. CF: fixed 0.884 pF TANKP-TANKN. Pins TANKP TANKN B0 B1 B2 B3 VDD VSS.
+* Never biased from EN. CF: fixed 1.034 pF TANKP-TANKN (0.884 pF + 0.15 pF, issue 4: band_lo margin at the top level). Pins TANKP TANKN B0 B1 B2 B3 VDD VSS.
 }
 G {}
 K {}
@@ -21,7 +21,7 @@ C {ipin.sym} -400 -140 0 0 {name=p5 lab=B2}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=B3}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=CF model=cap_cmim w=24.22u l=24.22u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=CF model=cap_cmim w=26.20u l=26.20u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -230 0 0 {name=l9 sig_type=std_logic lab=TANKP}
 C {lab_pin.sym} -200 -170 0 0 {name=l10 sig_type=std_logic lab=TANKN}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CP0 model=cap_cmim w=11.29u l=11.29u m=1 spiceprefix=X}
