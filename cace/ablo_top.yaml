@@ -8,11 +8,12 @@
 #
 # CACE runs the product of each parameter's conditions, so each parameter below is one corner (or a
 # seed list) of the short set. scripts/run_top_benches.tcl --short reads THIS file for its short set,
-# so the two runners run the same conditions. The reasons for each corner are in that runner's header.
+# so the two runners run the same conditions. The start-up parameters come first: they take longest. The reasons for each corner are in that runner's header.
 # The full matrix (405 PVT corners x L margins, every code at the bounding corners, 30 seeds) is run
 # by the plain runner only (scripts/run_top_benches.tcl --full): a product over every condition
 # would be 97 200 runs.
 #
+# Each simulation takes `jobs: 1` permit of CACE -j (one ngspice thread, set num_threads=1 in the templates).
 # Condition values are passed as text: mos/cap/res name the kit corner libraries (tt_mismatch,
 # typ_mismatch = Monte Carlo), lscale names the spiral model file (L x lscale), seed is .option seed
 # (the mismatch draw; on nominal corners it only fixes the start-up noise). CACE's own limits below copy
@@ -70,153 +71,6 @@ pins:
     direction: output
 
 parameters:
-  # ---- tb_top_static: band, swing, currents, duty -------------------------------------------------
-  static_typ:
-    display: Static bench, typical, codes around the MSB step and the band edges
-    spec:
-      vpp: {display: swing, unit: V, minimum: {value: 0.6}}
-      iact_a: {display: active current, unit: mA, maximum: {value: 3.0}}
-      icore_a: {display: core current, unit: mA, maximum: {value: 2.4}}
-    tool:
-      ngspice:
-        template: tb_top_static.sch
-        jobs: max
-        format: ascii
-        suffix: .data
-        variables: [f_hz, vpp, icore_a, iact_a, duty_pct, fdrift, nclk, nin]
-    conditions:
-      mos: {enumerate: [tt]}
-      cap: {enumerate: [typ]}
-      res: {enumerate: [typ]}
-      vdd: {enumerate: [1.2]}
-      temperature: {enumerate: [27]}
-      lscale: {enumerate: [1]}
-      code: {enumerate: [0, 7, 8, 15]}
-      seed: {enumerate: [1]}
-
-  static_band_lo:
-    display: Static bench, highest code-15 frequency (ff, cap bcs, 1.32 V, -40 C, L -5 %)
-    spec:
-      vpp: {display: swing, unit: V, minimum: {value: 0.6}}
-    tool:
-      ngspice:
-        template: tb_top_static.sch
-        jobs: max
-        format: ascii
-        suffix: .data
-        variables: [f_hz, vpp, icore_a, iact_a, duty_pct, fdrift, nclk, nin]
-    conditions:
-      mos: {enumerate: [ff]}
-      cap: {enumerate: [bcs]}
-      res: {enumerate: [bcs]}
-      vdd: {enumerate: [1.32]}
-      temperature: {enumerate: [-40]}
-      lscale: {enumerate: [0.95]}
-      code: {enumerate: [14, 15]}
-      seed: {enumerate: [1]}
-
-  static_band_hi:
-    display: Static bench, lowest code-0 frequency (ss, cap wcs, 1.08 V, 85 C, L +5 %)
-    spec:
-      vpp: {display: swing, unit: V, minimum: {value: 0.6}}
-    tool:
-      ngspice:
-        template: tb_top_static.sch
-        jobs: max
-        format: ascii
-        suffix: .data
-        variables: [f_hz, vpp, icore_a, iact_a, duty_pct, fdrift, nclk, nin]
-    conditions:
-      mos: {enumerate: [ss]}
-      cap: {enumerate: [wcs]}
-      res: {enumerate: [wcs]}
-      vdd: {enumerate: [1.08]}
-      temperature: {enumerate: [85]}
-      lscale: {enumerate: [1.05]}
-      code: {enumerate: [0, 1]}
-      seed: {enumerate: [1]}
-
-  static_swing:
-    display: Static bench, least swing (ss, cap and res wcs, 1.08 V, 85 C, L -5 %, code 15)
-    spec:
-      vpp: {display: swing, unit: V, minimum: {value: 0.6}}
-    tool:
-      ngspice:
-        template: tb_top_static.sch
-        jobs: max
-        format: ascii
-        suffix: .data
-        variables: [f_hz, vpp, icore_a, iact_a, duty_pct, fdrift, nclk, nin]
-    conditions:
-      mos: {enumerate: [ss]}
-      cap: {enumerate: [wcs]}
-      res: {enumerate: [wcs]}
-      vdd: {enumerate: [1.08]}
-      temperature: {enumerate: [85]}
-      lscale: {enumerate: [0.95]}
-      code: {enumerate: [15]}
-      seed: {enumerate: [1]}
-
-  static_current:
-    display: Static bench, most current (ff, cap and res bcs, 1.32 V, 85 C, code 0)
-    spec:
-      iact_a: {display: active current, unit: mA, maximum: {value: 3.0}}
-      icore_a: {display: core current, unit: mA, maximum: {value: 2.4}}
-    tool:
-      ngspice:
-        template: tb_top_static.sch
-        jobs: max
-        format: ascii
-        suffix: .data
-        variables: [f_hz, vpp, icore_a, iact_a, duty_pct, fdrift, nclk, nin]
-    conditions:
-      mos: {enumerate: [ff]}
-      cap: {enumerate: [bcs]}
-      res: {enumerate: [bcs]}
-      vdd: {enumerate: [1.32]}
-      temperature: {enumerate: [85]}
-      lscale: {enumerate: [1]}
-      code: {enumerate: [0]}
-      seed: {enumerate: [1]}
-
-  static_duty_skew:
-    display: Static bench, duty at the trip-point skew corner sf 85 C 1.08 V (clock buffer README)
-    tool:
-      ngspice:
-        template: tb_top_static.sch
-        jobs: max
-        format: ascii
-        suffix: .data
-        variables: [f_hz, vpp, icore_a, iact_a, duty_pct, fdrift, nclk, nin]
-    conditions:
-      mos: {enumerate: [sf]}
-      cap: {enumerate: [typ]}
-      res: {enumerate: [typ]}
-      vdd: {enumerate: [1.08]}
-      temperature: {enumerate: [85]}
-      lscale: {enumerate: [1]}
-      code: {enumerate: [8]}
-      seed: {enumerate: [1]}
-
-  static_mc:
-    display: Static bench, Monte Carlo (mismatch), tt 27 C 1.2 V, code 8 (mid band)
-    tool:
-      ngspice:
-        template: tb_top_static.sch
-        jobs: max
-        format: ascii
-        suffix: .data
-        variables: [f_hz, vpp, icore_a, iact_a, duty_pct, fdrift, nclk, nin]
-    conditions:
-      mos: {enumerate: [tt_mismatch]}
-      cap: {enumerate: [typ_mismatch]}
-      res: {enumerate: [typ_mismatch]}
-      vdd: {enumerate: [1.2]}
-      temperature: {enumerate: [27]}
-      lscale: {enumerate: [1]}
-      code: {enumerate: [8]}
-      seed: {enumerate: [1, 2, 3, 4, 5]}
-
   # ---- tb_top_startup: settling from EN and the average current at 1 % duty ---------------------------
   startup_typ:
     display: Start-up bench, typical, code 15 (lowest tank Rp, slowest growth)
@@ -227,7 +81,7 @@ parameters:
     tool:
       ngspice:
         template: tb_top_startup.sch
-        jobs: max
+        jobs: 1
         format: ascii
         suffix: .data
         variables: [tsf_s, tsa_s, iavg_a, f_fin_hz, v_fin, iact_a, ioffpre_a, ioffend_a, tdelay_s, ncyc]
@@ -250,7 +104,7 @@ parameters:
     tool:
       ngspice:
         template: tb_top_startup.sch
-        jobs: max
+        jobs: 1
         format: ascii
         suffix: .data
         variables: [tsf_s, tsa_s, iavg_a, f_fin_hz, v_fin, iact_a, ioffpre_a, ioffend_a, tdelay_s, ncyc]
@@ -273,7 +127,7 @@ parameters:
     tool:
       ngspice:
         template: tb_top_startup.sch
-        jobs: max
+        jobs: 1
         format: ascii
         suffix: .data
         variables: [tsf_s, tsa_s, iavg_a, f_fin_hz, v_fin, iact_a, ioffpre_a, ioffend_a, tdelay_s, ncyc]
@@ -287,6 +141,153 @@ parameters:
       code: {enumerate: [15]}
       seed: {enumerate: [1]}
 
+  # ---- tb_top_static: band, swing, currents, duty -------------------------------------------------
+  static_typ:
+    display: Static bench, typical, codes around the MSB step and the band edges
+    spec:
+      vpp: {display: swing, unit: V, minimum: {value: 0.6}}
+      iact_a: {display: active current, unit: mA, maximum: {value: 3.0}}
+      icore_a: {display: core current, unit: mA, maximum: {value: 2.4}}
+    tool:
+      ngspice:
+        template: tb_top_static.sch
+        jobs: 1
+        format: ascii
+        suffix: .data
+        variables: [f_hz, vpp, icore_a, iact_a, duty_pct, fdrift, nclk, nin]
+    conditions:
+      mos: {enumerate: [tt]}
+      cap: {enumerate: [typ]}
+      res: {enumerate: [typ]}
+      vdd: {enumerate: [1.2]}
+      temperature: {enumerate: [27]}
+      lscale: {enumerate: [1]}
+      code: {enumerate: [0, 7, 8, 15]}
+      seed: {enumerate: [1]}
+
+  static_band_lo:
+    display: Static bench, highest code-15 frequency (ff, cap bcs, 1.32 V, -40 C, L -5 %)
+    spec:
+      vpp: {display: swing, unit: V, minimum: {value: 0.6}}
+    tool:
+      ngspice:
+        template: tb_top_static.sch
+        jobs: 1
+        format: ascii
+        suffix: .data
+        variables: [f_hz, vpp, icore_a, iact_a, duty_pct, fdrift, nclk, nin]
+    conditions:
+      mos: {enumerate: [ff]}
+      cap: {enumerate: [bcs]}
+      res: {enumerate: [bcs]}
+      vdd: {enumerate: [1.32]}
+      temperature: {enumerate: [-40]}
+      lscale: {enumerate: [0.95]}
+      code: {enumerate: [14, 15]}
+      seed: {enumerate: [1]}
+
+  static_band_hi:
+    display: Static bench, lowest code-0 frequency (ss, cap wcs, 1.08 V, 85 C, L +5 %)
+    spec:
+      vpp: {display: swing, unit: V, minimum: {value: 0.6}}
+    tool:
+      ngspice:
+        template: tb_top_static.sch
+        jobs: 1
+        format: ascii
+        suffix: .data
+        variables: [f_hz, vpp, icore_a, iact_a, duty_pct, fdrift, nclk, nin]
+    conditions:
+      mos: {enumerate: [ss]}
+      cap: {enumerate: [wcs]}
+      res: {enumerate: [wcs]}
+      vdd: {enumerate: [1.08]}
+      temperature: {enumerate: [85]}
+      lscale: {enumerate: [1.05]}
+      code: {enumerate: [0, 1]}
+      seed: {enumerate: [1]}
+
+  static_swing:
+    display: Static bench, least swing (ss, cap and res wcs, 1.08 V, 85 C, L -5 %, code 15)
+    spec:
+      vpp: {display: swing, unit: V, minimum: {value: 0.6}}
+    tool:
+      ngspice:
+        template: tb_top_static.sch
+        jobs: 1
+        format: ascii
+        suffix: .data
+        variables: [f_hz, vpp, icore_a, iact_a, duty_pct, fdrift, nclk, nin]
+    conditions:
+      mos: {enumerate: [ss]}
+      cap: {enumerate: [wcs]}
+      res: {enumerate: [wcs]}
+      vdd: {enumerate: [1.08]}
+      temperature: {enumerate: [85]}
+      lscale: {enumerate: [0.95]}
+      code: {enumerate: [15]}
+      seed: {enumerate: [1]}
+
+  static_current:
+    display: Static bench, most current (ff, cap and res bcs, 1.32 V, 85 C, code 0)
+    spec:
+      iact_a: {display: active current, unit: mA, maximum: {value: 3.0}}
+      icore_a: {display: core current, unit: mA, maximum: {value: 2.4}}
+    tool:
+      ngspice:
+        template: tb_top_static.sch
+        jobs: 1
+        format: ascii
+        suffix: .data
+        variables: [f_hz, vpp, icore_a, iact_a, duty_pct, fdrift, nclk, nin]
+    conditions:
+      mos: {enumerate: [ff]}
+      cap: {enumerate: [bcs]}
+      res: {enumerate: [bcs]}
+      vdd: {enumerate: [1.32]}
+      temperature: {enumerate: [85]}
+      lscale: {enumerate: [1]}
+      code: {enumerate: [0]}
+      seed: {enumerate: [1]}
+
+  static_duty_skew:
+    display: Static bench, duty at the trip-point skew corner sf 85 C 1.08 V (clock buffer README)
+    tool:
+      ngspice:
+        template: tb_top_static.sch
+        jobs: 1
+        format: ascii
+        suffix: .data
+        variables: [f_hz, vpp, icore_a, iact_a, duty_pct, fdrift, nclk, nin]
+    conditions:
+      mos: {enumerate: [sf]}
+      cap: {enumerate: [typ]}
+      res: {enumerate: [typ]}
+      vdd: {enumerate: [1.08]}
+      temperature: {enumerate: [85]}
+      lscale: {enumerate: [1]}
+      code: {enumerate: [8]}
+      seed: {enumerate: [1]}
+
+  static_mc:
+    display: Static bench, Monte Carlo (mismatch), tt 27 C 1.2 V, code 8 (mid band)
+    tool:
+      ngspice:
+        template: tb_top_static.sch
+        jobs: 1
+        format: ascii
+        suffix: .data
+        variables: [f_hz, vpp, icore_a, iact_a, duty_pct, fdrift, nclk, nin]
+    conditions:
+      mos: {enumerate: [tt_mismatch]}
+      cap: {enumerate: [typ_mismatch]}
+      res: {enumerate: [typ_mismatch]}
+      vdd: {enumerate: [1.2]}
+      temperature: {enumerate: [27]}
+      lscale: {enumerate: [1]}
+      code: {enumerate: [8]}
+      seed: {enumerate: [1, 2, 3, 4, 5]}
+
   # ---- tb_top_off: off current ------------------------------------------------------------------------
   off_27:
     display: Off bench (EN low), 27 C, tt/ss/ff at 1.2/1.08/1.32 V
@@ -295,7 +296,7 @@ parameters:
     tool:
       ngspice:
         template: tb_top_off.sch
-        jobs: max
+        jobs: 1
         format: ascii
         suffix: .data
         variables: [ioff_a]
@@ -314,7 +315,7 @@ parameters:
     tool:
       ngspice:
         template: tb_top_off.sch
-        jobs: max
+        jobs: 1
         format: ascii
         suffix: .data
         variables: [ioff_a]

@@ -1,38 +1,51 @@
 #!/usr/bin/env tclsh
 # scripts/make_datasheet.tcl — the main job: runs every bench of record, holds the figures against
-# the spec with scripts/check_spec.tcl and writes docs/datasheet.md. Run: make  (or tclsh this file)
+# the spec with scripts/check_spec.tcl and writes docs/datasheet.md (+ docs/top_*.png plots).
+# Run: make  (or tclsh this file [-j N]; N = parallel ngspice jobs of the top-level runner, default nproc)
+# Benches: the spiral Y11 bench (CACE + plain ngspice, must agree), the ablo_top benches of record —
+# full matrix with plain ngspice (scripts/run_top_benches.tcl --full, ~1 h on 8 cores) and the short set
+# with CACE (scripts/run_top_cace.tcl), which must agree with the full run on every figure both measured.
 # Rows that no bench measures yet show the hand-analysis estimate from docs/hand_estimates.tsv,
 # marked "hand estimate, not measured"; they are never counted as passing.
-# Exit 1 if a bench crashes or a measured row fails its limit.
+# Exit 1 if a bench crashes, the two runners disagree, or a measured row fails its limit (the
+# datasheet is written in every case but a crash).
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source scripts/lib/spec.tcl
 spec::load
+set jobs 0
+if {[lindex $argv 0] eq "-j"} { set jobs [lindex $argv 1] }
+if {![string is integer -strict $jobs] || $jobs < 0} { puts stderr "make_datasheet: -j '$jobs' is not a job count"; exit 1 }
+if {$jobs == 0} { set jobs [exec nproc] }
 
-# bench -> {command, results file it writes}. CACE gives the datasheet's figures; the plain-ngspice
-# runner runs the same bench and must agree within agree_tol (the brief's fallback, kept honest).
-set benches {
-    spiral_y11_cace  {{tclsh scripts/run_cace.tcl} build/cace/results.tsv}
-    spiral_y11_plain {{tclsh scripts/spiral_bench.tcl geometry/spiral.tcl} build/spiral/results.tsv}
-}
+# bench -> {command, results file, exit codes that mean "ran" (2 = ran, a note forced a row to fail)}
+set benches [list \
+    spiral_y11_cace  [list {tclsh scripts/run_cace.tcl} build/cace/results.tsv {0}] \
+    spiral_y11_plain [list {tclsh scripts/spiral_bench.tcl geometry/spiral.tcl} build/spiral/results.tsv {0}] \
+    top_plain_full   [list [list tclsh scripts/run_top_benches.tcl --full --reuse -j $jobs] build/top/full/results.tsv {0 2}] \
+    top_cace_short   [list [list tclsh scripts/run_top_cace.tcl -j $jobs] build/top/cace/results.tsv {0 2}] \
+]
 set agree_tol 0.005 ;# 0.5 %: both run the same deck on the same model; only print rounding differs
 set t0 [clock seconds]
-set results {}
 set k 0
+array set took {}
 foreach {name b} $benches {
-    lassign $b cmd res
+    lassign $b cmd res okc
     puts "== bench [incr k] of [expr {[llength $benches]/2}]: $name: $cmd"
     set tb [clock seconds]
     file delete -force $res
-    if {[catch {exec {*}$cmd >@stdout 2>@stderr} msg]} {
-        puts stderr "make_datasheet: bench $name failed: $msg"; exit 1
+    set rc [catch {exec {*}$cmd >@stdout 2>@stderr} msg opts]
+    set code 0
+    if {$rc} {
+        set ec [dict get $opts -errorcode]
+        set code [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : -1}]
     }
+    if {$code ni $okc} { puts stderr "make_datasheet: bench $name failed (exit $code): $msg"; exit 1 }
     if {![file exists $res]} { puts stderr "make_datasheet: bench $name wrote no $res"; exit 1 }
-    puts "   $name took [expr {[clock seconds]-$tb}] s"
-    lappend results $res
+    set took($name) [expr {[clock seconds]-$tb}]
+    puts "   $name took $took($name) s"
 }
 
-# CACE vs plain ngspice: every figure of one must be in the other, within agree_tol
 proc read_results {path} {
     set d [dict create]
     set f [open $path]
@@ -44,18 +57,29 @@ proc read_results {path} {
     close $f
     return $d
 }
-set cace  [read_results build/cace/results.tsv]
-set plain [read_results build/spiral/results.tsv]
-set worst_diff 0.0
-foreach k [lsort -unique [concat [dict keys $cace] [dict keys $plain]]] {
-    if {![dict exists $cace $k] || ![dict exists $plain $k]} { puts stderr "make_datasheet: '$k' measured by only one runner"; exit 1 }
-    set a [dict get $cace $k]; set b [dict get $plain $k]
-    set d [expr {abs($a-$b)/max(abs($b),1e-30)}]
-    if {$d > $worst_diff} { set worst_diff $d }
-    if {$d > $agree_tol} { puts stderr "make_datasheet: CACE $k = $a, plain ngspice = $b (differ by [format %.3g [expr {$d*100}]] % > [expr {$agree_tol*100}] %)"; exit 1 }
+# CACE vs plain ngspice. Spiral: every figure of one must be in the other. Top: CACE runs the short set,
+# the plain runner the full matrix; every CACE figure the full run also measured must agree.
+proc compare {a b tol what {subset 0}} {
+    set worst 0.0; set n 0; set only {}
+    foreach k [lsort -unique [concat [dict keys $a] [dict keys $b]]] {
+        if {![dict exists $a $k] || ![dict exists $b $k]} {
+            if {!$subset || [dict exists $a $k]} { lappend only $k }
+            continue
+        }
+        incr n
+        set x [dict get $a $k]; set y [dict get $b $k]
+        set d [expr {abs($x-$y)/max(abs($y),1e-30)}]
+        if {$d > $worst} { set worst $d }
+        if {$d > $tol} { puts stderr "make_datasheet: $what: CACE $k = $x, plain ngspice = $y (differ by [format %.3g [expr {$d*100}]] % > [expr {$tol*100}] %)"; exit 1 }
+    }
+    if {!$subset && [llength $only]} { puts stderr "make_datasheet: $what: measured by only one runner: [lrange $only 0 4]"; exit 1 }
+    return [list $n $worst [llength $only]]
 }
-puts "CACE and plain-ngspice runner agree on [dict size $cace] figures (worst difference [format %.2g [expr {$worst_diff*100}]] %)"
-set results [list build/cace/results.tsv]
+lassign [compare [read_results build/cace/results.tsv] [read_results build/spiral/results.tsv] $agree_tol spiral] n_sp w_sp
+lassign [compare [read_results build/top/cace/results.tsv] [read_results build/top/full/results.tsv] $agree_tol top 1] n_top w_top n_short_only
+puts "CACE and plain ngspice agree: spiral $n_sp figures (worst [format %.2g [expr {$w_sp*100}]] %), top $n_top figures (worst [format %.2g [expr {$w_top*100}]] %; $n_short_only short-set-only figures are compared in tests/test_top.tcl)"
+if {$n_top < 20} { puts stderr "make_datasheet: only $n_top CACE top figures overlap the full run (expected the short set's corners in it)"; exit 1 }
+set results [list build/cace/results.tsv build/top/full/results.tsv]
 
 set measured {}
 foreach id $spec::rows { if {[dict get $spec::row($id) bench] ne ""} { lappend measured $id } }
@@ -63,6 +87,12 @@ file mkdir build
 set rc [catch {exec tclsh scripts/check_spec.tcl {*}$results --rows [join $measured ,] --summary build/summary.tsv 2>@1} out]
 puts $out
 if {![file exists build/summary.tsv]} { puts stderr "make_datasheet: check_spec wrote no summary"; exit 1 }
+
+# plots (project venv: matplotlib pinned in requirements.txt)
+set py [file join $root .venv bin python]
+if {![file executable $py]} { puts stderr "make_datasheet: $py not found: run `make venv`"; exit 1 }
+if {[catch {exec $py scripts/plot_top.py build/top/full docs 2>@1} msg]} { puts stderr "make_datasheet: plots failed: $msg"; exit 1 }
+puts $msg
 
 array set sum {}
 set f [open build/summary.tsv]
@@ -78,21 +108,31 @@ if {[file exists docs/hand_estimates.tsv]} {
     }
     close $f
 }
+proc tsv_lines {path} {
+    set o {}
+    if {![file exists $path]} { return $o }
+    set f [open $path]
+    foreach l [split [read $f] \n] { if {[string trim $l] ne "" && [string index $l 0] ne "#"} { lappend o [split $l \t] } }
+    close $f
+    return $o
+}
 
 set md {}
 lappend md "# Ablo datasheet" ""
 lappend md "Generated by \`make\` (scripts/make_datasheet.tcl) on [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]; do not edit by hand." ""
-lappend md "Figures from CACE (cace/ablo.yaml); the plain-ngspice runner (scripts/spiral_bench.tcl) ran the same bench and agreed within [format %.2g [expr {$worst_diff*100}]] % on every figure." ""
-lappend md "Limits from spec/ablo_spec.tcl (milestone 1, see docs/hand_analysis.md). *Worst* is the value with the least margin over the corners run; the bench column names the bench of record." ""
+lappend md "Spiral rows: CACE (cace/ablo.yaml); the plain-ngspice runner (scripts/spiral_bench.tcl) ran the same bench and agreed within [format %.2g [expr {$w_sp*100}]] % on every figure."
+lappend md "Chip rows: the ablo_top benches of record (cace/templates/tb_top_*.sch, DUT blocks/ablo_top/xschem/ablo_top.sch) over the full matrix with plain ngspice (scripts/run_top_benches.tcl --full); CACE (cace/ablo_top.yaml, scripts/run_top_cace.tcl) ran the short set of the same benches and agreed within [format %.2g [expr {$w_top*100}]] % on the $n_top figures the full run also measured." ""
+lappend md "Limits from spec/ablo_spec.tcl (milestone 1, see docs/hand_analysis.md). *Worst* is the value with the least margin over every corner run; the bench column links the bench of record." ""
 lappend md "| row | parameter | conditions | limit | brief | worst | worst corner | margin | status | bench |"
 lappend md "|---|---|---|---|---|---|---|---|---|---|"
 foreach id $spec::rows {
     set r $spec::row($id)
     set u [dict get $r unit]; set ud [expr {$u eq "1" ? "" : " $u"}]
     set lim "[spec::limit_text $id]$ud"
+    set b [dict get $r bench]
     if {[info exists sum($id)]} {
         lassign $sum($id) - worst corner - - margin verdict n
-        set cells [list "$worst$ud" "$corner ($n values)" "$margin$ud" "**$verdict**" "\`[dict get $r bench]\`"]
+        set cells [list "$worst$ud" "$corner ($n values)" "$margin$ud" "**$verdict**" "\[[file tail $b]\](../$b)"]
     } elseif {[info exists hand($id)]} {
         lassign $hand($id) hv hu note
         set cells [list "$hv $hu" - - "hand estimate, not measured" "none yet ($note)"]
@@ -106,6 +146,50 @@ foreach id $spec::rows {
     set r $spec::row($id)
     if {[dict get $r verdict] ne "confirmed"} { lappend md "- **$id** ([dict get $r verdict]): [dict get $r reason]" }
 }
+
+# ---- the top level: what was run, failures with their messages, figures for information, plots
+lappend md "" "## ablo_top: corners, reasons and run time" ""
+lappend md "Corner names are MOS_CAP_RES_VDD_T_Lx (Lx: spiral inductance x, the +/-5 % model margin of docs/hand_analysis.md section 3), \`_cN\` the band code; \`mc_seedN\` is Monte Carlo seed N (kit mismatch libraries, tt 27 C 1.2 V). The full matrix is reduced, measured cost per run first (one ngspice thread: static bench ~18 s, start-up ~300 s, off 2 s; every code at every corner would be 97 CPU-hours):" ""
+lappend md "- **A** band edges at all 405 PVT corners (mos tt/ss/ff/sf/fs x cap x res typ/bcs/wcs x 1.08/1.2/1.32 V x -40/27/85 C): code 15 at L -5 % and code 0 at L +5 % (the worst direction of each edge); they also give swing, i_core, i_active and duty_corner at every corner."
+lappend md "- **B** all 16 codes at the corners that bound each row in A (highest f(15), lowest f(0), least Vpp, duty farthest from 50 %) and at typical: band_step and the swing at every code."
+lappend md "- **MC** 30 fixed seeds: static codes 0, 8, 15 and start-up code 15. **S** start-up (settling, i_avg) at typical and at every MOS corner x {wcs 1.08 V, bcs 1.32 V} x {-40, 85 C}. **O** off current at all 135 corners, 27 C (the row) and 85 C (information)."
+lappend md "" "Run time of this datasheet: full matrix $took(top_plain_full) s, CACE short set $took(top_cace_short) s ($jobs parallel ngspice jobs)."
+set notes [tsv_lines build/top/full/notes.txt]
+if {[llength $notes]} {
+    lappend md "" "### Runs that forced a row to fail ([llength $notes])" "" "\`\`\`"
+    foreach n [lrange $notes 0 39] { lappend md [join $n " "] }
+    if {[llength $notes] > 40} { lappend md "... [expr {[llength $notes]-40}] more in build/top/full/notes.txt" }
+    lappend md "\`\`\`"
+}
+# figures for information: extremes per quantity
+set info [tsv_lines build/top/full/info.tsv]
+array set lo {}; array set hi {}
+foreach l $info {
+    lassign $l what c v u
+    if {![info exists lo($what)] || $v < [lindex $lo($what) 0]} { set lo($what) [list $v $c $u] }
+    if {![info exists hi($what)] || $v > [lindex $hi($what) 0]} { set hi($what) [list $v $c $u] }
+}
+set label {i_off_info "off current at 85 C (EN low, information: the row holds at 27 C)" seq_delay_ns "sequencer pre-charge delay EN -> EN_TAIL at the top level" f_final_GHz "final frequency in the start-up bench" vpp_final "final Vpp in the start-up bench" f_GHz "frequency, static bench, every run"}
+lappend md "" "### Figures for information (not spec rows)" "" "| quantity | min | at | max | at |" "|---|---|---|---|---|"
+foreach {what text} $label {
+    if {![info exists lo($what)]} continue
+    lassign $lo($what) a ac u; lassign $hi($what) b bc
+    lappend md "| $text | $a $u | $ac | $b $u | $bc |"
+}
+# swing over the codes whose frequency is inside the band (the spec row holds every code)
+set f_of {}; set sw {}
+foreach l $info { lassign $l what c v; if {$what eq "f_GHz"} { dict set f_of $c $v } }
+foreach l [tsv_lines build/top/full/results.tsv] {
+    lassign $l id c v
+    if {$id eq "swing" && [dict exists $f_of $c]} {
+        set fg [dict get $f_of $c]
+        if {$fg >= 2.30 && $fg <= 2.55 && ($sw eq "" || $v < [lindex $sw 0])} { set sw [list $v $c $fg] }
+    }
+}
+if {$sw ne ""} { lappend md "| least swing of a code whose frequency is inside 2.30-2.55 GHz | [lindex $sw 0] Vpp | [lindex $sw 1] ([lindex $sw 2] GHz) | | |" }
+lappend md "" "### Plots" ""
+lappend md "![frequency at every code](top_freq_vs_code.png)" "" "![duty over Monte Carlo](top_duty_mc.png)" "" "![start-up](top_startup.png)"
+
 if {[file exists build/spiral/T27/model.txt]} {
     lappend md "" "## Spiral model at 27 C (geometry/spiral.tcl, scripts/spiral_model.tcl)" "" "\`\`\`"
     # machine-dependent lines (absolute paths, run time) stay out so the committed datasheet is stable

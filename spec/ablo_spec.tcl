@@ -29,66 +29,66 @@ row spiral_SRF {
 row band_lo {
     parameter "band low edge (lowest code)" conditions "code 15, every corner; must reach down to"
     unit GHz brief "2.30-2.55 GHz covered" min "" max 2.30 verdict confirmed reason ""
-    bench ""
+    bench cace/templates/tb_top_static.sch
 }
 row band_hi {
     parameter "band high edge (highest code)" conditions "code 0, every corner; must reach up to"
     unit GHz brief "2.30-2.55 GHz covered" min 2.55 max "" verdict confirmed reason ""
-    bench ""
+    bench cace/templates/tb_top_static.sch
 }
 row band_step {
     parameter "largest step between adjacent codes" conditions "all 16 codes, every corner"
     unit MHz brief "(not in brief)" min "" max 70 verdict added
     reason "the band must be covered without holes and a calibration loop needs a bounded step: the 1.52:1 binary bank gives a 63 MHz worst step in band, calibration error <= +/-35 MHz (hand_analysis section 3)"
-    bench ""
+    bench cace/templates/tb_top_static.sch
 }
 row i_core {
     parameter "core current" conditions "tail current of the pair, VDD 1.08-1.32 V, all corners"
     unit mA brief "<= 2.0 mA" min "" max 2.4 verdict revised
     reason "NMOS-only pair forced by 1.08 V headroom (complementary stack needs 1.11-1.27 V at ss -40 C); swing floor 1.88 mA plus constant-gm tail spread needs 2.4 mA; i_active stays 3 mA (hand_analysis sections 2 and 4)"
-    bench ""
+    bench cace/templates/tb_top_static.sch
 }
 row i_active {
     parameter "total active current" conditions "EN high, settled, VDD 1.08-1.32 V, all corners"
     unit mA brief "<= 3 mA" min "" max 3.0 verdict confirmed reason ""
-    bench ""
+    bench cace/templates/tb_top_static.sch
 }
 row i_off {
     parameter "off current at 27 C" conditions "EN low, VDD 1.32 V, 27 C (85 C reported for information)"
     unit uA brief "<= 1 uA" min "" max 1.0 verdict confirmed reason ""
-    bench ""
+    bench cace/templates/tb_top_off.sch
 }
 row i_avg {
     parameter "average current at 1 % duty" conditions "EN 1 % duty, averaged over the EN period"
     unit uA brief "(not in brief)" min "" max 32 verdict added
     reason "the user's battery budget is set by the average: 0.01 x 3 mA + I_off + 1 uA for start-up transients; catches a bias left on between windows (hand_analysis section 7)"
-    bench ""
+    bench cace/templates/tb_top_startup.sch
 }
 row t_settle_f {
     parameter "EN to within 0.1 % of final frequency" conditions "EN rising, final = mean over the last 100 ns of the window"
     unit ns brief "<= 250 ns" min "" max 250 verdict confirmed reason ""
-    bench ""
+    bench cace/templates/tb_top_startup.sch
 }
 row t_settle_a {
     parameter "EN to within 10 % of final amplitude" conditions "EN rising, envelope of TANKP-TANKN"
     unit ns brief "<= 250 ns" min "" max 250 verdict confirmed reason ""
-    bench ""
+    bench cace/templates/tb_top_startup.sch
 }
 row swing {
     parameter "differential swing" conditions "TANKP-TANKN peak-to-peak, every code and corner"
     unit Vpp brief ">= 0.6 Vpp" min 0.6 max "" verdict confirmed reason ""
-    bench ""
+    bench cace/templates/tb_top_static.sch
 }
 row duty_mc {
     parameter "clock duty over Monte Carlo" conditions "CLK, 30 fixed-seed mismatch runs, tt 27 C 1.2 V"
     unit % brief "50 +/- 3 %" min 47 max 53 verdict confirmed reason ""
-    bench ""
+    bench cace/templates/tb_top_static.sch
 }
 row duty_corner {
     parameter "clock duty at corners" conditions "CLK, MOS tt/ss/ff/sf/fs, VDD, temperature"
     unit % brief "(not in brief)" min 47 max 53 verdict added
     reason "the brief bounds duty over mismatch at one corner only; a prototype buffer failed at ss -40 C 1.08 V, so the same window is held at every corner (hand_analysis section 8)"
-    bench ""
+    bench cace/templates/tb_top_static.sch
 }
 row pn_1m {
     parameter "Leeson phase noise at 1 MHz offset" conditions "Leeson from tank Q, measured swing, noise factor from .noise"

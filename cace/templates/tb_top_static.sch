@@ -4,8 +4,9 @@ v {xschem version=3.4.7 file_version=1.2
 * and by CACE (cace/ablo_top.yaml via scripts/run_top_cace.tcl); both substitute CACE{...} the same way.
 * Conditions: mos cap res (kit corner libraries; tt_mismatch/typ_mismatch = Monte Carlo), vdd, temperature,
 * lscale (spiral L x lscale: the +/-5 % model margin), code (BAND[3:0]), seed (.option seed: mismatch draw).
-* Start: the DC operating point with EN high (bias on, tail released), then a 10 uA x 0.2 ns differential kick
-* at 1 ns. Transient 40 ns, max step 5 ps (frequency read 0.07 % low against 2 ps: measured at tt, code 0).
+* Start: the DC operating point with EN high (bias on, tail released), then a 1 mA x 0.2 ns differential kick
+* at 1 ns (0.2 pC, ~0.1 V: with 2 fC the slowest corner, code 15 at ss 85 C 1.08 V, was still growing at 28 ns).
+* Transient 40 ns, max step 5 ps (frequency read 0.07 % low against 2 ps: measured at tt, code 0).
 * Window: 24 periods from the first rising zero crossing of V(TANKP)-V(TANKN) after 28 ns.
 *   f_hz = 24 / window; fdrift = f(last 12 periods)/f(first 12) - 1 (the runner requires |fdrift| <= 2e-4).
 *   vpp = max - min of V(TANKP)-V(TANKN); iact_a = mean VDD current (the whole chip);
@@ -48,7 +49,7 @@ C {gnd.sym} -100 230 0 0 {name=l19 lab=GND}
 C {capa.sym} 300 200 0 0 {name=CL value=20f m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l20 sig_type=std_logic lab=CLK}
 C {gnd.sym} 300 230 0 0 {name=l21 lab=GND}
-C {isource.sym} 100 200 0 0 {name=IKICK value="pulse(0 10u 1n 0.1n 0.1n 0.2n 1)"}
+C {isource.sym} 100 200 0 0 {name=IKICK value="pulse(0 1m 1n 0.1n 0.1n 0.2n 1)"}
 C {lab_pin.sym} 100 170 0 0 {name=l22 sig_type=std_logic lab=TANKN}
 C {lab_pin.sym} 100 230 0 0 {name=l23 sig_type=std_logic lab=TANKP}
 C {code_shown.sym} 600 -400 0 0 {name=DECK only_toplevel=false value="

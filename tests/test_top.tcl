@@ -1,0 +1,88 @@
+# tests/test_top.tcl — short form of the ablo_top benches of record (the whole oscillator at schematic level):
+# the plain-ngspice runner and CACE run the SAME short set (the parameters of cace/ablo_top.yaml: typical +
+# the extreme corners of each row + 5 Monte Carlo seeds, reasons in scripts/run_top_benches.tcl) on the SAME
+# bench files (cace/templates/tb_top_*.sch); every figure of one must be in the other and agree, and every
+# row they measure is held against spec/ablo_spec.tcl by scripts/check_spec.tcl (measured vs limit printed).
+# Rows the design does not meet yet are known-open (check_open: OPEN while they fail, FAIL the day they pass).
+# Cost (measured, one ngspice thread per job): static bench ~20 s, start-up ~300 s, off ~2 s; 29 runs per
+# runner, both runners with 2 parallel jobs one after the other: see README "measured" for the wall time.
+# Run: tclsh tests/run_tests.tcl top        (needs `make venv`)
+set ::top_out  [file join $::t::root build top test_short]
+set ::top_cace [file join $::t::root build top test_cace]
+set ::top_tol  1e-4   ;# same decks, same ngspice, same seeds: the figures must be identical to print rounding
+
+proc top_read {path} {
+    if {![file readable $path]} { error "no results file $path" }
+    set f [open $path]; set lines [split [read $f] \n]; close $f
+    set d {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fs [regexp -all -inline {\S+} $line]
+        if {[llength $fs] != 4} { error "$path: malformed line '$line'" }
+        lassign $fs id corner value unit
+        if {[dict exists $d "$id $corner"]} { error "$path: $id $corner given twice" }
+        dict set d "$id $corner" [list $value $unit]
+    }
+    return $d
+}
+
+lassign [run_cmd tclsh [file join $::t::root scripts run_top_benches.tcl] --short -j 2 --out $::top_out] ::top_rc ::top_log
+puts $::top_log
+check top_plain_short_runs {
+    # 0: every run measured; 2: every run ran but a note forced a row to fail (printed as NOTE, judged below)
+    if {$::top_rc ni {0 2}} { error "run_top_benches.tcl --short exit $::top_rc (a tool failed or a simulation crashed)" }
+}
+lassign [run_cmd tclsh [file join $::t::root scripts run_top_cace.tcl] -j 2 --out $::top_cace] ::topc_rc ::topc_log
+puts $::topc_log
+check top_cace_short_runs {
+    if {$::topc_rc ni {0 2}} { error "run_top_cace.tcl exit $::topc_rc" }
+}
+check top_cace_matches_plain {
+    set p [top_read [file join $::top_out results.tsv]]
+    set c [top_read [file join $::top_cace results.tsv]]
+    set n 0; set worst 0.0
+    foreach k [lsort -unique [concat [dict keys $p] [dict keys $c]]] {
+        if {![dict exists $p $k]} { error "$k measured by CACE only" }
+        if {![dict exists $c $k]} { error "$k measured by the plain runner only" }
+        lassign [dict get $p $k] pv pu; lassign [dict get $c $k] cv cu
+        assert_eq $cu $pu "$k unit"
+        set d [expr {abs($cv-$pv)/max(abs($pv),1e-12)}]
+        if {$d > $::top_tol} { error "$k: CACE $cv, plain $pv $pu (rel. difference [format %.3g $d] > $::top_tol)" }
+        if {$d > $worst} { set worst $d }
+        incr n
+    }
+    if {$n < 60} { error "only $n figures compared (expected the whole short set, about 90)" }
+    puts "   CACE and plain ngspice: $n figures, worst relative difference [format %.3g $worst]"
+}
+
+# every measured row, typical + extremes + MC, against the spec
+set ::top_rows {band_lo band_hi band_step i_core i_active i_off i_avg t_settle_f t_settle_a swing duty_mc duty_corner}
+lassign [run_cmd tclsh [file join $::t::root scripts check_spec.tcl] [file join $::top_out results.tsv] \
+             --rows [join $::top_rows ,] --summary [file join $::top_out summary.tsv]] ::tops_rc ::tops_out
+puts $::tops_out
+check top_spec_judged { if {$::tops_rc ni {0 1}} { error "check_spec exit $::tops_rc (malformed or missing results)" } }
+proc top_row_pass {row} {
+    set f [open [file join $::top_out summary.tsv]]; set txt [read $f]; close $f
+    foreach l [split $txt \n] {
+        set p [split $l \t]
+        if {[lindex $p 0] eq $row} {
+            lassign $p - worst corner lim brief margin verdict n
+            if {$verdict ne "PASS"} { error "$row: worst $worst at $corner, limit $lim (margin $margin): $verdict" }
+            return
+        }
+    }
+    error "$row: not in the summary"
+}
+foreach row {band_lo band_hi band_step i_core i_active t_settle_f t_settle_a} {
+    check top_spec_$row [list top_row_pass $row]
+}
+# KNOWN OPEN (issue 4), measured at the top level with the real blocks (blocks/ablo_top/README.md):
+# - swing: code 15 at the slow corners (ss, wcs, 1.08 V, 85 C, L -5 %, 2.1 GHz, outside the band) gives
+#   0.52 Vpp: the tail there is 1.61 mA and the ceiling (i_core, i_active at ff 85 C 1.32 V) leaves no room;
+# - duty_mc, duty_corner: the clock buffer (rev A, being redesigned) is at 41-47 % and skips cycles at
+#   ss 85 C 1.08 V above 2.6 GHz;
+# - i_off, i_avg: the clock buffer draws ~80 uA with EN low (VDD -> mirror diode -> off pair -> ob pull-down).
+foreach row {swing duty_mc duty_corner i_off i_avg} {
+    check_open top_spec_$row "issue 4" [list top_row_pass $row]
+}
