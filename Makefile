@@ -12,7 +12,7 @@ REFS_SRC ?= ../shared/refs
 TOOLS    := ngspice xschem magic netgen klayout tclsh
 
 .DEFAULT_GOAL := datasheet
-.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout faults clean
+.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout top faults clean
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-15s %s\n", $$1, $$2}'
@@ -48,6 +48,9 @@ spiral-layout: tools ## generate the spiral GDS, run both DRCs, the layout check
 	tclsh scripts/layout_check_spiral.tcl -gds $(BUILD)/spiral/spiral.gds -geometry geometry/spiral.tcl
 	tclsh scripts/lvs_klayout.tcl -gds $(BUILD)/spiral/spiral.gds -topcell spiral -netlist blocks/spiral/xschem/spiral_lvs.spice -schematic_top spiral_lvs
 	tclsh scripts/extract_spiral.tcl
+
+top: tools ## ablo_top benches of record, short set, plain ngspice -> build/top/short/results.tsv
+	tclsh scripts/run_top_benches.tcl --short
 
 datasheet: tools venv ## the main job: run every bench of record and write docs/datasheet.md
 	tclsh scripts/make_datasheet.tcl

@@ -3,7 +3,10 @@ v {xschem version=3.4.7 file_version=1.2
 * Run by scripts/run_top_benches.tcl (plain ngspice) and by CACE (cace/ablo_top.yaml); same conditions as
 * tb_top_static.sch. Start: the DC operating point with EN low (the true off state).
 * EN pulsed at 1 % duty: rises at 5 ns, high for the WINDOW of 400 ns, period 40 us. Transient to 430 ns
-* (25 ns after EN falls), max step 5 ps. Start-up seed: the tank's thermal noise (trnoise, fixed seed).
+* (25 ns after EN falls), max step 5 ps. Start-up seed: a 1 uA DC offset current across the tank (bench only;
+* it stands for the pair and tank offsets). Deterministic: ngspice 45 trnoise ignores .option seed and setseed
+* (measured: three runs, three results). Against the tank's thermal noise (trnoise, 50 ps samples) the 20 mV
+* point came 5.0 ns later at tt (128.6 vs 123.6 ns): the offset seed is the conservative one.
 * FINAL: frequency and amplitude averaged over the last 100 ns of the window (EN + 300 ns .. EN + 400 ns):
 *   f_fin = rising zero crossings of V(TANKP)-V(TANKN) in it / their span; v_fin = mean per-cycle Vpp.
 * Instantaneous frequency of each cycle = 1 / (time between consecutive rising zero crossings), counted
@@ -49,7 +52,7 @@ C {gnd.sym} -100 230 0 0 {name=l19 lab=GND}
 C {capa.sym} 300 200 0 0 {name=CL value=20f m=1}
 C {lab_pin.sym} 300 170 0 0 {name=l20 sig_type=std_logic lab=CLK}
 C {gnd.sym} 300 230 0 0 {name=l21 lab=GND}
-C {isource.sym} 100 200 0 0 {name=INOISE value="dc 0 trnoise(\{in_rms\} 50p 0 0)"}
+C {isource.sym} 100 200 0 0 {name=IOFS value="dc 1u"}
 C {lab_pin.sym} 100 170 0 0 {name=l22 sig_type=std_logic lab=TANKN}
 C {lab_pin.sym} 100 230 0 0 {name=l23 sig_type=std_logic lab=TANKP}
 C {code_shown.sym} 600 -400 0 0 {name=DECK only_toplevel=false value="
@@ -61,9 +64,7 @@ C {code_shown.sym} 600 -400 0 0 {name=DECK only_toplevel=false value="
 .option seed=CACE\{seed\}
 .param vdd=CACE\{vdd\} code=CACE\{code\}
 .param b3='floor(code/8)' b2='floor(code/4)-2*floor(code/8)' b1='floor(code/2)-2*floor(code/4)' b0='code-2*floor(code/2)'
-* start-up seed: the tank's thermal noise current 4kT/Rp (Rp = 330 ohm, typical tank), white to 10 GHz
-* (50 ps samples); fixed seed (.option seed) -> the same noise on every re-run
-.param in_rms='sqrt(4*1.380649e-23*(CACE\{temperature\}+273.15)/330)*sqrt(1/(2*50e-12))'
+* start-up seed: IOFS, a 1 uA DC offset current across the tank (see the header)
 .include CACE\{simpath\}/../../../../spiral_ct/spiral_ct_TCACE\{temperature\}_LCACE\{lscale\}.spice
 .include CACE\{DUT_path\}
 .control
