@@ -3,7 +3,8 @@
 # the spec with scripts/check_spec.tcl and writes docs/datasheet.md (+ docs/top_*.png plots).
 # Run: make  (or tclsh this file [-j N]; N = parallel ngspice jobs of the top-level runner, default nproc)
 # Benches: the spiral Y11 bench (CACE + plain ngspice, must agree), the ablo_top benches of record —
-# full matrix with plain ngspice (scripts/run_top_benches.tcl --full, ~1 h on 8 cores) and the short set
+# full matrix with plain ngspice (scripts/run_top_benches.tcl --full --reuse, ~1 h on 8 cores from a clean
+# build; --reuse keeps a run whose deck, DUT netlist and spiral model are unchanged) and the short set
 # with CACE (scripts/run_top_cace.tcl), which must agree with the full run on every figure both measured.
 # Rows that no bench measures yet show the hand-analysis estimate from docs/hand_estimates.tsv,
 # marked "hand estimate, not measured"; they are never counted as passing.

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
-* blocks/core/xschem/tb_core.sch — transient tank bench of the Ablo core (bench of record for rows
-* band_lo, band_hi, band_step, i_core, swing): core.sch + bank.sch + the spiral's centre-tapped
+* blocks/core/xschem/tb_core.sch — transient tank bench of the Ablo core (block bench: the rows band_lo, band_hi,
+* band_step, i_core, swing are of record on cace/templates/tb_top_static.sch): core.sch + bank.sch + the spiral's centre-tapped
 * pi-model (spiral_ct LA LB CT SUB, CT to VDD), in the code block since it is written per run.
 * Ideal sources (bench only): VDD, IBIAS reference current, EN_TAIL step at 1 ns, BAND bits, and a
 * 10 uA x 0.2 ns differential kick. Per-run include corner.inc (written by
