@@ -12,7 +12,7 @@ REFS_SRC ?= ../shared/refs
 TOOLS    := ngspice xschem magic netgen klayout tclsh
 
 .DEFAULT_GOAL := datasheet
-.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout top faults clean
+.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq postlayout-bias mc-bias postlayout-bank top faults clean
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-15s %s\n", $$1, $$2}'
@@ -41,13 +41,30 @@ spiral-model: tools ## print the spiral model's figures for geometry/spiral.tcl 
 spiral-bench: tools ## Y11 bench of the spiral at -40/27/85 C -> build/spiral/results.tsv
 	tclsh scripts/spiral_bench.tcl geometry/spiral.tcl
 
-spiral-layout: tools ## generate the spiral GDS, run both DRCs, the layout check, LVS and extraction
-	tclsh blocks/spiral/layout/spiral_gen.tcl -geometry geometry/spiral.tcl -out $(BUILD)/spiral/spiral.gds
-	tclsh scripts/drc_klayout.tcl -gds $(BUILD)/spiral/spiral.gds -topcell spiral
-	tclsh scripts/drc_magic.tcl -gds $(BUILD)/spiral/spiral.gds -topcell spiral
-	tclsh scripts/layout_check_spiral.tcl -gds $(BUILD)/spiral/spiral.gds -geometry geometry/spiral.tcl
-	tclsh scripts/lvs_klayout.tcl -gds $(BUILD)/spiral/spiral.gds -topcell spiral -netlist blocks/spiral/xschem/spiral_lvs.spice -schematic_top spiral_lvs
-	tclsh scripts/extract_spiral.tcl
+spiral-layout: tools ## generate the tapped spiral GDS (cell spiral_ct), run both DRCs, the layout check, LVS (inductor3) and extraction
+	tclsh blocks/spiral/layout/spiral_gen.tcl -geometry geometry/spiral.tcl -out $(BUILD)/spiral/spiral_ct.gds
+	tclsh scripts/drc_klayout.tcl -gds $(BUILD)/spiral/spiral_ct.gds -topcell spiral_ct
+	tclsh scripts/drc_magic.tcl -gds $(BUILD)/spiral/spiral_ct.gds -topcell spiral_ct
+	tclsh scripts/layout_check_spiral.tcl -gds $(BUILD)/spiral/spiral_ct.gds -geometry geometry/spiral.tcl
+	tclsh scripts/lvs_klayout.tcl -gds $(BUILD)/spiral/spiral_ct.gds -topcell spiral_ct -netlist blocks/spiral/xschem/spiral_ct_lvs.spice
+	tclsh scripts/extract_spiral.tcl -gds $(BUILD)/spiral/spiral_ct.gds -topcell spiral_ct
+	tclsh scripts/spiral_ct_cost.tcl geometry/spiral.tcl
+
+BLOCK ?= seq
+layout: tools ## lay out BLOCK (default seq) and sign it off: GDS, KLayout+Magic DRC, KLayout+Netgen LVS, R/C extraction -> build/BLOCK/
+	tclsh scripts/signoff_block.tcl -block $(BLOCK)
+
+postlayout-seq: tools ## sequencer pre-charge delay before vs after layout (typ + 2 extremes; needs make layout BLOCK=seq)
+	tclsh scripts/postlayout_seq.tcl
+
+postlayout-bias: tools ## bias I_tail/IBIAS_OUT/settle/off current before vs after layout (typ + 85 C window ends; needs make layout BLOCK=bias)
+	tclsh scripts/postlayout_bias.tcl
+
+mc-bias: tools ## bias mismatch Monte Carlo on the schematic, 5 seeds at typ and the 85 C window ends
+	tclsh scripts/mc_bias.tcl
+
+postlayout-bank: tools ## cap bank before vs after layout: Q, per-bit R, tank bench f/Vpp at typ + band extremes (~40 min; needs make layout BLOCK=bank)
+	tclsh scripts/postlayout_bank.tcl
 
 top: tools ## ablo_top benches of record, short set, plain ngspice -> build/top/short/results.tsv
 	tclsh scripts/run_top_benches.tcl --short

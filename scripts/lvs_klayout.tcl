@@ -1,8 +1,11 @@
 #!/usr/bin/env tclsh
 # scripts/lvs_klayout.tcl — the kit's KLayout LVS deck (run_lvs.py, deep mode) on one cell; generic.
-# Run: tclsh scripts/lvs_klayout.tcl -gds FILE.gds -topcell CELL -netlist REF.spice [-schematic_top NAME] [-run_dir DIR]
+# Run: tclsh scripts/lvs_klayout.tcl -gds FILE.gds -topcell CELL -netlist REF.spice [-schematic_top NAME]
+#                                     [-include SUB.spice] [-run_dir DIR]
 #   -schematic_top NAME: the reference's top subckt is NAME (xschem names it after the .sch file); it is
 #                        compared as CELL (a renamed copy goes into the run dir). Default: CELL.
+#   -include SUB.spice:  appended to the reference copy: the LVS view of a primitive the top instantiates,
+#                        e.g. blocks/spiral/xschem/spiral_ct_lvs.spice for spiral_ct.sym (blocks/spiral/README.md).
 #   (default run_dir build/lvs_klayout/CELL)
 # Prints the device lines of both netlists, and on a mismatch the deck's messages and the unmatched
 # nets/devices/pins from the cross-reference (.lvsdb). Exits 0 only on "netlists match"; 1 otherwise
@@ -10,9 +13,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 proc fail {msg} { puts stderr "lvs_klayout: ERROR: $msg"; exit 1 }
 source [file join [file dirname [info script]] lib signoff.tcl]
-set usage "usage: lvs_klayout.tcl -gds FILE.gds -topcell CELL -netlist REF.spice \[-schematic_top NAME\] \[-run_dir DIR\]"
+set usage "usage: lvs_klayout.tcl -gds FILE.gds -topcell CELL -netlist REF.spice \[-schematic_top NAME\] \[-include SUB.spice\] \[-run_dir DIR\]"
 
-set opt [dict create -gds "" -topcell "" -netlist "" -schematic_top "" -run_dir ""]
+set opt [dict create -gds "" -topcell "" -netlist "" -schematic_top "" -include "" -run_dir ""]
 foreach {k v} $argv {
     if {![dict exists $opt $k] || $v eq ""} { fail $usage }
     dict set opt $k $v
@@ -35,6 +38,13 @@ if {$stop ne $top} {
     regsub -nocase -line -all "^(\\s*\\.subckt\\s+)[list $stop](\\s)" $ref "\\1$top\\2" ref
     regsub -nocase -line -all "^(\\s*\\.ends\\s+)[list $stop]\\s*$" $ref "\\1$top" ref
 }
+if {${-include} ne ""} {
+    set inc [file normalize ${-include}]
+    if {![file readable $inc]} { fail "cannot read -include '$inc'" }
+    set f [open $inc]; set inctext [read $f]; close $f
+    regsub -nocase -line {^\s*\.end\s*$} $ref "" ref
+    append ref "\n* ---- -include $inc\n" $inctext "\n"
+}
 set refcopy [file join $run_dir reference.spice]
 set f [open $refcopy w]; puts -nonewline $f $ref; close $f
 
@@ -42,8 +52,10 @@ set t0 [clock milliseconds]
 set code [catch {exec $py $deck --layout=$gds --netlist=$refcopy --topcell=$top --run_dir=$run_dir --run_mode=deep 2>@1} out]
 set f [open [file join $run_dir run_lvs.log] w]; puts $f $out; close $f
 set dt [expr {([clock milliseconds]-$t0)/1000.0}]
-set lvsdb [file join $run_dir $top.lvsdb]
-set ext [file join $run_dir ${top}_extracted.cir]
+# the kit's run_lvs.py names its outputs after the GDS file (not the cell)
+set stem [file rootname [file tail $gds]]
+set lvsdb [file join $run_dir $stem.lvsdb]
+set ext [file join $run_dir ${stem}_extracted.cir]
 if {$code || ![file exists $lvsdb] || ![file exists $ext]} {
     fail "the deck did not finish (exit $code, log $run_dir/run_lvs.log):\n[join [lsearch -all -inline -regexp [split $out \n] {ERROR}] \n]"
 }
@@ -70,6 +82,29 @@ set zpos [string first "\nZ(" $db]
 set xref [expr {$zpos >= 0 ? [string range $db $zpos end] : ""}]
 set msgs [regexp -all -inline {M\([EWI] B\('([^']*)'\)\)} $xref]
 foreach {- m} $msgs { puts "  deck: $m" }
+# the nets the cross-reference leaves unpaired or pairs with different connections, by name on both
+# sides (the deck's own messages name only the layout side, often an unlabelled $N)
+proc lvsdb_names {db section circ} {
+    # N(id I(name)) of circuit CIRC in the J( (layout) or H( (reference) section of the lvsdb
+    set s [string first "\n$section\(" $db]
+    if {$s < 0} { return {} }
+    set b [string first "\n X($circ" $db $s]
+    if {$b < 0} { return {} }
+    set e [string first "\n X(" $db [expr {$b + 4}]]
+    set blk [string range $db $b [expr {$e < 0 ? "end" : $e}]]
+    set names [dict create]
+    foreach {- id nm} [regexp -all -inline {\n\s*N\((\d+) I\(([^)]*)\)} $blk] { dict set names $id $nm }
+    return $names
+}
+if {[regexp {\n X\((\S+) (\S+) } $xref -> lcirc rcirc]} {
+    set lnames [lvsdb_names $db J $lcirc]; set rnames [lvsdb_names $db H $rcirc]
+    proc nm {d id} { return [expr {[dict exists $d $id] ? [dict get $d $id] : "\$$id"}] }
+    foreach {- a b st} [regexp -all -inline {\sN\((\(\)|\d+) (\(\)|\d+) (\S+)\)} $xref] {
+        if {$a eq "()"} { puts "  deck: schematic net [nm $rnames $b] has no layout partner" } \
+        elseif {$b eq "()"} { puts "  deck: layout net [nm $lnames $a] has no schematic partner" } \
+        elseif {$st eq "0"} { puts "  deck: layout net [nm $lnames $a] ~ schematic net [nm $rnames $b]: connections differ" }
+    }
+}
 # unmatched entries in the cross-reference: N/D/P(() x ...) or (x () ...) with status 0/1
 set unmatched {}
 foreach kind {N D P} what {net device pin} {

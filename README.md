@@ -38,15 +38,18 @@ served under its own name at the pinned version; no substitute package was neede
 |---|---|
 | specification table, hand analysis (milestone 1) | `spec/ablo_spec.tcl`, `docs/hand_analysis.md` |
 | spec checker | `scripts/check_spec.tcl` (results format in its header) |
-| spiral: model, π-model (+ centre-tapped), Y11 bench (CACE + plain ngspice), layout, DRC (KLayout + Magic), layout check, LVS (spiral as the kit's `inductor` device), RC extraction, 3 planted faults | `scripts/spiral_model.tcl`, `blocks/spiral/` (its README says how each step runs) |
+| spiral: model, π-model (+ centre-tapped), Y11 bench (CACE + plain ngspice), layout, DRC (KLayout + Magic), layout with the centre tap drawn (cell `spiral_ct`), layout check, LVS (the kit's 3-terminal `inductor3` device), 3-terminal RC extraction, top-level symbol `spiral_ct.sym`, 3 planted faults | `scripts/spiral_model.tcl`, `blocks/spiral/` (its README says how each step runs) |
 | core + bank (`blocks/core`, `blocks/bank`) | schematics and a short-form tank bench (`scripts/run_core_benches.tcl`): band, step, core current and swing pass at typical + extremes with the centre-tapped spiral model; not yet on the datasheet |
 | bias + sequencer (`blocks/bias`, `blocks/seq`) | schematics, PVT bench (135 points) and XSPICE-vs-transistor equivalence (`scripts/run_bias_benches.tcl`) |
-| clock buffer (`blocks/clkbuf`) | schematic and duty benches; **duty not met yet** (tt 47.0 %, ff 44.5 %, MC min 42.9 %): a known-open check in `make test` |
-| ablo_top, layout of the blocks | not yet (issues 4 and 5); rows without a bench of record show hand estimates, marked as such |
+| clock buffer (`blocks/clkbuf`) | rev B schematic and benches (spec conditions: duty at 2.25–2.60 GHz, toggle check at 2.85–2.95 GHz): duty 44.85–52.01 % over 45 corners × 5 inputs (1 of 225 out: ff −40 °C 1.08 V 0.6 V 2.6 GHz), MC 47.9–51.0 % (30 seeds), ≤ 0.268 mA, tank ≤ 7.2 fF/side; CLK skips cycles at fs −40 °C 1.08 V 0.15 V 2.9–2.95 GHz. Laid out (90.5 × 99.3 µm, `make layout BLOCK=clkbuf` clean) but **fails post-layout** (stages tolerate ~1 fF per node, layout adds 8–15 fF; blocks/clkbuf/README.md). Known-open checks in `make test` |
+| layout flow + sequencer layout | `scripts/lib/layout.tcl`, `scripts/signoff_block.tcl` (`make layout BLOCK=seq`: GDS, KLayout + Magic DRC, KLayout + Netgen LVS, R/C extraction), `docs/layout_flow.md`; `blocks/seq` laid out and signed off, post-layout delay in its window (`blocks/seq/README.md`, Layout) |
+| cap bank layout | `blocks/bank/layout/bank_layout.tcl` (unit-cap rows, `make layout BLOCK=bank` signs off), `make postlayout-bank` (Q, per-bit R, tank bench pre vs post; `blocks/bank/README.md`, Layout) |
+| ablo_top, layout of bias, core, clkbuf | not yet (issues 4 and 5); rows without a bench of record show hand estimates, marked as such |
 
 The spiral at the design point (n 3, w 12 µm, s 5 µm, d_out 196 µm, TopMetal2 over a TopMetal1
-underpass): L 2.13 nH, Q 13.7 at 27 °C and 11.6 at 85 °C, SRF 28 GHz (Y11 bench), 256 × 268 µm
-with its guard frame. `docs/datasheet.md` has the measured rows.
+underpass and leads, centre tap drawn): L 2.13 nH, Q 13.3 at 27 °C and 11.3 at 85 °C, SRF 28 GHz (Y11
+bench), 256 × 268 µm with its guard frame. `docs/datasheet.md` has the measured rows (regenerate it with
+`make datasheet` after a spiral change).
 
 ## Re-running one piece by hand
 ```
@@ -54,6 +57,7 @@ tclsh scripts/spiral_model.tcl geometry/spiral.tcl --segments     # model figure
 tclsh scripts/spiral_bench.tcl                                     # Y11 bench at -40/27/85 C
 tclsh scripts/check_spec.tcl build/spiral/results.tsv --rows spiral_L,spiral_Q,spiral_SRF
 make spiral-layout                                                 # GDS, both DRCs, layout check, LVS, extraction
+make layout BLOCK=seq                                              # a block's layout sign-off (docs/layout_flow.md)
 make faults                                                        # every planted fault must be caught
 tclsh tests/run_tests.tcl spiral                                   # the tests whose file name contains "spiral"
 ```
