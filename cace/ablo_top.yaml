@@ -84,7 +84,7 @@ parameters:
         jobs: 1
         format: ascii
         suffix: .data
-        variables: [tsf_s, tsa_s, iavg_a, f_fin_hz, v_fin, iact_a, ioffpre_a, ioffend_a, tdelay_s, ncyc]
+        variables: [tsf_s, tsa_s, iavg_a, f_fin_hz, v_fin, iact_a, ioffpre_a, ioffend_a, tdelay_s, ncyc, ioffmid_a]
     conditions:
       mos: {enumerate: [tt]}
       cap: {enumerate: [typ]}
@@ -107,7 +107,7 @@ parameters:
         jobs: 1
         format: ascii
         suffix: .data
-        variables: [tsf_s, tsa_s, iavg_a, f_fin_hz, v_fin, iact_a, ioffpre_a, ioffend_a, tdelay_s, ncyc]
+        variables: [tsf_s, tsa_s, iavg_a, f_fin_hz, v_fin, iact_a, ioffpre_a, ioffend_a, tdelay_s, ncyc, ioffmid_a]
     conditions:
       mos: {enumerate: [sf]}
       cap: {enumerate: [wcs]}
@@ -130,7 +130,7 @@ parameters:
         jobs: 1
         format: ascii
         suffix: .data
-        variables: [tsf_s, tsa_s, iavg_a, f_fin_hz, v_fin, iact_a, ioffpre_a, ioffend_a, tdelay_s, ncyc]
+        variables: [tsf_s, tsa_s, iavg_a, f_fin_hz, v_fin, iact_a, ioffpre_a, ioffend_a, tdelay_s, ncyc, ioffmid_a]
     conditions:
       mos: {enumerate: [ff]}
       cap: {enumerate: [bcs]}

@@ -4,7 +4,8 @@
 # project venv (matplotlib pinned in requirements.txt).
 # Run: .venv/bin/python scripts/plot_top.py RESULTS_DIR OUT_DIR
 #   RESULTS_DIR: build/top/full (records.tsv, envelopes/)   OUT_DIR: docs
-# Writes OUT_DIR/top_freq_vs_code.png (frequency at all 16 codes at every corner that ran all codes, with
+# Writes OUT_DIR/top_freq_vs_code.png (frequency at all 16 codes at every corner that ran all codes, or the
+# codes the short form ran at each corner, with
 # the band), top_duty_mc.png (CLK duty over the Monte Carlo seeds, with the 47-53 % limits) and
 # top_startup.png (per-cycle Vpp and frequency error after EN at the start-up corners, with the 10 % and
 # 0.1 % settling bands and the 250 ns limit). Exit 1 with a message if an input is missing.
@@ -49,12 +50,16 @@ def main():
     for t, corner, code, v in recs:
         if t == "tb_top_static" and v[0] > 0:
             curves.setdefault(corner, {})[code] = v[0] / 1e9
+    # the full form runs all 16 codes at the bounding corners; the short form only a few codes per corner
     full = {c: d for c, d in curves.items() if len(d) == 16}
     if not full:
-        die("no corner ran all 16 codes")
+        full = {c: d for c, d in curves.items() if len(d) >= 2 and not c.startswith("mc_seed")}
+    if not full:
+        die("no corner ran two codes or more")
     fig, ax = plt.subplots(figsize=(5.6, 3.4), dpi=100)
     for c, d in sorted(full.items()):
-        ax.plot(range(16), [d[k] for k in range(16)], marker=".", lw=1, label=c)
+        ks = sorted(d)
+        ax.plot(ks, [d[k] for k in ks], marker=".", lw=1, label=c)
     ax.axhspan(2.30, 2.55, color="0.85", zorder=0, label="band 2.30-2.55 GHz")
     ax.set_xlabel("BAND[3:0] code")
     ax.set_ylabel("frequency / GHz")

@@ -31,6 +31,7 @@
 #              (21 runs), plus typ code 0.
 #           O  off current at all 135 corners at 27 C (the row) and 85 C (information), 270 runs.
 #           About 1 250 runs, ~ 31 000 CPU-s: ~ 65 min on 8 cores.
+#   --yaml FILE  take the short set from FILE instead of cace/ablo_top.yaml (design exploration only)
 #   --sets A,B  only these parameters of the short set (e.g. static_swing,static_current for a planted fault)
 #   -j N    parallel ngspice jobs (default: all cores, nproc); --out DIR (default build/top/short|full)
 #   --blocks DIR  the blocks/ folder to netlist ablo_top from (planted faults pass a modified copy)
@@ -46,6 +47,7 @@ source [file join $root scripts lib top_bench.tcl]
 source [file join $root scripts lib spiceinit.tcl]
 proc die {msg} { puts stderr "run_top_benches: FAIL: $msg"; exit 1 }
 
+set yaml_file [file join $root cace ablo_top.yaml]
 set form short; set jobs 0; set out ""; set blocks [file join $root blocks]; set reuse 0; set only_sets {}
 for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
@@ -57,6 +59,7 @@ for {set i 0} {$i < $argc} {incr i} {
         --blocks { set blocks [file normalize [lindex $argv [incr i]]] }
         --reuse  { set reuse 1 }
         --sets   { set only_sets [split [lindex $argv [incr i]] ,] }
+        --yaml   { set yaml_file [file normalize [lindex $argv [incr i]]] }
         default  { die "unknown argument '$a' (usage: --short|--full, -j N, --out DIR, --blocks DIR, --reuse)" }
     }
 }
@@ -102,7 +105,7 @@ proc product {cd} {
 set runs {}
 proc add {set tmpl c} { global runs; lappend runs [list $set $tmpl $c] }
 if {$form eq "short"} {
-    set yaml [file join $root cace ablo_top.yaml]
+    set yaml $yaml_file
     set known {}
     foreach s [yaml_sets $yaml] {
         lassign $s p tmpl cd

@@ -4,7 +4,8 @@
 # to OUT/results.tsv (`row_id corner value unit`, scripts/check_spec.tcl format) with the same code as the
 # plain-ngspice runner (scripts/lib/top_bench.tcl: topb::rows), so the two tables can be compared figure
 # by figure (tests/test_top.tcl).
-# Run: tclsh scripts/run_top_cace.tcl [-j N] [--out DIR]      (needs `make venv`)
+# Run: tclsh scripts/run_top_cace.tcl [-j N] [--out DIR] [--sets P1,P2]      (needs `make venv`)
+#   --sets: only these parameters of cace/ablo_top.yaml (CACE -p), e.g. the CI subset of tests/test_top.tcl
 # Steps: (1) the spiral models the templates include, in RUNS/spiral_ct/ (four levels above each CACE run
 # folder RUNS/RUN_*/parameters/<p>/run_<k>); (2) .venv/bin/cace on cace/ablo_top.yaml (DUT netlisted by
 # CACE from blocks/ablo_top/xschem/ablo_top.sch with that folder's xschemrc); (3) every run's
@@ -16,13 +17,14 @@ cd $root
 source scripts/lib/top_bench.tcl
 proc die {msg} { puts stderr "run_top_cace: $msg"; exit 1 }
 
-set jobs 0; set out [file join $root build top cace]
+set jobs 0; set out [file join $root build top cace]; set only_sets {}
 for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
         -j      { set jobs [lindex $argv [incr i]] }
         --out   { set out [file normalize [lindex $argv [incr i]]] }
-        default { die "unknown argument '$a' (usage: run_top_cace.tcl \[-j N\] \[--out DIR\])" }
+        --sets  { set only_sets [split [lindex $argv [incr i]] ,] }
+        default { die "unknown argument '$a' (usage: run_top_cace.tcl \[-j N\] \[--out DIR\] \[--sets P1,P2\])" }
     }
 }
 if {![string is integer -strict $jobs] || $jobs < 0} { die "-j '$jobs': give a whole number of jobs >= 1" }
@@ -38,6 +40,8 @@ set t0 [clock seconds]
 
 # ---- (1) spiral models for every temperature x lscale of the datasheet
 set f [open $datasheet]; set y [read $f]; close $f
+foreach p $only_sets { if {![regexp -line "^  $p:\\s*\$" $y]} { die "--sets: no parameter '$p' in $datasheet" } }
+set pargs [expr {[llength $only_sets] ? [list -p {*}$only_sets] : {}}]
 set temps {}; set lsc {}
 foreach {- v} [regexp -all -inline -line {^\s+temperature:\s*\{enumerate:\s*\[([^\]]*)\]\}} $y] { foreach x [split $v ,] { lappend temps [string trim $x] } }
 foreach {- v} [regexp -all -inline -line {^\s+lscale:\s*\{enumerate:\s*\[([^\]]*)\]\}} $y] { foreach x [split $v ,] { lappend lsc [string trim $x] } }
@@ -51,7 +55,7 @@ file mkdir $runs
 set before [glob -nocomplain -directory $runs -type d RUN_*]
 set log [file join $out cace.log]
 set t1 [clock seconds]
-set rc [catch {exec $cace $datasheet --run-path $runs --max-runs 4 -j $jobs --parallel-parameters $jobs \
+set rc [catch {exec $cace $datasheet {*}$pargs --run-path $runs --max-runs 4 -j $jobs --parallel-parameters $jobs \
         --source schematic --no-plot --no-progress-bar > $log 2>@1} msg opts]
 set code 0
 if {$rc} {

@@ -1,14 +1,17 @@
-# tests/test_top.tcl — short form of the ablo_top benches of record (the whole oscillator at schematic level):
-# the plain-ngspice runner and CACE run the SAME short set (the parameters of cace/ablo_top.yaml: typical +
-# the extreme corners of each row + 5 Monte Carlo seeds, reasons in scripts/run_top_benches.tcl) on the SAME
-# bench files (cace/templates/tb_top_*.sch); every figure of one must be in the other and agree, and every
-# row they measure is held against spec/ablo_spec.tcl by scripts/check_spec.tcl (measured vs limit printed).
-# Rows the design does not meet yet are known-open (check_open: OPEN while they fail, FAIL the day they pass).
-# Cost (measured, one ngspice thread per job): static bench ~20 s, start-up ~300 s, off ~2 s; 29 runs per
-# runner, both runners with 2 parallel jobs one after the other: see README "measured" for the wall time.
+# tests/test_top.tcl — short form of the ablo_top benches of record (the whole oscillator at schematic level).
+# The plain-ngspice runner runs the whole SHORT set (the parameters of cace/ablo_top.yaml: typical + the two
+# extreme corners of each row + 5 fixed Monte Carlo seeds, reasons in scripts/run_top_benches.tcl); CACE runs
+# the CI subset of the same yaml, one parameter per bench file ($::top_cace_sets: start-up typical, static
+# typical at codes 0/7/8/15, off current at 27 C), and every CACE figure must be in the plain table and agree.
+# (Both runners on the whole short set would double the 2-core CI time; each bench file and the CACE path
+# through it are still checked.) Every row the plain runner measures is held against spec/ablo_spec.tcl by
+# scripts/check_spec.tcl (measured vs limit printed). Rows the design does not meet yet are known-open
+# (check_open: OPEN while they fail, FAIL the day they pass).
+# Cost (measured, one ngspice thread per job): static bench ~20 s, start-up ~150 s, off ~2 s per run.
 # Run: tclsh tests/run_tests.tcl top        (needs `make venv`)
 set ::top_out  [file join $::t::root build top test_short]
 set ::top_cace [file join $::t::root build top test_cace]
+set ::top_cace_sets startup_typ,static_typ,off_27
 set ::top_tol  1e-4   ;# same decks, same ngspice, same seeds: the figures must be identical to print rounding
 
 proc top_read {path} {
@@ -33,7 +36,7 @@ check top_plain_short_runs {
     # 0: every run measured; 2: every run ran but a note forced a row to fail (printed as NOTE, judged below)
     if {$::top_rc ni {0 2}} { error "run_top_benches.tcl --short exit $::top_rc (a tool failed or a simulation crashed)" }
 }
-lassign [run_cmd tclsh [file join $::t::root scripts run_top_cace.tcl] -j 2 --out $::top_cace] ::topc_rc ::topc_log
+lassign [run_cmd tclsh [file join $::t::root scripts run_top_cace.tcl] -j 2 --sets $::top_cace_sets --out $::top_cace] ::topc_rc ::topc_log
 puts $::topc_log
 check top_cace_short_runs {
     if {$::topc_rc ni {0 2}} { error "run_top_cace.tcl exit $::topc_rc" }
@@ -44,7 +47,7 @@ check top_cace_matches_plain {
     set n 0; set worst 0.0
     foreach k [lsort -unique [concat [dict keys $p] [dict keys $c]]] {
         if {![dict exists $p $k]} { error "$k measured by CACE only" }
-        if {![dict exists $c $k]} { error "$k measured by the plain runner only" }
+        if {![dict exists $c $k]} continue  ;# outside the CACE subset
         lassign [dict get $p $k] pv pu; lassign [dict get $c $k] cv cu
         assert_eq $cu $pu "$k unit"
         set d [expr {abs($cv-$pv)/max(abs($pv),1e-12)}]
@@ -52,7 +55,7 @@ check top_cace_matches_plain {
         if {$d > $worst} { set worst $d }
         incr n
     }
-    if {$n < 60} { error "only $n figures compared (expected the whole short set, about 90)" }
+    if {$n < 20} { error "only $n figures compared (expected the CACE subset, about 25)" }
     puts "   CACE and plain ngspice: $n figures, worst relative difference [format %.3g $worst]"
 }
 

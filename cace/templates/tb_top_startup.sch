@@ -3,7 +3,9 @@ v {xschem version=3.4.7 file_version=1.2
 * Run by scripts/run_top_benches.tcl (plain ngspice) and by CACE (cace/ablo_top.yaml); same conditions as
 * tb_top_static.sch. Start: the DC operating point with EN low (the true off state).
 * EN pulsed at 1 % duty: rises at 5 ns, high for the WINDOW of 400 ns, period 40 us. Transient to 430 ns
-* (25 ns after EN falls), max step 5 ps. Start-up seed: a 1 uA DC offset current across the tank (bench only;
+* (25 ns after EN falls), max step 10 ps (measured against 5 ps at tt
+* code 15: t_settle_f/t_settle_a within 0.03 ns, i_avg within 0.05 %, half the run time; f_fin reads 0.12 % low,
+* a figure for information only: the band rows come from tb_top_static.sch at 5 ps). Start-up seed: a 1 uA DC offset current across the tank (bench only;
 * it stands for the pair and tank offsets). Deterministic: ngspice 45 trnoise ignores .option seed and setseed
 * (measured: three runs, three results). Against the tank's thermal noise (trnoise, 50 ps samples) the 20 mV
 * point came 5.0 ns later at tt (128.6 vs 123.6 ns): the offset seed is the conservative one.
@@ -13,9 +15,11 @@ v {xschem version=3.4.7 file_version=1.2
 * from the first time the difference exceeds 20 mV; per-cycle Vpp = max - min between those crossings.
 *   t_settle_f = end of the last cycle whose frequency is off f_fin by more than 0.1 %, minus EN (50 %);
 *   t_settle_a = end of the last cycle whose Vpp is off v_fin by more than 10 %, minus EN.
-* i_avg over the EN period = (charge drawn from VDD over 0..430 ns + off current x (40 us - 430 ns)) / 40 us,
-*   the off current taken over 425..430 ns; the runner requires it to be back at the pre-EN off current
-*   (ioffpre, 1..4 ns), else the remainder would be wrong. Also: tdelay = EN_TAIL rise - EN (sequencer),
+* i_avg over the EN period = (charge drawn from VDD over 0..430 ns + I_end x (40 us - 430 ns)) / 40 us,
+*   I_end = mean VDD current over 425..430 ns (ioffend). 25 ns after EN falls the bias node is still
+*   discharging (a few uA, decaying toward the off current ioffpre, 1..4 ns): counting the whole remainder
+*   at I_end is an UPPER bound as long as the current is falling, so the runner requires ioffend <= ioffmid
+*   (415..420 ns) and I_end below the i_active of the window. Also: tdelay = EN_TAIL rise - EN (sequencer),
 *   iact over the final window, ncyc = cycles counted. Ideal sources: bench only.
 }
 G {}
@@ -74,7 +78,7 @@ let t_en = 5n
 let t_win = 400n
 let t_per = 40u
 let t_end = 430n
-tran 5p 430n 0 5p
+tran 10p 430n 0 10p
 let vd = v(tankp)-v(tankn)
 let ivdd = -i(vdd)
 let hv = CACE\{vdd\}/2
@@ -84,6 +88,7 @@ let twe = ten+t_win
 let tfin = twe-100n
 meas tran ioffpre avg ivdd from=1n to=4n
 meas tran ioffend avg ivdd from=425n to=430n
+meas tran ioffmid avg ivdd from=415n to=420n
 meas tran qsim integ ivdd from=0 to=430n
 let iavg = (qsim + ioffend*(t_per-t_end))/t_per
 meas tran iact avg ivdd from=$&tfin to=$&twe
@@ -106,6 +111,15 @@ dowhile tprev < twe
   let n = n+1
   let tprev = tnext+1p
 end
+* a core that does not start (fewer than 50 cycles) writes its cycle count with zero figures: the runner
+* reports "core did not start" and fails the settling rows
+let tsf = 0
+let tsa = 0
+let f_fin = 0
+let v_fin = 0
+let tdl = tentail-ten
+echo * envelope: t_end_of_cycle-EN Vpp > CACE\{simpath\}/envelope.txt
+if n >= 50
 let k = 0
 dowhile k < n-1
   let ta = tc[k]
@@ -155,7 +169,6 @@ let tsf = tsf-ten
 let tsa = tsa-ten
 let tdl = tentail-ten
 * per-cycle envelope for the datasheet plot (not a spec figure): cycle end time - EN [s], cycle Vpp [V]
-echo * envelope: t_end_of_cycle-EN Vpp > CACE\{simpath\}/envelope.txt
 let k = 0
 dowhile k < n-1
   let et = tc[k+1]-ten
@@ -163,6 +176,7 @@ dowhile k < n-1
   echo $&et $&ev >> CACE\{simpath\}/envelope.txt
   let k = k+1
 end
-echo $&tsf $&tsa $&iavg $&f_fin $&v_fin $&iact $&ioffpre $&ioffend $&tdl $&n > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+end
+echo $&tsf $&tsa $&iavg $&f_fin $&v_fin $&iact $&ioffpre $&ioffend $&tdl $&n $&ioffmid > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

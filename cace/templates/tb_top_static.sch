@@ -6,7 +6,7 @@ v {xschem version=3.4.7 file_version=1.2
 * lscale (spiral L x lscale: the +/-5 % model margin), code (BAND[3:0]), seed (.option seed: mismatch draw).
 * Start: the DC operating point with EN high (bias on, tail released), then a 1 mA x 0.2 ns differential kick
 * at 1 ns (0.2 pC, ~0.1 V: with 2 fC the slowest corner, code 15 at ss 85 C 1.08 V, was still growing at 28 ns).
-* Transient 40 ns, max step 5 ps (frequency read 0.07 % low against 2 ps: measured at tt, code 0).
+* Transient 42 ns (24 periods after 28 ns fit down to 1.8 GHz), max step 5 ps (frequency read 0.07 % low against 2 ps: measured at tt, code 0).
 * Window: 24 periods from the first rising zero crossing of V(TANKP)-V(TANKN) after 28 ns.
 *   f_hz = 24 / window; fdrift = f(last 12 periods)/f(first 12) - 1 (the runner requires |fdrift| <= 2e-4).
 *   vpp = max - min of V(TANKP)-V(TANKN); iact_a = mean VDD current (the whole chip);
@@ -66,7 +66,7 @@ C {code_shown.sym} 600 -400 0 0 {name=DECK only_toplevel=false value="
 .include CACE\{DUT_path\}
 .control
 set num_threads=1
-tran 5p 40n 0 5p
+tran 5p 42n 0 5p
 let vd = v(tankp)-v(tankn)
 let ivdd = -i(vdd)
 let icore = i(l.x1.xl1.l2)-i(l.x1.xl1.l1)
@@ -74,8 +74,8 @@ let hv = CACE\{vdd\}/2
 let ta = 0
 let tm = 0
 let tb = 0
-meas tran vmax max vd from=28n to=40n
-meas tran vmin min vd from=28n to=40n
+meas tran vmax max vd from=28n to=42n
+meas tran vmin min vd from=28n to=42n
 let vpp = vmax-vmin
 meas tran ta when vd=0 rise=1 td=28n
 meas tran tm when vd=0 rise=13 td=28n

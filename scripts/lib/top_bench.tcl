@@ -10,7 +10,7 @@ namespace eval topb {
     variable columns
     array set columns {
         tb_top_static  {f_hz vpp icore_a iact_a duty_pct fdrift nclk nin}
-        tb_top_startup {tsf_s tsa_s iavg_a f_fin_hz v_fin iact_a ioffpre_a ioffend_a tdelay_s ncyc}
+        tb_top_startup {tsf_s tsa_s iavg_a f_fin_hz v_fin iact_a ioffpre_a ioffend_a tdelay_s ncyc ioffmid_a}
         tb_top_off     {ioff_a}
     }
     # condition names every template uses (CACE conditions of cace/ablo_top.yaml)
@@ -18,6 +18,10 @@ namespace eval topb {
     variable band_lo_ghz 2.30
     variable band_hi_ghz 2.55
     variable n_per 24           ;# periods the static bench measures over (its header)
+    # duty rows are held with the tank in 2.25-2.60 GHz (spec rows duty_corner/duty_mc conditions: the band of
+    # use with margin); outside it CLK must only toggle on every cycle (checked, figure printed for information)
+    variable duty_f_lo 2.25
+    variable duty_f_hi 2.60
 }
 
 # ---- corner names: MOS_CAP_RES_VDD_T_Lx (e.g. ss_wcs_wcs_1.08V_85C_L1.05); Monte Carlo (mismatch
@@ -204,7 +208,11 @@ proc topb::rows {records} {
                 set tag "${cn}_c$code"
                 set vpp [dict get $v vpp]
                 if {[dict get $v f_hz] <= 0 || $vpp < 0.05} {
-                    lappend notes "$tag: core did not start (Vpp [format %.4f $vpp] V after 28 ns, fewer than 25 zero crossings; swing limit 0.6 Vpp)"
+                    if {$vpp < 0.05} {
+                        lappend notes "$tag: core did not start (Vpp [format %.4f $vpp] V after 28 ns; swing limit 0.6 Vpp)"
+                    } else {
+                        lappend notes "$tag: fewer than 25 rising zero crossings after 28 ns (Vpp [format %.4f $vpp] V): not measured, counted as failed"
+                    }
                     lappend lines [list swing $tag 0 Vpp]
                     continue
                 }
@@ -217,13 +225,20 @@ proc topb::rows {records} {
                 lappend lines [list swing $tag [format %.4f $vpp] Vpp]
                 lappend lines [list i_core $tag [format %.4f [expr {[dict get $v icore_a]*1e3}]] mA]
                 lappend lines [list i_active $tag [format %.4f [expr {[dict get $v iact_a]*1e3}]] mA]
+                # duty rows (spec conditions): duty_corner over the band of use, tank at duty_f_lo..duty_f_hi
+                # GHz; duty_mc at 2.4 GHz (the MC runs' codes near it). Outside that window only toggling is
+                # required (every tank cycle one CLK rise); a skipped cycle fails the duty row of the run.
                 set drow [expr {[is_mc $c] ? "duty_mc" : "duty_corner"}]
+                variable duty_f_lo; variable duty_f_hi
+                set inuse [expr {$fg >= $duty_f_lo && $fg <= $duty_f_hi}]
                 set nclk [expr {round([dict get $v nclk])}]; set nin [expr {round([dict get $v nin])}]
                 if {$nclk != $n_per || $nin != $n_per} {
-                    lappend notes "$tag: CLK skipped cycles ($nclk CLK rises for $nin tank cycles in $n_per periods)"
+                    lappend notes "$tag: CLK skipped cycles ($nclk CLK rises for $nin tank cycles in $n_per periods, f [format %.4f $fg] GHz)"
                     lappend lines [list $drow $tag 0 %]
-                } else {
+                } elseif {$inuse} {
                     lappend lines [list $drow $tag [format %.3f [dict get $v duty_pct]] %]
+                } else {
+                    lappend info [list duty_outside_band_pct $tag [format %.3f [dict get $v duty_pct]] %]
                 }
                 lappend info [list f_GHz $tag [format %.5f $fg] GHz]
             }
@@ -237,12 +252,14 @@ proc topb::rows {records} {
                 lappend lines [list t_settle_f $tag [format %.2f [expr {[dict get $v tsf_s]*1e9}]] ns]
                 lappend lines [list t_settle_a $tag [format %.2f [expr {[dict get $v tsa_s]*1e9}]] ns]
                 lappend lines [list i_avg $tag [format %.4f [expr {[dict get $v iavg_a]*1e6}]] uA]
-                # the EN-off remainder is counted at the static off current: it must have returned to it
-                set ie [dict get $v ioffend_a]; set ip [dict get $v ioffpre_a]
-                if {$ie > 2.0*$ip + 10e-9} {
-                    lappend notes "$tag: current 20-25 ns after EN fell ([format %.3g [expr {$ie*1e9}]] nA) is not back at the off current ([format %.3g [expr {$ip*1e9}]] nA): the i_avg remainder would be wrong"
+                # the EN-off remainder is counted at I_end (20-25 ns after EN fell): an upper bound only while
+                # the current is still falling toward the off current (template header)
+                set ie [dict get $v ioffend_a]; set im [dict get $v ioffmid_a]; set ip [dict get $v ioffpre_a]
+                if {$ie > $im || $ie > [dict get $v iact_a]} {
+                    lappend notes "$tag: current after EN fell is not decaying (10-15 ns: [format %.3g [expr {$im*1e9}]] nA, 20-25 ns: [format %.3g [expr {$ie*1e9}]] nA, off before EN [format %.3g [expr {$ip*1e9}]] nA): the i_avg remainder would not be an upper bound"
                     lappend lines [list i_avg $tag 9999 uA]
                 }
+                lappend info [list i_after_en_uA $tag [format %.4f [expr {$ie*1e6}]] uA]
                 lappend info [list seq_delay_ns $tag [format %.2f [expr {[dict get $v tdelay_s]*1e9}]] ns]
                 lappend info [list f_final_GHz $tag [format %.5f [expr {[dict get $v f_fin_hz]*1e-9}]] GHz]
                 lappend info [list vpp_final $tag [format %.4f [dict get $v v_fin]] Vpp]
