@@ -12,7 +12,7 @@ REFS_SRC ?= ../shared/refs
 TOOLS    := ngspice xschem magic netgen klayout tclsh
 
 .DEFAULT_GOAL := datasheet
-.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq postlayout-bias mc-bias postlayout-bank layout-top postlayout-top layout-png faults clean
+.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq postlayout-bias mc-bias postlayout-bank layout-top postlayout-top layout-png top faults clean
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-15s %s\n", $$1, $$2}'
@@ -75,6 +75,9 @@ postlayout-top: tools ## top benches of record on the extracted ablo_top, pre an
 
 layout-png: ## render docs/ablo_top_layout.png from build/ablo_top/ablo_top.gds with KLayout in batch (IND marker hidden: it would cover the turns) (needs make layout-top)
 	klayout -zz -r scripts/render_layout.py -rd gds=$(BUILD)/ablo_top/ablo_top.gds -rd out=docs/ablo_top_layout.png -rd hide=27/0,27/2
+
+top: tools ## ablo_top benches of record, short set, plain ngspice -> build/top/short/results.tsv
+	tclsh scripts/run_top_benches.tcl --short
 
 datasheet: tools venv ## the main job: run every bench of record and write docs/datasheet.md
 	tclsh scripts/make_datasheet.tcl
