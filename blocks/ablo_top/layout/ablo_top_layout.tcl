@@ -202,16 +202,19 @@ set Y(bias) [expr {$row2_top - [H bias]}]
 set X(seq) [expr {$X(bias) + [W bias] + 4.0}]
 set Y(seq) [expr {$row2_top - [H seq]}]
 set x_vss0 [expr {$X(seq) + [W seq] + 2.0}]; set x_vss1 [expr {$x_vss0 + 4.0}]   ;# right Metal4 VSS strap
-set x_vddr0 [expr {$x_vss1 + 3.0}]; set x_vddr1 $fx1                            ;# right TopMetal2 VDD strap (pin)
+set x_vddr0 [expr {$x_vss1 + 2.4}]; set x_vddr1 $fx1   ;# right TopMetal2 VDD strap (pin); 2.4 um: the Metal4 pads of its via stacks (x_vddr0 + 1.2) stay 3 um off the VSS strap
 if {$x_vddr1 - $x_vddr0 < 6.0} { error "ablo_top_layout: the right blocks leave [expr {$x_vddr1-$x_vddr0}] um for the VDD strap (< 6 um): widen the floorplan" }
 if {$X(clkbuf) + [W clkbuf] + 2.0 > $x_vss0} { error "ablo_top_layout: clkbuf reaches the right VSS strap" }
 set ybot $bank_y                          ;# bottom of the outline
-if {min($Y(bias), $Y(seq)) < $ybot + 14.0} { error "ablo_top_layout: bias/seq reach the bottom bands (bias at $Y(bias), bottom $ybot)" }
 # bottom bands: VSS TopMetal1 (on the outline's bottom edge), VDD Metal2+Metal3 above it
 set vssb_y0 $ybot; set vssb_y1 [expr {$ybot + 5.0}]
 lassign [at bank VDD] - - bvdd0 - bvdd1
 set vddb_y0 [expr {min($bvdd0, $vssb_y1 + 2.0)}]; set vddb_y1 [expr {$vddb_y0 + 4.0}]
 if {$vddb_y1 > $bvdd1 + 3.4} { error "ablo_top_layout: the VDD band misses the bank's VDD rail" }
+set band_clr 1.0   ;# bias/seq rings (Metal1, Metal2 rails) above the VDD band's Metal2/Metal3 (M2.b/M3.b 0.21 um)
+if {min($Y(bias), $Y(seq)) < $vddb_y1 + $band_clr} {
+    error "ablo_top_layout: bias/seq reach the bottom bands (bias at $Y(bias), seq at $Y(seq), VDD band top $vddb_y1 + $band_clr um)"
+}
 
 # ============================================================================== draw
 lay::begin ablo_top

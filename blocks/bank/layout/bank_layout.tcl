@@ -70,7 +70,10 @@ foreach d {CDP CDN} {
     if {$have != $ndummy} { error "bank_layout: the layout needs $ndummy dummy unit cap(s) $d (rows with one unit), the schematic has $have" }
     if {$ndummy && ([P $d w_um] != $wu || [P $d l_um] != $lu)} { error "bank_layout: dummy $d must be the unit size $wu x $lu um" }
 }
-set cfw [P CFP w_um]; set cfl [P CFP l_um]
+set cfw [P CFP w_um]; set cfl [P CFP l_um]; set cfm [P CFP m]
+if {[P CFN m] != $cfm} { error "bank_layout: CFP m = $cfm but CFN m = [P CFN m]" }
+if {$cfm ni {1 2}} { error "bank_layout: CFP/CFN m = $cfm: the C_f row takes 1 (outer column) or 2 (both cap columns) caps per side" }
+if {$cfm == 2 && $cfw > $wu} { error "bank_layout: CFP/CFN m = 2 puts one cap in the inner column: width $cfw um must be <= the unit's $wu um" }
 if {[P CFN w_um] != $cfw || [P CFN l_um] != $cfl} { error "bank_layout: CFP and CFN differ ([P CFP w_um] x [P CFP l_um] vs [P CFN w_um] x [P CFN l_um] um)" }
 if {$cfw > $cap_max} { error "bank_layout: CFP/CFN width $cfw um exceeds $cap_max um (Magic Slt.c): split C_f into more halves" }
 if {$cfl > $cap_max} { error "bank_layout: CFP/CFN length $cfl um exceeds $cap_max um (Magic Slt.c): split C_f further" }
@@ -427,8 +430,10 @@ for {set r 0} {$r < $nrows} {incr r} {
 }
 set y_rows_top [expr {$yr - $row_gap}]
 
-# ---- C_f rows: CFP outer P column, CFN outer N column, tabs to the opposite street
+# ---- C_f row
 set ycf [expr {$y_rows_top + $row_gap}]
+if {$cfm == 1} {
+# one cap per side: CFP outer P column, CFN outer N column, tabs to the opposite street
 set cfp [lay::device CFP sg13g2::cap_cmim [expr {$x_cpa1 - $cfcw}] $ycf N [list w $cfw l $cfl]]
 set cfn [lay::device CFN sg13g2::cap_cmim [mirror_x $x_cpa1] $ycf FN [list w $cfw l $cfl]]
 set cfh [expr {[lindex [dict get $cfp bbox] 3] - $ycf}]
@@ -442,6 +447,42 @@ lay::rect via5 [expr {[mirror_x $x_st1] + 0.4}] [expr {$ymf + 0.9}] [expr {[mirr
 # CFN bottom plate (TANKP): lower half, to the P street
 lay::rect metal5 [expr {$x_st0 + 0.2}] $ycf [mirror_x $x_cpa1] [expr {$ymf - 0.3}]
 lay::rect via5 [expr {$x_st0 + 0.4}] [expr {$ycf + 0.6}] [expr {$x_st1 - 0.4}] [expr {$ymf - 0.9}]
+} else {
+# two caps per side (m = 2), one in each cap column: CFP_0 outer / CFP_1 inner P column, CFN_* mirrored.
+# Bottom plates: CFP's (TANKN) one Metal5 plane over the upper half from the outer P cap under the P street
+# and the inner P cap into the channel region, up to a TopMetal1 island (TopVia1 array); the island reaches
+# the inner N cap's top plate (TANKN) and the N street by a TopMetal2 bridge (the inner N cap's own bridge,
+# extended). CFN's (TANKP) the 180-degree image over the lower half. The row is one cap tall.
+set cfp0 [lay::device CFP_0 sg13g2::cap_cmim [expr {$x_cpa1 - $cfcw}] $ycf N [list w $cfw l $cfl]]
+set cfp1 [lay::device CFP_1 sg13g2::cap_cmim [expr {$x_cpb1 - $cfcw}] $ycf N [list w $cfw l $cfl]]
+set cfn0 [lay::device CFN_0 sg13g2::cap_cmim [mirror_x $x_cpa1] $ycf FN [list w $cfw l $cfl]]
+set cfn1 [lay::device CFN_1 sg13g2::cap_cmim [mirror_x $x_cpb1] $ycf FN [list w $cfw l $cfl]]
+set cfh [expr {[lindex [dict get $cfp0 bbox] 3] - $ycf}]
+foreach c [list $cfp0 $cfp1] { bridge $c $x_st0 $x_st1 }
+foreach c [list $cfn0 $cfn1] { bridge $c [mirror_x $x_st1] [mirror_x $x_st0] }
+set ymf [expr {$ycf + $cfh/2.0}]
+set ycf1 [expr {$ycf + $cfh}]
+set iw 4.0                                                    ;# TopMetal1 island width
+set xt1 [expr {[mirror_x $x_cpb1] - $m5_sp}]                  ;# upper plane's right end (inner N cap's Metal5 - space)
+set xi1 [expr {min($xt1 - 0.2, [lindex [lay::term $cfn1 C1 m6] 0] - $tm1_sp)}]
+set xi0 [expr {$xi1 - $iw}]
+if {[mirror_x $xi0] + $tm1_sp > $xi0 - 2.5} { error "bank_layout: the channel region is too narrow for the two C_f islands" }
+set yu0 [expr {$ymf + 0.3}]; set yl1 [expr {$ymf - 0.3}]
+# CFP bottom plates (TANKN): upper half, outer P cap -> island
+lay::rect metal5 $x_cpa1 $yu0 $xt1 $ycf1
+lay::rect metal6 $xi0 $yu0 $xi1 $ycf1
+lay::rect via5 [expr {$xi0 + 0.4}] [expr {$yu0 + 0.6}] [expr {$xi1 - 0.4}] [expr {$ycf1 - 0.6}]
+lassign [lay::term $cfn1 C1 m6] npx0 npy0 npx1 npy1
+lay::rect via6 [expr {$xi0 + 0.1}] [expr {$yu0 + 0.1}] [expr {$xi1 - 0.1}] [expr {$ycf1 - 0.1}]
+lay::rect metal7 [expr {$xi0 + 0.1}] [expr {$yu0 + 0.1}] [expr {$npx1 - 0.1}] [expr {min($ycf1, $npy1) - 0.1}]
+# CFN bottom plates (TANKP): lower half, outer N cap -> island (mirror)
+lay::rect metal5 [mirror_x $xt1] $ycf [mirror_x $x_cpa1] $yl1
+lay::rect metal6 [mirror_x $xi1] $ycf [mirror_x $xi0] $yl1
+lay::rect via5 [expr {[mirror_x $xi1] + 0.4}] [expr {$ycf + 0.6}] [expr {[mirror_x $xi0] - 0.4}] [expr {$yl1 - 0.6}]
+lassign [lay::term $cfp1 C1 m6] ppx0 ppy0 ppx1 ppy1
+lay::rect via6 [expr {[mirror_x $xi1] + 0.1}] [expr {$ycf + 0.1}] [expr {[mirror_x $xi0] - 0.1}] [expr {$yl1 - 0.1}]
+lay::rect metal7 [expr {$ppx0 + 0.1}] [expr {max($ycf, $ppy0) + 0.1}] [expr {[mirror_x $xi0] - 0.1}] [expr {$yl1 - 0.1}]
+}
 
 # ---- outer ring, streets, tap stripes
 set H [lay::g [expr {$ycf1 + $ring_gap + $ring_w}]]
@@ -517,7 +558,7 @@ for {set i 0} {$i < $nbits} {incr i} {
 lay::pin VDD metal2 0 [expr {$y_vdd - $ring_w}] $W $y_vdd [expr {3+$nbits}] power
 lay::pin VSS metal2 0 0 $W $ring_w [expr {4+$nbits}] ground
 
-puts [format "bank: cell %.2f x %.2f um = %.5f mm2; unit cap %s x %s um, %d rows (bits %s), C_f halves %s x %s um, centre x %.3f" \
-    $W $H [expr {$W*$H*1e-6}] $wu $lu $nrows $rowbits $cfw $cfl $XC]
+puts [format "bank: cell %.2f x %.2f um = %.5f mm2; unit cap %s x %s um, %d rows (bits %s), C_f %s x %s x %s um per side, centre x %.3f" \
+    $W $H [expr {$W*$H*1e-6}] $wu $lu $nrows $rowbits $cfm $cfw $cfl $XC]
 puts [format "bank: streets TANKP x %.3f..%.3f, TANKN x %.3f..%.3f (TopMetal1, top edge y %.3f)" $x_st0 $x_st1 [mirror_x $x_st1] [mirror_x $x_st0] $H]
 lay::write_gds $::env(LAYOUT_GDS)

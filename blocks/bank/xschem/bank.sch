@@ -13,7 +13,9 @@ v {xschem version=3.4.7 file_version=1.2
 * 28/2^i um long (14.6, 7.3, 3.7, 1.9 kohm: the same R*C ~ 3.5 ns per bit).
 * bit on -> nodes at 0 V (VGS = VDD); bit off -> nodes at VDD (switch reverse-biased, low Coff).
 * Never biased from EN. C_f = 0.735 pF TANKP-TANKN as two mirrored halves CFP (top plate TANKP) and
-* CFN (top plate TANKN), 11.84 x 20.69 um each (0.368 pF). CDP/CDN: dummy unit caps (both plates on
+* CFN (top plate TANKN), each m = 2 parallel 11.84 x 10.32 um caps (0.370 pF per side; layout: one in each
+* cap column, so the C_f row is one unit tall. Was one 11.84 x 20.69 um cap per side: ngspice AC at 2.4 GHz
+* gives 370.11 vs 370.06 fF typ, 333.46 vs 333.31 bcs, 406.77 vs 406.80 wcs: the same C within 0.05 %). CDP/CDN: dummy unit caps (both plates on
 * TANKP / TANKN: no electrical effect) filling the LSB row of the layout's unit array.
 * Pins TANKP TANKN B0 B1 B2 B3 VDD VSS.
 }
@@ -30,10 +32,10 @@ C {ipin.sym} -400 -140 0 0 {name=p5 lab=B2}
 C {ipin.sym} -400 -100 0 0 {name=p6 lab=B3}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -400 -20 0 0 {name=p8 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=CFP model=cap_cmim w=11.84u l=20.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 -200 0 0 {name=CFP model=cap_cmim w=11.84u l=10.32u m=2 spiceprefix=X}
 C {lab_pin.sym} -200 -230 0 0 {name=l9 sig_type=std_logic lab=TANKP}
 C {lab_pin.sym} -200 -170 0 0 {name=l10 sig_type=std_logic lab=TANKN}
-C {sg13g2_pr/cap_cmim.sym} -100 -200 0 0 {name=CFN model=cap_cmim w=11.84u l=20.69u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -100 -200 0 0 {name=CFN model=cap_cmim w=11.84u l=10.32u m=2 spiceprefix=X}
 C {lab_pin.sym} -100 -230 0 0 {name=l11 sig_type=std_logic lab=TANKN}
 C {lab_pin.sym} -100 -170 0 0 {name=l12 sig_type=std_logic lab=TANKP}
 C {sg13g2_pr/cap_cmim.sym} -200 -450 0 0 {name=CDP model=cap_cmim w=11.84u l=11.84u m=1 spiceprefix=X}
