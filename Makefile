@@ -73,8 +73,8 @@ postlayout-top: tools ## top benches of record on the extracted ablo_top, pre an
 	tclsh scripts/postlayout_top.tcl -pre 1
 	tclsh scripts/check_spec.tcl build/postlayout_top/results.tsv
 
-layout-png: ## render docs/ablo_top_layout.png from build/ablo_top/ablo_top.gds with KLayout in batch (IND marker hidden: it would cover the turns) (needs make layout-top)
-	klayout -zz -r scripts/render_layout.py -rd gds=$(BUILD)/ablo_top/ablo_top.gds -rd out=docs/ablo_top_layout.png -rd hide=27/0,27/2
+layout-png: ## render docs/ablo_top_layout.png from build/ablo_top/ablo_top.gds with KLayout in batch (marker layers hidden: IND 27/*, nofill */23, NoRCX 148/*; they would cover the turns) (needs make layout-top)
+	klayout -zz -r scripts/render_layout.py -rd gds=$(BUILD)/ablo_top/ablo_top.gds -rd out=docs/ablo_top_layout.png -rd hide='27/*,*/23,148/*'
 
 top: tools ## ablo_top benches of record, short set, plain ngspice -> build/top/short/results.tsv
 	tclsh scripts/run_top_benches.tcl --short

@@ -49,17 +49,19 @@ check layout_top_pex_netlist {
 }
 check layout_top_exit_code { assert_eq $::lt_rc 0 "signoff_top.tcl exit code" }
 
-# the area row: the GDS bounding box against spec row `area` (known open: the column core + bank under the spiral
-# is 10.9 um too tall for 0.12 mm2 at the spiral's 256 um width; blocks/ablo_top/README.md, Layout)
+# the area row: the GDS bounding box (guard rings included) against spec row `area`, judged by check_spec.tcl
+# (the limit comes from spec/ablo_spec.tcl; blocks/ablo_top/README.md, Layout, has the floorplan)
 check layout_top_area_measured {
     set f [open [file join $::LT_OUT results.tsv]]; set t [read $f]; close $f
     if {![regexp -line {^area ablo_top ([0-9.]+) mm2$} $t -> a]} { error "no 'area ablo_top VALUE mm2' line in results.tsv" }
     if {$a < 0.09 || $a > 0.2} { error "area $a mm2 is not plausible (spiral cell alone 0.069 mm2)" }
     set ::lt_area $a
 }
-check_open layout_top_area_meets_spec "issue 5" {
+check layout_top_area_meets_spec {
     lassign [run_cmd tclsh [file join $::t::root scripts check_spec.tcl] [file join $::LT_OUT results.tsv] --rows area] rc out
-    if {$rc != 0} { error "area $::lt_area mm2, limit 0.12 mm2 (spec row area)" }
+    set row [lsearch -inline -regexp [split $out \n] {^area\s}]
+    puts "   area measured $::lt_area mm2 vs spec row: $row"
+    if {$rc != 0 || $row eq ""} { error "area $::lt_area mm2 fails spec row area (check_spec.tcl exit $rc):\n$out" }
 }
 
 # the tank route: R per side from the drawn TopMetal1, C per side from Magic; the two sides must be mirror images
