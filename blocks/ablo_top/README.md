@@ -58,17 +58,17 @@ Magic databases and the spiral GDS, never typed, so a re-generated clkbuf of ano
 
 | item | origin (x, y) | size | notes |
 |---|---|---|---|
-| spiral `spiral_ct` (XL1) | (0, 211.4) cell | 256.26 × 268.13 | guard frame square 256.26 (5 µm Metal1 over p+, VSS), 25 µm clear to the turns; ports 11.87 µm below the frame: LA = TANKP, LB = TANKN (TopMetal1), LC = CT = VDD (TopMetal2) |
-| core (x_core) | (25.89, 161.85) | 60.37 × 61.64 | directly under the ports, its p+ ring abuts the guard frame, centred on the tank axis x = 56.0 |
-| bank (x_bank) | (5.39, 0) | 101.37 × 161.85 | under the core (rings abut, both VSS), centred on the tank axis |
-| clkbuf (x_clk) | (127.41, 102.21) | 90.50 × 99.28 | right of channel A, tank taps on TopMetal2 |
-| bias (x_bias) | (127.41, 23.59) | 66.67 × 75.62 | mirrored (IBIAS_OUT towards the column) |
-| seq (x_seq) | (198.08, 37.29) | 42.58 × 61.92 | mirrored (EN_TAIL/EN_B towards bias) |
-| outline | | **256.06 × 479.55** | bounding box of the GDS, all layers, guard rings included |
+| spiral `spiral_ct` (XL1) | (0, 200.22) cell | 256.26 × 268.13 | guard frame square 256.26 (5 µm Metal1 over p+, VSS), 25 µm clear to the turns; ports 11.87 µm below the frame: LA = TANKP, LB = TANKN (TopMetal1), LC = CT = VDD (TopMetal2) |
+| core (x_core) | (25.89, 150.65) | 60.37 × 61.64 | directly under the ports, its p+ ring abuts the guard frame, centred on the tank axis x = 56.0 |
+| bank (x_bank) | (4.29, 0) | 103.57 × 150.65 (ring 103.42) | under the core (rings abut, both VSS), centred on the tank axis; C_f row one cap tall (2 caps per side, blocks/bank/README.md) |
+| clkbuf (x_clk) | (128.51, 91.01) | 90.50 × 99.28 | right of channel A, tank taps on TopMetal2 |
+| bias (x_bias) | (128.51, 12.39) | 66.67 × 75.62 | mirrored (IBIAS_OUT towards the column) |
+| seq (x_seq) | (199.18, 26.09) | 42.58 × 61.92 | mirrored (EN_TAIL/EN_B towards bias) |
+| outline | | **256.06 × 468.35** | bounding box of the GDS, all layers, guard rings included |
 
-**Tank route: mirror-symmetric about x = 56.0 µm**, TopMetal1 only: per side one 27.68 × 12.00 µm plate
-joining the spiral lead, the core's tank pin and the bar, and one 10.85 × 63.64 µm bar down beside the core
-onto the bank's street (TANKP x 20.32–31.17, TANKN 80.83–91.68). The generator checks the mirror image
+**Tank route: mirror-symmetric about x = 56.0 µm**, TopMetal1 only: per side one 28.23 × 12.00 µm plate
+joining the spiral lead, the core's tank pin and the bar, and one 11.40 × 63.64 µm bar down beside the core
+onto the bank's street (TANKP x 19.77–31.17, TANKN 80.83–92.23). The generator checks the mirror image
 (core and bank tank pins about the axis) and refuses to draw otherwise; `scripts/tank_route_rc.tcl` measures
 R (drawn TopMetal1, 0.5 µm grid) and C (Magic) per side, and the test holds the two sides to 2 mΩ.
 The clock buffer taps both tank nets through equal TopMetal2 tracks (same width, same layers, one TopVia2 each).
@@ -78,34 +78,33 @@ on three sides and is tied to the VSS spine. VSS: Metal4 spine on the left edge 
 channel A and on the right, TopMetal1 band along the bottom. VDD: TopMetal2 plate from the spiral's CT port to
 a TopMetal2 strap on the right edge (pin), Metal2/Metal3 band along the bottom, Metal4 strap in channel A.
 
-**Pins.** EN, CLK: Metal3 on the right edge (y 41.5, 103.0); BAND[3:0]: Metal3 on the left edge (y 3.0–5.1);
+**Pins.** EN, CLK: Metal3 on the right edge (y 30.4, 92.0); BAND[3:0]: Metal3 on the left edge (y 3.0–5.1);
 VSS: Metal4 spine, left edge; VDD: TopMetal2 strap, right edge; TANKP/TANKN: TopMetal1 on the tank plates
-(x 20.3–48.0 / 64.0–91.7, y 211.5–223.5). Order = `ablo_top.sch`'s .subckt.
+(x 19.8–48.0 / 64.0–92.2, y 200.3–212.3). Order = `ablo_top.sch`'s .subckt.
 
-**Sign-off** (`make layout-top`, 141 s wall on the shared machine):
+**Sign-off** (`make layout-top`, 152 s wall on the shared machine, after the C_f change):
 
 | check | result |
 |---|---|
-| KLayout full deck (`--no_density`) | 0 violations (98 s) |
-| Magic DRC (drc(full)) | 0 errors (38 s) |
+| KLayout full deck (`--no_density`) | 0 violations (104 s) |
+| Magic DRC (drc(full)) | 0 errors (43 s) |
 | KLayout LVS (deep, the spiral as the kit's `inductor3` from IND + pins, w=12u s=5u d=138u nr_r=2) | netlists match; every block compared as its own circuit |
 | KLayout LVS of the spiral cell alone | match |
 | Netgen (Magic extraction; the spiral's device line from KLayout's extraction of the same GDS) | Circuits match uniquely, no property error |
-| Magic R/C (`scripts/pex_magic.tcl`, spiral erased inside IND, `XL1 TANKP TANKN VDD VSS spiral_ct` added = our model) | 326 devices, 1491 R, 2276 C, 2033 fF total; `build/ablo_top/pex/ablo_top_pex.spice`, schematic pins |
+| Magic R/C (`scripts/pex_magic.tcl`, spiral erased inside IND, `XL1 TANKP TANKN VDD VSS spiral_ct` added = our model) | 328 devices, 1494 R, 2289 C, 2022 fF total; `build/ablo_top/pex/ablo_top_pex.spice`, schematic pins |
 
-**Area: OPEN (issue 5), 0.12279 mm² measured vs ≤ 0.12 mm²** (-0.0028 mm², 2.3 % over). Why the floorplan
-cannot close it with the present block shapes:
-- the spiral's frame is 256.26 µm square and the ports leave on its bottom edge; at that width the outline may
-  be at most 468.6 µm tall, i.e. 212.6 µm below the frame. The core must sit at the ports (tank symmetry) and
-  the bank must reach both tank nets: stacked (now) they take 61.64 + 161.85 = **223.49 µm, 10.9 µm too much**.
-- side by side instead (bank under the ports, 11.87 + 161.85 = 173.7 µm below the frame → outline ≤ 279 µm
-  wide), the rest must fit beside the bank: bank 101.37 + (core over bias) 66.67 + (clkbuf over seq) 90.50 =
-  258.5 µm of blocks, leaving ≤ 20 µm for the VSS spine, two channels and the VDD/VSS straps (now 36 µm), and
-  the tank route to the core then crosses itself (a TopMetal2 bridge, no longer mirror-symmetric). Not done.
-- The way out is in the bank: its C_f row (CFP/CFN 11.29 × 25.92 µm, in the two outer columns only, ~28 µm
-  tall at the top of the bank) split into two 11.29 × 12.96 µm halves per side in the two cap columns would take
-  ~13 µm: bank ≈ 147 µm tall → column 209 µm → outline ≈ 256 × 465 µm ≈ 0.119 mm². It is a bank schematic +
-  generator change (C_f perimeter +23 µm per half, +0.9 fF of 442 fF), for the bank's owner.
+**Area: 0.11993 mm² measured vs ≤ 0.12 mm² — PASS** (256.06 × 468.35 µm bounding box of the GDS, all layers,
+guard rings included; margin 7e-5 mm², 0.06 %: the outline may grow by at most 0.27 µm in height). How it closed:
+- the spiral's frame is 256.26 µm square with the ports on its bottom edge; at that width the outline may be at
+  most 468.6 µm tall, i.e. 212.6 µm for the column below the frame (core at the ports for the symmetric tank
+  route, bank under it). It was 61.64 + 161.85 = 223.5 µm.
+- the bank's C_f row was two caps tall (one 11.84 × 20.69 µm cap per side in the outer column). Now C_f per side is
+  two parallel 11.84 × 10.32 µm caps (bank.sch `m=2`, the same C within 0.05 %), one in each cap column, so the
+  row is one cap tall: bank 161.02 → 150.65 µm, column 212.29 µm (blocks/bank/README.md has the details).
+- the re-centred bank (unit 11.84 µm) is 2.05 µm wider; the right edge kept its 6 µm TopMetal2 VDD strap by
+  moving it 0.6 µm closer to the Metal4 VSS strap (2.4 µm, the via-stack pads stay 3 µm off), and the shorter
+  column brought bias/seq 1.6 µm closer to the bottom VDD band: the generator now asks 1 µm between them
+  (was a fixed 14 µm from the outline's bottom; both DRC decks clean).
 No spec limit, rule or guard ring was touched to make the figure look better.
 
 **Pre vs post layout** (`make postlayout-top` = `tclsh scripts/postlayout_top.tcl -pre 1`: the benches of record
@@ -131,7 +130,7 @@ session; the extracted start-up run takes **~14 min** of one core (schematic 5 m
 - The post-layout clock buffer is known not to toggle (blocks/clkbuf README, being redesigned): duty rows will
   fail post-layout until branch clkbuf_c lands; the generator places whatever clkbuf the tree has.
 
-**CI** (`tests/test_layout_top.tcl`): sign-off, area (reported as OPEN), tank-route symmetry, bad input, a DC
+**CI** (`tests/test_layout_top.tcl`): sign-off, area (a plain check against spec row `area`), tank-route symmetry, bad input, a DC
 operating point of the extracted netlist, and the static bench of record on it at tt 27 °C code 15 (swing,
 i_core, i_active, duty_corner held by `check_spec.tcl`). Wall time under `taskset -c 0,1`: **372 s** (measured, 20 pass; area and the post-layout static check reported OPEN: on the extracted netlist the
 static bench at tt code 15 gives f = 0 / no CLK edges, i.e. its measures fail, with a singular-matrix warning at

@@ -13,8 +13,10 @@ CNi on TANKN, so both bottom plates (Metal5) sit on the switch nodes, as the han
 | 2 | 4 units, 772 fF | 206.4 µm, 20 f | 7 µm ≈ 3.7 kΩ |
 | 3 | 8 units, 1544 fF | 412.8 µm, 40 f | 3.5 µm ≈ 1.9 kΩ |
 
-C_f: 0.884 pF TANKP–TANKN as two mirrored halves, CFP (top plate TANKP) and CFN (top plate TANKN),
-11.29 × 25.92 µm each. CDP/CDN: dummy unit caps, both plates on TANKP (TANKN), no electrical effect.
+C_f: 0.74 pF TANKP–TANKN as two mirrored halves, CFP (top plate TANKP) and CFN (top plate TANKN),
+each m = 2 parallel 11.84 × 10.32 µm caps (370.1 fF per side at typ; was one 11.84 × 20.69 µm cap per
+side, see Layout). (The unit and C_f were re-centred on branch top, issue 4: unit 11.84 µm; the table
+above still gives the 11.29 µm sizes of the first layout.) CDP/CDN: dummy unit caps, both plates on TANKP (TANKN), no electrical effect.
 Switch-node bias: Ai and BNi go through RAi/RBi to BBi = NOT Bi (inverter MIPi 1 µm / MINi
 0.5 µm): bit on → nodes at 0 V, VGS = VDD; bit off → nodes at VDD, switch reverse-biased (low
 Coff). Never biased from EN; R ≤ 20 kΩ as the hand analysis asks, scaled 1/2^i so every bit has
@@ -43,6 +45,12 @@ tclsh tests/run_tests.tcl layout_bank ; tclsh faults/run_faults.tcl bank_msb_sho
   generator refuses them). Now 10.32 µm fingers, 5 per 51.6 µm unit (odd: a unit device is symmetric,
   source and drain columns swap under a mirror); the LSB is 10 × 5.16 µm (two half units in one row).
 - C_f split into the two mirrored halves above, so that each tank node carries one C_f bottom plate.
+- C_f per side as m = 2 parallel 11.84 × 10.32 µm caps instead of one 11.84 × 20.69 µm cap (for the ablo_top
+  area row: the C_f row becomes one cap tall, the bank 161.02 → 150.65 µm). Electrically the same C_f:
+  ngspice AC at 2.4 GHz on the kit model, one cap vs m = 2 (the kit's area + 40 aF/µm perimeter terms;
+  10.32 µm is the 5 nm grid value closest at typ): 370.06 → 370.11 fF typ (+0.015 %), 333.31 → 333.46 fF
+  bcs (+0.04 %), 406.80 → 406.77 fF wcs (−0.01 %). The pre-layout bank is electrically unchanged at that
+  level (0.05 fF of 0.74 pF), so the tank bench was not re-run for it.
 - Dummies CDP/CDN added (the LSB row's outer slot); rppd w/l written as 0.5e-6/28e-6 (the sign-off
   driver evaluates the rppd expression; "0.5u" does not parse there).
 
@@ -51,8 +59,8 @@ Pre-layout effect, core tank bench `scripts/run_core_benches.tcl --short` (13 ru
 2.9628 → 2.9597 GHz; tt code 0 2.9525 → 2.9495), Vpp +0.002…+0.021 V (the wider fingers lose a little
 less), band_step tt 54.04 → 53.74 MHz. Band unchanged; all five rows pass as before.
 
-**Floorplan.** 101.22 × 161.85 µm (0.01638 mm²); origin at the lower-left outer corner of the p+
-ring; centre line x = 50.61 µm. The N half is the mirror image of the P half.
+**Floorplan.** 103.42 × 150.65 µm (0.01558 mm², measured with unit 11.84 µm and the C_f row of two caps
+per side); origin at the lower-left outer corner of the p+ ring; centre line x = 51.71 µm. The N half is the mirror image of the P half.
 - 8 unit rows (pitch 13.29 µm), LSB at the bottom: bits 0 1 2 2 3 3 3 3. Each row, from the left:
   CPa | TANKP street | CPb | tap | SWa | channel | SWb | tap | CNb | TANKN street | CNa. A row is one
   pair of identical branches: CPa+CPb bottom plates are one Metal5 plane that runs on over the upper
@@ -65,11 +73,15 @@ ring; centre line x = 50.61 µm. The N half is the mirror image of the P half.
   so that it looks like every other row.
 - TANKP/TANKN: one TopMetal1 street (14 µm) per half between the cap columns, from the LSB row to the
   top edge. Every top plate reaches its street through a TopMetal2 bridge with TopVia2 arrays (15 cuts
-  on the plate, 35 on the street shared by the row's two caps; 36/84 for C_f). Magic's MIM.e forbids
-  TopMetal1 leaving a plate, hence the bridges — the only TopMetal2 in the block.
-- C_f rows (top, nearest the pins): CFP in the outer P column, CFN in the outer N column, each bottom
-  plate on a Metal5 tab under both streets to the opposite street (TopVia1 array): CFP's tab over the
-  upper half, CFN's over the lower half.
+  on the plate, 35 on the street shared by the row's two caps; 12/28 for each C_f cap, pex_magic's count).
+  Magic's MIM.e forbids TopMetal1 leaving a plate, hence the bridges — with the two C_f island strips the
+  only TopMetal2 in the block.
+- C_f row (top, nearest the pins, one cap tall): CFP_0/CFP_1 in the outer/inner P column, CFN_0/CFN_1
+  mirrored. The CFP bottom plates (TANKN) are one Metal5 plane over the upper half, from the outer P cap
+  under the P street and through the inner P cap into the channel region, where a TopMetal1 island
+  (TopVia1 array) and a TopMetal2 strip (TopVia2 array) join it to the inner N cap's top plate and, through
+  that cap's bridge, the N street; CFN's bottom plates (TANKP) are the 180° image over the lower half.
+  (With `m = 1` in bank.sch the generator still draws the former one-cap-per-side row.)
 - Channel: Metal2 lines Ai (left), Bi (centre), BNi (right) from the bias band to each bit's rows; Ai
   and BNi via2…via4 onto the row's plane, Bi via1 onto the gate lines (top and bottom contact rows).
 - Taps: a p+ tap stripe beside each switch column, from the bottom to the top side of the guard ring;
@@ -81,8 +93,8 @@ ring; centre line x = 50.61 µm. The N half is the mirror image of the P half.
 **Pins** (`make layout BLOCK=bank` prints them):
 | pin | layer | box (µm) |
 |---|---|---|
-| TANKP | TopMetal1 | (14.93, 159.85)–(28.93, 161.85), top edge, 14 µm wide |
-| TANKN | TopMetal1 | (72.29, 159.85)–(86.29, 161.85), top edge (mirror of TANKP about x = 50.61) |
+| TANKP | TopMetal1 | (15.48, 148.65)–(29.48, 150.65), top edge, 14 µm wide |
+| TANKN | TopMetal1 | (73.94, 148.65)–(87.94, 150.65), top edge (mirror of TANKP about x = 51.71) |
 | B0 / B1 / B2 / B3 | Metal3 | left edge x 0–0.6, y centres 4.93 / 4.33 / 3.73 / 3.13 |
 | VDD | Metal2 rail | y 9.11–9.71, full width |
 | VSS | Metal2 rail | y 0–0.6, full width (over the ring) |
