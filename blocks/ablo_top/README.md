@@ -132,6 +132,8 @@ session; the extracted start-up run takes **~14 min** of one core (schematic 5 m
 
 **CI** (`tests/test_layout_top.tcl`): sign-off, area (a plain check against spec row `area`), tank-route symmetry, bad input, a DC
 operating point of the extracted netlist, and the static bench of record on it at tt 27 °C code 15 (swing,
-i_core, i_active, duty_corner held by `check_spec.tcl`). Wall time under `taskset -c 0,1`: **372 s** (measured, 20 pass; area and the post-layout static check reported OPEN: on the extracted netlist the
-static bench at tt code 15 gives f = 0 / no CLK edges, i.e. its measures fail, with a singular-matrix warning at
-the DC start recovered by gmin stepping — consistent with the clock buffer not toggling post-layout; open).
+i_core, i_active, duty_corner held by `check_spec.tcl`). Wall time under `taskset -c 0,1`: **402 s** (measured after the C_f change, 21 pass, 0 fail; area
+0.11993 mm² passes; the post-layout static check stays OPEN: on the extracted netlist the static bench at tt
+code 15 sees the tank at 2.0532 GHz but 0 CLK rises in 24 periods — the clock buffer does not toggle
+post-layout, blocks/clkbuf README; open). The tank-route check measured R spiral–bank 0.1018 Ω on both sides
+(difference 0.0000 Ω), C of the route 28.20 / 24.82 fF (TANKP / TANKN, +3.38 fF), whole nets 332.83 / 324.47 fF.
