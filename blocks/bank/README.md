@@ -188,6 +188,13 @@ paths, every cap_cmim having one; bank_q at tt and ss/85 C: bank term ≤ 0.016,
 binary) + an unknown fault name refused. 22 checks, 59 s alone, 66 s in the layout run, under
 `taskset -c 0,1`. The fault adds 20 s to test_faults. The transient pre/post (~20 min) is not in CI.
 
+Measured on branch `area` (unit 11.84 µm, C_f 2 × 11.84 × 10.32 µm per side), under `taskset -c 0,1`: **141 s**,
+21 pass, **1 fail: bank term in 1/Q_t at code 15, ss/wcs/85 °C, post-layout 0.0171 > 0.016** (tt 0.0136,
+pass; pre-layout 0.0108 tt / 0.0140 ss). Not caused by the C_f split: the same test on the same branch with
+the one-cap-per-side C_f row gives 0.0179 (tt 0.0143), i.e. the split lowered it. It comes with the re-centred
+unit (11.84 µm, +10 % C per unit at the same switch W): open for the bank's circuit owner (wider MS3/MS2 or
+more street width), not a layout defect of this change.
+
 **Open / fragile.**
 - band_hi keeps 68 MHz after layout at ss/wcs/85 C/L+5 % (38 MHz with the former extraction's extra
   fringe C): the switch-node capacitance is the lever (fewer source–drain facing columns, e.g. a
