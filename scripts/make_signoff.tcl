@@ -130,6 +130,9 @@ proc worst {id pairs} {
     return [list $w $wc $wm]
 }
 if {[catch {spec::load} msg]} { fail $msg }
+# the area row is measured on the drawn layout only: the top sign-off's results file serves both columns
+set area_tsv [file join $sdir ablo_top results.tsv]
+if {[file readable $area_tsv]} { lappend -results $area_tsv; lappend -post $area_tsv }
 set sch [read_results ${-results}]; set post [read_results ${-post}]
 set srows {}
 lappend srows "| row | limit | brief | schematic worst (corner) | margin | post-layout worst (corner) | margin |"
