@@ -3,7 +3,8 @@
 # Run: tclsh scripts/drc_klayout.tcl -gds FILE.gds -topcell CELL [-run_dir DIR] [-density 1] [-threads N]
 #   -threads N: KLayout threads of the deck (run_drc.py --density_thr, which it uses for every table; its default
 #   is the machine's core count). KLayout 0.30.8 crashed once in four runs on ablo_top with 8 threads
-#   (signal 11 in the threaded deep-mode processor, KLayout issue #1022); default unchanged.
+#   (signal 11 in the threaded deep-mode processor, KLayout issue #1022), and once on clkbuf in a 2-core CI run:
+#   default 1 thread (measured: the same wall time on a block, and CI has 2 cores anyway).
 #   (default run_dir build/drc_klayout/CELL; density and fill are checked only on a finished tile: -density 1)
 # Prints the violation count per rule (from the result databases *.lyrdb) and the total; exits 0 only if
 # the deck ran to the end and reported 0 violations; exits 1 on any violation or if the tool crashed.
@@ -12,7 +13,7 @@ proc fail {msg} { puts stderr "drc_klayout: ERROR: $msg"; exit 1 }
 source [file join [file dirname [info script]] lib signoff.tcl]
 set usage "usage: drc_klayout.tcl -gds FILE.gds -topcell CELL \[-run_dir DIR\] \[-density 1\] \[-threads N\]"
 
-set opt [dict create -gds "" -topcell "" -run_dir "" -density 0 -threads ""]
+set opt [dict create -gds "" -topcell "" -run_dir "" -density 0 -threads 1]
 foreach {k v} $argv {
     if {![dict exists $opt $k] || $v eq ""} { fail $usage }
     dict set opt $k $v
