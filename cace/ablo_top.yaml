@@ -187,7 +187,7 @@ parameters:
       seed: {enumerate: [1]}
 
   static_band_hi:
-    display: Static bench, lowest code-0 frequency (ss, cap wcs, 1.08 V, 85 C, L +5 %)
+    display: Static bench, lowest code-0 frequency (ss, cap wcs, 1.08 V, 85 C, L +5 %), codes 4-5 the largest in-band step
     spec:
       vpp: {display: swing, unit: V, minimum: {value: 0.6}}
     tool:
@@ -204,7 +204,7 @@ parameters:
       vdd: {enumerate: [1.08]}
       temperature: {enumerate: [85]}
       lscale: {enumerate: [1.05]}
-      code: {enumerate: [0, 1]}
+      code: {enumerate: [0, 4, 5]}
       seed: {enumerate: [1]}
 
   static_swing:

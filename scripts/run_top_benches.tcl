@@ -9,15 +9,16 @@
 #           runner run the same conditions). Corners and reasons:
 #           static: typ codes 0 7 8 15 (band edges and the MSB step, the largest DNL of a binary bank);
 #             band_lo worst ff/cap bcs/1.32 V/-40 C/L -5 % codes 14 15 (least C, largest swing -> least
-#             average gate C); band_hi worst ss/cap wcs/1.08 V/85 C/L +5 % codes 0 1; swing worst ss/wcs/
+#             average gate C); band_hi worst ss/cap wcs/1.08 V/85 C/L +5 % code 0, and codes 4 5 there: the largest
+#             in-band step (step ~ f^3 L dC: highest L and C, at the top of the band; measured at all 16 codes); swing worst ss/wcs/
 #             wcs/1.08 V/85 C/L -5 % code 15 (least tail current, lowest spiral Q, lowest Rp); current worst
 #             ff/bcs/bcs/1.32 V/85 C code 0 (highest bias current); duty: these corners span the buffer's
 #             slow/fast extremes, plus sf/85 C/1.08 V (its trip-point skew corner); MC seeds 1-5 (duty_mc).
 #           startup (code 15: lowest Rp, slowest growth): typ; sf/wcs/wcs/1.08 V/-40 C (longest sequencer
 #             pre-charge, blocks/seq README); ff/bcs/bcs/1.32 V/85 C (most current, shortest pre-charge).
 #           off: tt/ss/ff x 1.08/1.2/1.32 V at 27 C (the row; leakage is worst at ff 1.32 V), ff 1.32 V 85 C.
-#   --full  the main job (make): MEASURED cost per run on this machine (one ngspice thread): static 18 s,
-#           startup 300 s, off 2 s. Every code at every one of the 405 PVT corners (x3 L margins) would be
+#   --full  the main job (make): MEASURED cost per run on this machine (one ngspice thread): static ~20 s,
+#           startup ~150 s (10 ps step), off 2 s. Every code at every one of the 405 PVT corners (x3 L margins) would be
 #           19 440 static runs = 97 CPU-hours, so the full set is reduced, for these reasons:
 #           A  band edges at all 405 corners (mos tt/ss/ff/sf/fs x cap x res typ/bcs/wcs x VDD 1.08/1.2/1.32 x
 #              -40/27/85 C): code 15 with spiral L -5 % (band_lo worst) and code 0 with L +5 % (band_hi worst),
@@ -30,7 +31,7 @@
 #           S  startup code 15 at typ and at each MOS corner x {wcs 1.08 V, bcs 1.32 V} x {-40, 85 C}
 #              (21 runs), plus typ code 0.
 #           O  off current at all 135 corners at 27 C (the row) and 85 C (information), 270 runs.
-#           About 1 250 runs, ~ 31 000 CPU-s: ~ 65 min on 8 cores.
+#           About 1 250 runs, ~ 27 000 CPU-s: ~ 60 min on 8 free cores (not run in issue 4: see the README).
 #   --yaml FILE  take the short set from FILE instead of cace/ablo_top.yaml (design exploration only)
 #   --sets A,B  only these parameters of the short set (e.g. static_swing,static_current for a planted fault)
 #   -j N    parallel ngspice jobs (default: all cores, nproc); --out DIR (default build/top/short|full)
@@ -71,6 +72,8 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { set env(PDK_ROOT) /o
 set env(PDK) ihp-sg13g2
 foreach t {xschem ngspice} { if {[auto_execok $t] eq ""} { die "$t not on PATH" } }
 set t_start [clock seconds]
+# a failed run must never leave an older table behind for a comparison to read
+foreach f {results.tsv info.tsv records.tsv notes.txt} { file delete -force [file join $out $f] }
 
 # ---- the short set: the parameters of cace/ablo_top.yaml (template + the product of its conditions)
 proc yaml_sets {file} {

@@ -37,6 +37,8 @@ foreach t {ngspice xschem} { if {[auto_execok $t] eq ""} { die "$t not on PATH" 
 set datasheet cace/ablo_top.yaml
 set runs [file join $out runs]
 set t0 [clock seconds]
+# a failed run must never leave an older table behind for a comparison to read
+foreach f {results.tsv info.tsv} { file delete -force [file join $out $f] }
 
 # ---- (1) spiral models for every temperature x lscale of the datasheet
 set f [open $datasheet]; set y [read $f]; close $f

@@ -1,17 +1,18 @@
 # tests/test_top.tcl — short form of the ablo_top benches of record (the whole oscillator at schematic level).
 # The plain-ngspice runner runs the whole SHORT set (the parameters of cace/ablo_top.yaml: typical + the two
 # extreme corners of each row + 5 fixed Monte Carlo seeds, reasons in scripts/run_top_benches.tcl); CACE runs
-# the CI subset of the same yaml, one parameter per bench file ($::top_cace_sets: start-up typical, static
-# typical at codes 0/7/8/15, off current at 27 C), and every CACE figure must be in the plain table and agree.
-# (Both runners on the whole short set would double the 2-core CI time; each bench file and the CACE path
-# through it are still checked.) Every row the plain runner measures is held against spec/ablo_spec.tcl by
+# the CI subset of the same yaml ($::top_cace_sets: static typical at codes 0/7/8/15, off current at 27 C),
+# and every CACE figure must be in the plain table and agree. Both runners on the whole short set would
+# double the 2-core CI time (the start-up bench alone is ~130 s a run); CACE on the whole short set,
+# start-up included, runs in `make` (scripts/make_datasheet.tcl), which compares every CACE figure the plain run
+# also measured (all of them with --form short). Every row the plain runner measures is held against spec/ablo_spec.tcl by
 # scripts/check_spec.tcl (measured vs limit printed). Rows the design does not meet yet are known-open
 # (check_open: OPEN while they fail, FAIL the day they pass).
 # Cost (measured, one ngspice thread per job): static bench ~20 s, start-up ~150 s, off ~2 s per run.
 # Run: tclsh tests/run_tests.tcl top        (needs `make venv`)
 set ::top_out  [file join $::t::root build top test_short]
 set ::top_cace [file join $::t::root build top test_cace]
-set ::top_cace_sets startup_typ,static_typ,off_27
+set ::top_cace_sets static_typ,off_27
 set ::top_tol  1e-4   ;# same decks, same ngspice, same seeds: the figures must be identical to print rounding
 
 proc top_read {path} {
@@ -77,15 +78,16 @@ proc top_row_pass {row} {
     }
     error "$row: not in the summary"
 }
-foreach row {band_lo band_hi band_step i_core i_active t_settle_f t_settle_a} {
+foreach row {band_lo band_hi i_core i_active i_off i_avg t_settle_f t_settle_a duty_mc duty_corner} {
     check top_spec_$row [list top_row_pass $row]
 }
 # KNOWN OPEN (issue 4), measured at the top level with the real blocks (blocks/ablo_top/README.md):
-# - swing: code 15 at the slow corners (ss, wcs, 1.08 V, 85 C, L -5 %, 2.1 GHz, outside the band) gives
-#   0.52 Vpp: the tail there is 1.61 mA and the ceiling (i_core, i_active at ff 85 C 1.32 V) leaves no room;
-# - duty_mc, duty_corner: the clock buffer (rev A, being redesigned) is at 41-47 % and skips cycles at
-#   ss 85 C 1.08 V above 2.6 GHz;
-# - i_off, i_avg: the clock buffer draws ~80 uA with EN low (VDD -> mirror diode -> off pair -> ob pull-down).
-foreach row {swing duty_mc duty_corner i_off i_avg} {
+# - swing: code 15 at the slow corner (ss, wcs, 1.08 V, 85 C, L -5 %, ~2.0 GHz, below the band) gives about
+#   0.52 Vpp: the tail there is ~1.6 mA and the ceiling (i_core, i_active at ff 85 C 1.32 V) leaves no room;
+#   every code inside 2.30-2.55 GHz has more than 0.6 Vpp;
+# - band_step: at ss/wcs/1.08 V/85 C/L +5 % the step across the top band edge (codes 4-5) is ~75 MHz: the
+#   bank was widened (unit +10 %) so that band_hi holds after layout; a 4-bit binary bank cannot give both
+#   the post-layout range and a 70 MHz step at the high-L, high-C corner (blocks/ablo_top/README.md).
+foreach row {swing band_step} {
     check_open top_spec_$row "issue 4" [list top_row_pass $row]
 }

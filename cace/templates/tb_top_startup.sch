@@ -112,7 +112,7 @@ dowhile tprev < twe
   let tprev = tnext+1p
 end
 * a core that does not start (fewer than 50 cycles) writes its cycle count with zero figures: the runner
-* reports "core did not start" and fails the settling rows
+* reports that the core did not start and fails the settling rows
 let tsf = 0
 let tsa = 0
 let f_fin = 0

@@ -52,7 +52,12 @@ proc topb::spiral_models {dir runs} {
         if {"$t $ls" in $done} continue
         lappend done "$t $ls"
         set raw [file join $dir raw_T$t.spice]
-        if {![file exists $raw]} {
+        # written afresh once per run of the runner (a model left from an older spiral_model.tcl or
+        # geometry must never be reused: it was, once, and moved the band by 0.1 %)
+        variable fresh
+        if {![info exists fresh($raw)]} {
+            set fresh($raw) 1
+            file delete -force $raw
             if {[catch {exec tclsh [file join $root scripts spiral_model.tcl] [file join $root geometry spiral.tcl] \
                             --temp $t --subckt-ct $raw 2>@1} msg]} { error "spiral_model.tcl --subckt-ct at $t C: $msg" }
         }
