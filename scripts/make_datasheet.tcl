@@ -184,7 +184,7 @@ foreach id $spec::rows {
 
 # ---- the top level: what was run, failures with their messages, figures for information, plots
 lappend md "" "## ablo_top: corners, reasons and run time" ""
-lappend md "Corner names are MOS_CAP_RES_VDD_T_Lx (Lx: spiral inductance x, the +/-5 % model margin of docs/hand_analysis.md section 3), \`_cN\` the band code; \`mc_seedN\` is Monte Carlo seed N (kit mismatch libraries, tt 27 C 1.2 V). The full matrix is reduced, measured cost per run first (one ngspice thread: static bench ~20 s, start-up ~150 s, off 2 s; every code at every corner would be 97 CPU-hours):" ""
+lappend md "Corner names are MOS_CAP_RES_VDD_T_Lx (Lx: spiral inductance x, the +/-5 % model margin of docs/hand_analysis.md section 3), \`_cN\` the band code; \`mc_seedN\` is Monte Carlo seed N (kit mismatch libraries, tt 27 C 1.2 V). The full matrix is reduced, measured cost per run first (one ngspice thread: static bench ~20 s, start-up ~90 s, off 2 s; every code at every corner would be 97 CPU-hours):" ""
 lappend md "- **A** band edges at all 405 PVT corners (mos tt/ss/ff/sf/fs x cap x res typ/bcs/wcs x 1.08/1.2/1.32 V x -40/27/85 C): code 15 at L -5 % and code 0 at L +5 % (the worst direction of each edge); they also give swing, i_core, i_active and duty_corner at every corner."
 lappend md "- **B** all 16 codes at the corners that bound each row in A (highest f(15), lowest f(0), least Vpp, duty farthest from 50 %) and at typical: band_step and the swing at every code."
 lappend md "- **MC** 30 fixed seeds: static codes 0, 8, 15 and start-up code 15. **S** start-up (settling, i_avg) at typical and at every MOS corner x {wcs 1.08 V, bcs 1.32 V} x {-40, 85 C}. **O** off current at all 135 corners, 27 C (the row) and 85 C (information)."

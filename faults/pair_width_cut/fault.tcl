@@ -8,6 +8,6 @@
 # Run: tclsh faults/run_faults.tcl pair_width_cut
 set what  "cross-coupled pair width cut by 24 (M1/M2 w 240u -> 10u), whole chip, top start-up bench"
 set fb    build/faults/pair_width_cut
-set check [list sh -c "rm -rf $fb && mkdir -p $fb && cp -r blocks $fb/blocks && sed -i -e '/name=M\[12\] /s/w=240u/w=10u/' -e '/name=M\[12\] /s/ng=120/ng=5/' $fb/blocks/core/xschem/core.sch && test \$(grep -c 'w=10u' $fb/blocks/core/xschem/core.sch) -eq 2 && tclsh scripts/run_top_benches.tcl --short --sets startup_typ -j 1 --blocks $fb/blocks --out $fb/run"]
+set check [list sh -c "rm -rf $fb && mkdir -p $fb && cp -r blocks $fb/blocks && sed -i -e '/name=M\[12\] /s/w=240u/w=10u/' -e '/name=M\[12\] /s/ng=120/ng=5/' $fb/blocks/core/xschem/core.sch && test \$(grep -c 'name=M\[12\] l=0.13u w=10u ng=5' $fb/blocks/core/xschem/core.sch) -eq 2 && tclsh scripts/run_top_benches.tcl --short --sets startup_typ -j 1 --blocks $fb/blocks --out $fb/run"]
 set expect {core did not start after EN.*$}
 set by "run_top_benches.tcl startup_typ (top start-up bench)"

@@ -188,3 +188,15 @@ binary) + an unknown fault name refused. 22 checks, 59 s alone, 66 s in the layo
   nothing for Vmim/the MIM electrode); the substrate is Magic's 2-D sheet.
 - An extracted-bank transient run takes about 4 min (1049 s for 8 runs, 2 at once; 146 instances, 2124
   resistors), hence not in CI.
+
+## Issue 4: band centring (unit 11.29 → 11.84 µm, C_f 0.884 → 0.735 pF)
+Layout shifts the band down (this bank −180…−215 MHz at code 0, the core's layout another −181…−224 MHz;
+code 15 −32…−40 and −71…−93 MHz), and the post-layout view is the one signed off, so C_f could not go up and
+the range had to widen: unit cap 11.84 µm square (+10 % C), C_f halves 11.84 × 20.69 µm (0.735 pF), switches
+unchanged (W/Cb 487 µm/pF). Numbers, the decision and what it costs (band_step) are in
+blocks/ablo_top/README.md. `make layout BLOCK=bank` with the new sizes: 103.42 × 161.02 µm, both DRCs 0,
+KLayout + Netgen LVS match, PEX (58 s). `scripts/postlayout_bank.tcl -points
+"ss_wcs_wcs_1.08V_85C_L1.05:0 ff_bcs_bcs_1.32V_-40C_L0.95:15" -q_corners tt,typ,typ,27` (1311 s, one job):
+code 0 at ss/wcs/85 °C/L+5 % 2.9558 → 2.7458 GHz (−210 MHz), code 15 at ff/bcs/−40 °C/L−5 % 2.2863 →
+2.2476 GHz (−39 MHz); bank term in 1/Q_t at code 15 (tt) 0.0108 pre, 0.0143 post (≤ 0.016); bit weights
+post 1.049/1.042/1.028 (1 ± 0.10). The layout tables above are for the 11.29 µm unit.
