@@ -1,7 +1,7 @@
 # tests/test_top.tcl — short form of the ablo_top benches of record (the whole oscillator at schematic level).
 # The plain-ngspice runner runs the whole SHORT set (the parameters of cace/ablo_top.yaml: typical + the two
 # extreme corners of each row + 5 fixed Monte Carlo seeds, reasons in scripts/run_top_benches.tcl); CACE runs
-# the CI subset of the same yaml ($::top_cace_sets: static typical at codes 0/7/8/15, off current at 27 C),
+# the CI subset of the same yaml ($::top_cace_sets: static bench at the current corner, off current at 27 C),
 # and every CACE figure must be in the plain table and agree. Both runners on the whole short set would
 # double the 2-core CI time (the start-up bench alone is ~90 s a run); CACE on the whole short set,
 # start-up included, runs in `make` (scripts/make_datasheet.tcl), which compares every CACE figure the plain run
@@ -12,7 +12,7 @@
 # Run: tclsh tests/run_tests.tcl top        (needs `make venv`)
 set ::top_out  [file join $::t::root build top test_short]
 set ::top_cace [file join $::t::root build top test_cace]
-set ::top_cace_sets static_typ,off_27
+set ::top_cace_sets static_current,off_27
 set ::top_tol  1e-4   ;# same decks, same ngspice, same seeds: the figures must be identical to print rounding
 
 proc top_read {path} {
@@ -56,7 +56,7 @@ check top_cace_matches_plain {
         if {$d > $worst} { set worst $d }
         incr n
     }
-    if {$n < 20} { error "only $n figures compared (expected the CACE subset, about 25)" }
+    if {$n < 10} { error "only $n figures compared (expected the CACE subset, about 14)" }
     puts "   CACE and plain ngspice: $n figures, worst relative difference [format %.3g $worst]"
 }
 

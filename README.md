@@ -44,7 +44,8 @@ served under its own name at the pinned version; no substitute package was neede
 | clock buffer (`blocks/clkbuf`) | rev B schematic and benches (spec conditions: duty at 2.25–2.60 GHz, toggle check at 2.85–2.95 GHz): duty 44.85–52.01 % over 45 corners × 5 inputs (1 of 225 out: ff −40 °C 1.08 V 0.6 V 2.6 GHz), MC 47.9–51.0 % (30 seeds), ≤ 0.268 mA, tank ≤ 7.2 fF/side; CLK skips cycles at fs −40 °C 1.08 V 0.15 V 2.9–2.95 GHz. Laid out (90.5 × 99.3 µm, `make layout BLOCK=clkbuf` clean) but **fails post-layout** (stages tolerate ~1 fF per node, layout adds 8–15 fF; blocks/clkbuf/README.md). Known-open checks in `make test` |
 | layout flow + sequencer layout | `scripts/lib/layout.tcl`, `scripts/signoff_block.tcl` (`make layout BLOCK=seq`: GDS, KLayout + Magic DRC, KLayout + Netgen LVS, R/C extraction), `docs/layout_flow.md`; `blocks/seq` laid out and signed off, post-layout delay in its window (`blocks/seq/README.md`, Layout) |
 | cap bank layout | `blocks/bank/layout/bank_layout.tcl` (unit-cap rows, `make layout BLOCK=bank` signs off), `make postlayout-bank` (Q, per-bit R, tank bench pre vs post; `blocks/bank/README.md`, Layout) |
-| ablo_top, layout of bias, core, clkbuf | not yet (issues 4 and 5); rows without a bench of record show hand estimates, marked as such |
+| ablo_top (`blocks/ablo_top`, issue 4) | schematic + benches of record `cace/templates/tb_top_{static,startup,off}.sch`, plain-ngspice and CACE runners on the same templates, short set in `make test`, full matrix in `make` (not yet run: ~1 h on 8 free cores); bank re-sized for post-layout band centring. Short set: all rows pass but band_step (74.7 MHz at ss/wcs/85 °C/L+5 %) and swing (0.52 Vpp at code 15, 2.1 GHz, below the band), both known-open; `blocks/ablo_top/README.md` |
+| ablo_top layout | not yet (issue 5); rows without a bench of record (pn_1m, area) show hand estimates, marked as such |
 
 The spiral at the design point (n 3, w 12 µm, s 5 µm, d_out 196 µm, TopMetal2 over a TopMetal1
 underpass and leads, centre tap drawn): L 2.13 nH, Q 13.3 at 27 °C and 11.3 at 85 °C, SRF 28 GHz (Y11
