@@ -161,7 +161,7 @@ foreach id $spec::rows {
     set b [dict get $r bench]
     if {[info exists sum($id)]} {
         lassign $sum($id) - worst corner - - margin verdict n
-        set cells [list "$worst$ud" "$corner ($n values)" "$margin$ud" "**$verdict**" "\[[file tail $b]\](../$b)"]
+        set cells [list "$worst$ud" "$corner ($n values)" "$margin$ud" "**$verdict**" "\[$b\](../$b)"]
     } elseif {[info exists hand($id)]} {
         lassign $hand($id) hv hu note
         set cells [list "$hv $hu" - - "hand estimate, not measured" "none yet ($note)"]
@@ -184,7 +184,7 @@ foreach id $spec::rows {
 
 # ---- the top level: what was run, failures with their messages, figures for information, plots
 lappend md "" "## ablo_top: corners, reasons and run time" ""
-lappend md "Corner names are MOS_CAP_RES_VDD_T_Lx (Lx: spiral inductance x, the +/-5 % model margin of docs/hand_analysis.md section 3), \`_cN\` the band code; \`mc_seedN\` is Monte Carlo seed N (kit mismatch libraries, tt 27 C 1.2 V). The full matrix is reduced, measured cost per run first (one ngspice thread: static bench ~20 s, start-up ~90 s, off 2 s; every code at every corner would be 97 CPU-hours):" ""
+lappend md "Corner names are MOS_CAP_RES_VDD_T_Lx (Lx: spiral inductance x, the +/-5 % model margin of docs/hand_analysis.md section 3), \`_cN\` the band code; \`mc_seedN\` is Monte Carlo seed N (kit mismatch libraries, tt 27 C 1.2 V). The full matrix is reduced, measured cost per run first (one ngspice thread: static bench ~20 s, start-up ~120 s, off 2 s; every code at every corner would be 97 CPU-hours):" ""
 lappend md "- **A** band edges at all 405 PVT corners (mos tt/ss/ff/sf/fs x cap x res typ/bcs/wcs x 1.08/1.2/1.32 V x -40/27/85 C): code 15 at L -5 % and code 0 at L +5 % (the worst direction of each edge); they also give swing, i_core, i_active and duty_corner at every corner."
 lappend md "- **B** all 16 codes at the corners that bound each row in A (highest f(15), lowest f(0), least Vpp, duty farthest from 50 %) and at typical: band_step and the swing at every code."
 lappend md "- **MC** 30 fixed seeds: static codes 0, 8, 15 and start-up code 15. **S** start-up (settling, i_avg) at typical and at every MOS corner x {wcs 1.08 V, bcs 1.32 V} x {-40, 85 C}. **O** off current at all 135 corners, 27 C (the row) and 85 C (information)."
@@ -223,7 +223,7 @@ foreach l [tsv_lines build/top/$form/results.tsv] {
 }
 if {$sw ne ""} { lappend md "| least swing of a code whose frequency is inside 2.30-2.55 GHz | [lindex $sw 0] Vpp | [lindex $sw 1] ([lindex $sw 2] GHz) | | |" }
 lappend md "" "### Plots" ""
-lappend md "![frequency at every code](top_freq_vs_code.png)" "" "![duty over Monte Carlo](top_duty_mc.png)" "" "![start-up](top_startup.png)"
+lappend md "!\[frequency at every code\](top_freq_vs_code.png)" "" "!\[duty over Monte Carlo\](top_duty_mc.png)" "" "!\[start-up\](top_startup.png)"
 
 if {[file exists build/spiral/T27/model.txt]} {
     lappend md "" "## Spiral model at 27 C (geometry/spiral.tcl, scripts/spiral_model.tcl)" "" "\`\`\`"

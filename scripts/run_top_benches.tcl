@@ -18,7 +18,7 @@
 #             pre-charge, blocks/seq README); ff/bcs/bcs/1.32 V/85 C (most current, shortest pre-charge).
 #           off: tt/ss/ff x 1.08/1.2/1.32 V at 27 C (the row; leakage is worst at ff 1.32 V), ff 1.32 V 85 C.
 #   --full  the main job (make): MEASURED cost per run on this machine (one ngspice thread): static ~20 s,
-#           startup ~90 s (20 ps step), off 2 s. Every code at every one of the 405 PVT corners (x3 L margins) would be
+#           startup ~120 s (10 ps step), off 2 s. Every code at every one of the 405 PVT corners (x3 L margins) would be
 #           19 440 static runs = 97 CPU-hours, so the full set is reduced, for these reasons:
 #           A  band edges at all 405 corners (mos tt/ss/ff/sf/fs x cap x res typ/bcs/wcs x VDD 1.08/1.2/1.32 x
 #              -40/27/85 C): code 15 with spiral L -5 % (band_lo worst) and code 0 with L +5 % (band_hi worst),
@@ -31,7 +31,7 @@
 #           S  startup code 15 at typ and at each MOS corner x {wcs 1.08 V, bcs 1.32 V} x {-40, 85 C}
 #              (21 runs), plus typ code 0.
 #           O  off current at all 135 corners at 27 C (the row) and 85 C (information), 270 runs.
-#           About 1 250 runs, ~ 25 000 CPU-s: ~ 55 min on 8 free cores (not run in issue 4: see the README).
+#           About 1 250 runs, ~ 27 000 CPU-s: ~ 60 min on 8 free cores (not run in issue 4: see the README).
 #   --yaml FILE  take the short set from FILE instead of cace/ablo_top.yaml (design exploration only)
 #   --sets A,B  only these parameters of the short set (e.g. static_swing,static_current for a planted fault)
 #   -j N    parallel ngspice jobs (default: all cores, nproc); --out DIR (default build/top/short|full)
@@ -147,9 +147,9 @@ if {[catch {
 puts "netlists: DUT $dut (from [file join $blocks ablo_top xschem ablo_top.sch]), templates in [file join $out tmpl]"
 
 # ---- one stage: write run folders, run, read
-set records {}; set failed {}; set nrun 0; set nreused 0
+set records {}; set failed {}; set nrun 0; set nreused 0; set rundirs {}
 proc stage {label rl} {
-    global rdir dut tnet jobs reuse records failed nrun nreused
+    global rdir dut tnet jobs reuse records failed nrun nreused rundirs
     set todo {}; set items {}
     foreach r $rl {
         lassign $r set tmpl c
@@ -175,6 +175,7 @@ proc stage {label rl} {
             lappend todo [list $dir $tmpl.spice]
         }
         lappend items [list $dir $tmpl $c $datafile]
+        lappend rundirs $dir
     }
     # longest runs first (start-up benches), so the parallel slots stay full at the end
     set todo [concat [lsearch -all -inline -glob $todo {*tb_top_startup.spice}] [lsearch -all -inline -not -glob $todo {*tb_top_startup.spice}]]
@@ -237,9 +238,12 @@ foreach r $records {
     lappend rec [list $tmpl [topb::corner_name $c] [dict get $c code] {*}[dict values $v]]
 }
 topb::write_tsv [file join $out records.tsv] "# template corner code then the template's columns: static $topb::columns(tb_top_static); startup $topb::columns(tb_top_startup); off $topb::columns(tb_top_off)" $rec
+# envelopes of this run's start-up runs only (run folders of earlier runs may remain under OUT/runs)
+file delete -force [file join $out envelopes]
 file mkdir [file join $out envelopes]
-foreach f [glob -nocomplain [file join $rdir RUN_plain parameters * * envelope.txt]] {
-    file copy -force $f [file join $out envelopes [string range [file tail [file dirname $f]] 4 end].txt]
+foreach d $rundirs {
+    set f [file join $d envelope.txt]
+    if {[file exists $f]} { file copy -force $f [file join $out envelopes [string range [file tail $d] 4 end].txt] }
 }
 set f [open [file join $out notes.txt] w]; puts $f [join [concat $failed $notes] \n]; close $f
 foreach n $notes { puts "NOTE $n" }

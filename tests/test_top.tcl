@@ -3,12 +3,12 @@
 # extreme corners of each row + 5 fixed Monte Carlo seeds, reasons in scripts/run_top_benches.tcl); CACE runs
 # the CI subset of the same yaml ($::top_cace_sets: static bench at the current corner, off current at 27 C),
 # and every CACE figure must be in the plain table and agree. Both runners on the whole short set would
-# double the 2-core CI time (the start-up bench alone is ~90 s a run); CACE on the whole short set,
+# double the 2-core CI time (the start-up bench alone is ~2 min a run); CACE on the whole short set,
 # start-up included, runs in `make` (scripts/make_datasheet.tcl), which compares every CACE figure the plain run
 # also measured (all of them with --form short). Every row the plain runner measures is held against spec/ablo_spec.tcl by
 # scripts/check_spec.tcl (measured vs limit printed). Rows the design does not meet yet are known-open
 # (check_open: OPEN while they fail, FAIL the day they pass).
-# Cost (measured, one ngspice thread per job): static bench ~20 s, start-up ~90 s (20 ps step), off ~2 s per run.
+# Cost (measured, one ngspice thread per job): static bench ~20 s, start-up ~110-150 s (10 ps step), off ~2 s per run.
 # Run: tclsh tests/run_tests.tcl top        (needs `make venv`)
 set ::top_out  [file join $::t::root build top test_short]
 set ::top_cace [file join $::t::root build top test_cace]

@@ -3,11 +3,11 @@ v {xschem version=3.4.7 file_version=1.2
 * Run by scripts/run_top_benches.tcl (plain ngspice) and by CACE (cace/ablo_top.yaml); same conditions as
 * tb_top_static.sch. Start: the DC operating point with EN low (the true off state).
 * EN pulsed at 1 % duty: rises at 5 ns, high for the WINDOW of 400 ns, period 40 us. Transient to 430 ns
-* (25 ns after EN falls), max step 20 ps. Measured: 10 ps against 5 ps (tt code 15)
-* moved t_settle_f/t_settle_a by 0.03 ns and i_avg by 0.05 %; 20 ps against 10 ps (sf/wcs/1.08 V/-40 C, the
-* slowest start) by +0.14/+0.15 ns and -0.15 %, in 40 % of the run time (88 s). The final frequency reads 0.4 %
-* low at 20 ps, the same in every cycle, so settling against it is unaffected; f_fin is for information only
-* (the band rows come from tb_top_static.sch at 5 ps). Start-up seed: a 1 uA DC offset current across the tank (bench only;
+* (25 ns after EN falls), max step 10 ps. Measured: 10 ps against 5 ps (tt code 15)
+* moved t_settle_f/t_settle_a by 0.03 ns and i_avg by 0.05 % in half the run time. 20 ps was tried and refused:
+* the per-cycle frequency then scatters by about +/-0.09 % from cycle to cycle (zero-crossing interpolation),
+* too close to the 0.1 % settling band. f_fin reads 0.12 % low at 10 ps, the same in every cycle, so settling
+* against it is unaffected; f_fin is for information only (the band rows come from tb_top_static.sch at 5 ps). Start-up seed: a 1 uA DC offset current across the tank (bench only;
 * it stands for the pair and tank offsets). Deterministic: ngspice 45 trnoise ignores .option seed and setseed
 * (measured: three runs, three results). Against the tank's thermal noise (trnoise, 50 ps samples) the 20 mV
 * point came 5.0 ns later at tt (128.6 vs 123.6 ns): the offset seed is the conservative one.
@@ -80,7 +80,7 @@ let t_en = 5n
 let t_win = 400n
 let t_per = 40u
 let t_end = 430n
-tran 20p 430n 0 20p
+tran 10p 430n 0 10p
 let vd = v(tankp)-v(tankn)
 let ivdd = -i(vdd)
 let hv = CACE\{vdd\}/2

@@ -27,7 +27,7 @@ in LVS it resolves to `spiral_ct_lvs.spice`, whose third port is LC); the tempor
 | bench | rows | what |
 |---|---|---|
 | `tb_top_static.sch` | band_lo, band_hi, band_step, swing, i_core, i_active, duty_corner, duty_mc | EN held high from the DC point, 0.2 pC kick, 42 ns at ≤ 5 ps; f, Vpp, centre-tap (tail) current, VDD current, CLK duty (20 fF load) over 24 periods after 28 ns. Duty rows only where the tank is at 2.25–2.60 GHz (spec conditions); elsewhere CLK must toggle on every cycle (else the row fails) |
-| `tb_top_startup.sch` | t_settle_f, t_settle_a, i_avg | from the off state, EN 400 ns of a 40 µs period (1 %), ≤ 20 ps step; **final** = mean over the last 100 ns of the EN window (EN+300…EN+400 ns); per-cycle frequency from consecutive rising zero crossings of TANKP−TANKN, t_settle_f = end of the last cycle off final by > 0.1 %; per-cycle Vpp, t_settle_a = end of the last cycle off final by > 10 %; i_avg = charge over 0–430 ns + the current 20–25 ns after EN fell (still decaying: an upper bound, checked) for the rest of the 40 µs period. A core that does not start (< 50 cycles) fails both settling rows with "core did not start after EN" |
+| `tb_top_startup.sch` | t_settle_f, t_settle_a, i_avg | from the off state, EN 400 ns of a 40 µs period (1 %), ≤ 10 ps step; **final** = mean over the last 100 ns of the EN window (EN+300…EN+400 ns); per-cycle frequency from consecutive rising zero crossings of TANKP−TANKN, t_settle_f = end of the last cycle off final by > 0.1 %; per-cycle Vpp, t_settle_a = end of the last cycle off final by > 10 %; i_avg = charge over 0–430 ns + the current 20–25 ns after EN fell (still decaying: an upper bound, checked) for the rest of the 40 µs period. A core that does not start (< 50 cycles) fails both settling rows with "core did not start after EN" |
 | `tb_top_off.sch` | i_off | EN low, operating point, VDD current (27 °C row, 85 °C for information) |
 
 Runners (both read the same template files, substitute `CACE{...}` the same way and compute rows with the same
@@ -58,9 +58,58 @@ Full set (`make`, scripts/run_top_benches.tcl --full): all 405 PVT corners (MOS 
 typ/bcs/wcs × 1.08/1.2/1.32 V × −40/27/85 °C) at the band edges (code 15 at L −5 %, code 0 at L +5 %), all 16
 codes at the corners that bound each row plus typical, 30 fixed-seed MC (static codes 0/8/15, start-up
 code 15), start-up at every MOS corner × {wcs 1.08 V, bcs 1.32 V} × {−40, 85 °C}, off current at all 135
-corners × 27/85 °C: ~1 250 runs, ~25 000 CPU-s (static ~20 s, start-up ~90 s, off ~2 s a run) = about an
+corners × 27/85 °C: ~1 250 runs, ~27 000 CPU-s (static ~20 s, start-up ~120 s, off ~2 s a run) = about an
 hour on 8 free cores. Reduction reason: every code at every corner would be 19 440 static runs (~110
 CPU-hours); the band edges bound band_lo/band_hi at every corner and the steps grow monotonically toward
 the corner with most L and C, where all codes run.
 
-MEASURED_SECTION
+## Measured (issue 4, short set, schematic view; `tclsh tests/run_tests.tcl top` under `taskset -c 0,1`)
+Worst value per row over the short set (scripts/check_spec.tcl on build/top/test_short/results.tsv; CACE on its
+subset gave the same figures to the last digit; two re-runs gave identical tables):
+
+| row | worst | corner | limit | verdict |
+|---|---|---|---|---|
+| band_lo | 2.2890 GHz | ff/bcs/bcs/1.32 V/−40 °C/L −5 %, code 15 | ≤ 2.30 | PASS (11 MHz) |
+| band_hi | 2.9641 GHz | ss/wcs/wcs/1.08 V/85 °C/L +5 %, code 0 | ≥ 2.55 | PASS (schematic; post-layout estimate below) |
+| band_step | 74.6 MHz | ss/wcs/wcs/1.08 V/85 °C/L +5 %, codes 4→5 (2.581 → 2.507 GHz) | ≤ 70 | **FAIL** (known-open, see band centring); tt 63.0 MHz |
+| i_core | 2.330 mA | ff/bcs/bcs/1.32 V/85 °C code 0 (tt 1.70 mA) | ≤ 2.4 | PASS |
+| i_active | 2.792 mA | same (tt 2.07 mA) | ≤ 3.0 | PASS |
+| i_off | 0.206 µA | ff/1.32 V/27 °C (85 °C: 1.68 µA, information) | ≤ 1.0 | PASS |
+| i_avg | 27.18 µA | ff/bcs/bcs/1.32 V/85 °C code 15 | ≤ 32 | PASS |
+| t_settle_f | 178.1 ns | sf/wcs/wcs/1.08 V/−40 °C code 15 (sequencer pre-charge 139.5 ns) | ≤ 250 | PASS |
+| t_settle_a | 181.1 ns | same | ≤ 250 | PASS |
+| swing | 0.495 Vpp | ss/wcs/wcs/1.08 V/85 °C/L −5 % code 15 (2.095 GHz, below the band; tail 1.61 mA) | ≥ 0.6 | **FAIL** (known-open) |
+| duty_mc | 52.19 % | MC seed 1 of 5, code 8 (2.43 GHz) | 47–53 | PASS |
+| duty_corner | 52.63 % | ss/wcs/wcs/1.08 V/85 °C/L +5 % code 4 (2.58 GHz) | 47–53 | PASS (codes outside 2.25–2.60 GHz: toggle only, 48.5–55.8 %) |
+
+The full matrix (`make`) was not run in issue 4: ~25 000 CPU-s does not fit the shared machine (3 jobs) in
+the issue's time; `make` runs it on all cores. Faults: `pair_width_cut` caught by the start-up bench ("core
+did not start after EN (0 cycles in the window)", 136 s); `tail_mirror_oversized` caught by i_core (3.47 mA) and
+i_active (36 s).
+
+## Band centring (post-layout view signed off)
+Layout moves the band down; measured shifts (tank bench, scripts/postlayout_core.tcl by the core's owner and
+scripts/postlayout_bank.tcl re-run here with the new bank): code 0 at ss/wcs/85 °C/L+5 % core −181 MHz, bank
+−210 MHz; code 15 at ff/bcs/−40 °C/L−5 % core −93 MHz, bank −39 MHz. With main's bank (unit 11.29 µm, C_f
+0.884 pF) the schematic gave band_hi 2.803 GHz → post-layout estimate 2.803 − 0.181 − 0.180 = 2.442 GHz
+(−108 MHz under 2.55), with band_lo 2.291 GHz (9 MHz margin; read with a stale spiral model file, ~0.1 % off): C_f could not fix both (hand estimate from
+the measured points: lowering C_f by the 0.11 pF band_hi needs puts code 15 near 2.36 GHz). Range widened: unit 11.84 µm (+10 % C), C_f 0.735 pF (−0.149 pF); switches unchanged.
+| | schematic | post-layout estimate (schematic + measured shifts) |
+|---|---|---|
+| band_lo, ff/bcs/−40 °C/L−5 %, code 15 | 2.2890 GHz (≤ 2.30: +11 MHz) | 2.2890 − 0.093 − 0.039 = 2.157 GHz |
+| band_hi, ss/wcs/85 °C/L+5 %, code 0 | 2.9641 GHz | 2.9641 − 0.181 − 0.210 = 2.573 GHz (≥ 2.55: +23 MHz; 2.580 if the shifts add as capacitance) |
+
+Cost, measured: band_step 74.6 MHz at ss/wcs/85 °C/L+5 % (68.3 MHz with main's bank at the same corner, where
+the schematic band_hi had no post-layout margin). The step at the band top scales as f³·L·ΔC_unit, so at this
+corner a 4-bit binary bank cannot give both the post-layout range (estimate from the explored points: ΔC_unit
+≥ +5 %) and a 70 MHz step (≤ about +2 %); coverage was put first. Also: the bank's term in the tank 1/Q at ss/wcs/85 °C
+post-layout is 0.018 against its 0.016 hand budget (tests/test_layout_bank.tcl, known-open). Not included in
+the estimate: the clock buffer's and the top-level routing's layout C on the tank (issue 5: postlayout_top).
+Explored (all at the two band corners, all 16 codes at the ss corner): unit/C_f-half 11.76/21.90,
+11.80/21.60, 11.84/21.25, 11.51/23.41 (band_step 75.0 MHz, post band_hi ≈ 2.52 GHz), 11.84/20.69 (chosen).
+
+## Open
+- band_step (above) and swing below the band (code 15 at the slow corner; the ceiling at ff 85 °C leaves
+  no tail current to add); the bank Q term at ss/85 °C.
+- Full matrix not run; the datasheet of record needs `make` on a free 8-core machine (~1 h).
+- `make test` share: measured below.

@@ -139,11 +139,10 @@ stubs; the tank pins are 47.4 µm apart, not at the spiral's 28 µm lead pitch.
 
 ## Interface to the real bias (issue 4): the mirror stays 1:20
 The 107.5 µA above (and in scripts/run_core_benches.tcl, an ideal source) was the hand-analysis design
-point. The bias block (blocks/bias, addendum A) delivers ≈ 81 µA at tt/27 °C and was levelled against this
-very 1:20 mirror: its ceiling case is ff/bcs/1.32 V/85 °C. At the top level (blocks/ablo_top, real bias, real
-sequencer, clock-buffer load; bench cace/templates/tb_top_static.sch, short set) the tail current measured
-through the spiral centre tap is 1.70 mA at tt/27 °C/1.2 V, 1.61 mA at ss/wcs/wcs/1.08 V/85 °C and 2.33 mA at
-ff/bcs/bcs/1.32 V/85 °C (i_core ≤ 2.4 mA: 2.8 % margin; i_active there 2.99 mA against 3 mA). A larger ratio
-breaks i_core and i_active at the fast hot corner, a smaller one the swing, so the ratio is kept; the gap is
-closed by measuring with the real bias (full-matrix figures in blocks/ablo_top/README.md). The rows band_*,
-swing, i_core are now of record on the top bench; this block bench stays as the core's own short check.
+point. The bias block (blocks/bias) delivers ≈ 81 µA at tt/27 °C and was levelled against this very 1:20
+mirror: its ceiling case is ff/bcs/1.32 V/85 °C. At the top level (blocks/ablo_top: real bias, sequencer,
+rev B clock buffer, issue-4 bank; bench cace/templates/tb_top_static.sch, short set) the tail current through
+the spiral centre tap is 1.70 mA at tt/27 °C/1.2 V code 0, 1.61 mA at ss/wcs/wcs/1.08 V/85 °C code 15 and
+2.33 mA at ff/bcs/bcs/1.32 V/85 °C code 0 (i_core ≤ 2.4 mA: 0.07 mA margin; i_active there 2.79 mA). A larger
+ratio breaks i_core at the fast hot corner, a smaller one the swing, so the ratio is kept. The rows band_*,
+swing, i_core are of record on the top bench; this block bench stays as the core's own short check.
