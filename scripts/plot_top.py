@@ -100,28 +100,28 @@ def main():
     for fn in sorted(os.listdir(edir)) if os.path.isdir(edir) else []:
         if fn.startswith("mc_seed"):
             continue
-        t, vpp = [], []
+        t, vpp, per = [], [], []
         with open(os.path.join(edir, fn)) as f:
             for line in f:
                 if line.startswith("*") or not line.strip():
                     continue
-                a, b = line.split()
+                a, b, c = line.split()
                 t.append(float(a) * 1e9)
                 vpp.append(float(b))
+                per.append(float(c) * 1e9)
         if len(t) > 20:
-            envs[fn[:-4]] = (t, vpp)
+            envs[fn[:-4]] = (t, vpp, per)
     if not envs:
         die(f"no start-up envelopes in {edir}")
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.6, 4.6), dpi=100, sharex=True)
-    for name, (t, vpp) in sorted(envs.items()):
-        n = len(t)
+    for name, (t, vpp, per) in sorted(envs.items()):
         tail = [v for tt, v in zip(t, vpp) if tt >= t[-1] - 100]
         vfin = sum(tail) / len(tail)
         a1.plot(t, [v / vfin for v in vpp], lw=0.8, label=name)
-        per = [t[k + 1] - t[k] for k in range(n - 1)]
-        ftail = [1 / p for tt, p in zip(t[1:], per) if tt >= t[-1] - 100]
+        # per-cycle period from the file's own column (cycle end times keep only 6 digits)
+        ftail = [1 / p for tt, p in zip(t, per) if tt >= t[-1] - 100]
         ffin = sum(ftail) / len(ftail)
-        a2.plot(t[1:], [100 * ((1 / p) / ffin - 1) for p in per], lw=0.6)
+        a2.plot(t, [100 * ((1 / p) / ffin - 1) for p in per], lw=0.6)
     a1.axhspan(0.9, 1.1, color="0.85", zorder=0)
     a1.set_ylabel("Vpp / final")
     a1.set_ylim(0, 1.3)

@@ -4,10 +4,10 @@ v {xschem version=3.4.7 file_version=1.2
 * tb_top_static.sch. Start: the DC operating point with EN low (the true off state).
 * EN pulsed at 1 % duty: rises at 5 ns, high for the WINDOW of 400 ns, period 40 us. Transient to 430 ns
 * (25 ns after EN falls), max step 10 ps. Measured: 10 ps against 5 ps (tt code 15)
-* moved t_settle_f/t_settle_a by 0.03 ns and i_avg by 0.05 % in half the run time. 20 ps was tried and refused:
-* the per-cycle frequency then scatters by about +/-0.09 % from cycle to cycle (zero-crossing interpolation),
-* too close to the 0.1 % settling band. f_fin reads 0.12 % low at 10 ps, the same in every cycle, so settling
-* against it is unaffected; f_fin is for information only (the band rows come from tb_top_static.sch at 5 ps). Start-up seed: a 1 uA DC offset current across the tank (bench only;
+* moved t_settle_f/t_settle_a by 0.03 ns and i_avg by 0.05 % in half the run time (20 ps against 10 ps at the
+* slowest corner: +0.15 ns, not adopted without a per-cycle check). f_fin reads 0.12 % low at 10 ps, the same in
+* every cycle, so settling against it is unaffected; f_fin is for information only (the band rows come from
+* tb_top_static.sch at 5 ps). Start-up seed: a 1 uA DC offset current across the tank (bench only;
 * it stands for the pair and tank offsets). Deterministic: ngspice 45 trnoise ignores .option seed and setseed
 * (measured: three runs, three results). Against the tank's thermal noise (trnoise, 50 ps samples) the 20 mV
 * point came 5.0 ns later at tt (128.6 vs 123.6 ns): the offset seed is the conservative one.
@@ -120,7 +120,7 @@ let tsa = 0
 let f_fin = 0
 let v_fin = 0
 let tdl = tentail-ten
-echo * envelope: t_end_of_cycle-EN Vpp > CACE\{simpath\}/envelope.txt
+echo * envelope: t_end_of_cycle-EN Vpp period (period printed on its own: echo keeps 6 digits) > CACE\{simpath\}/envelope.txt
 if n >= 50
 let k = 0
 dowhile k < n-1
@@ -175,7 +175,8 @@ let k = 0
 dowhile k < n-1
   let et = tc[k+1]-ten
   let ev = vp[k]
-  echo $&et $&ev >> CACE\{simpath\}/envelope.txt
+  let ep = tc[k+1]-tc[k]
+  echo $&et $&ev $&ep >> CACE\{simpath\}/envelope.txt
   let k = k+1
 end
 end
