@@ -3,9 +3,11 @@ v {xschem version=3.4.7 file_version=1.2
 * Run by scripts/run_top_benches.tcl (plain ngspice) and by CACE (cace/ablo_top.yaml); same conditions as
 * tb_top_static.sch. Start: the DC operating point with EN low (the true off state).
 * EN pulsed at 1 % duty: rises at 5 ns, high for the WINDOW of 400 ns, period 40 us. Transient to 430 ns
-* (25 ns after EN falls), max step 10 ps (measured against 5 ps at tt
-* code 15: t_settle_f/t_settle_a within 0.03 ns, i_avg within 0.05 %, half the run time; f_fin reads 0.12 % low,
-* a figure for information only: the band rows come from tb_top_static.sch at 5 ps). Start-up seed: a 1 uA DC offset current across the tank (bench only;
+* (25 ns after EN falls), max step 10 ps. Measured: 10 ps against 5 ps (tt code 15)
+* moved t_settle_f/t_settle_a by 0.03 ns and i_avg by 0.05 % in half the run time (20 ps against 10 ps at the
+* slowest corner: +0.15 ns, not adopted without a per-cycle check). f_fin reads 0.12 % low at 10 ps, the same in
+* every cycle, so settling against it is unaffected; f_fin is for information only (the band rows come from
+* tb_top_static.sch at 5 ps). Start-up seed: a 1 uA DC offset current across the tank (bench only;
 * it stands for the pair and tank offsets). Deterministic: ngspice 45 trnoise ignores .option seed and setseed
 * (measured: three runs, three results). Against the tank's thermal noise (trnoise, 50 ps samples) the 20 mV
 * point came 5.0 ns later at tt (128.6 vs 123.6 ns): the offset seed is the conservative one.
@@ -112,13 +114,13 @@ dowhile tprev < twe
   let tprev = tnext+1p
 end
 * a core that does not start (fewer than 50 cycles) writes its cycle count with zero figures: the runner
-* reports "core did not start" and fails the settling rows
+* reports that the core did not start and fails the settling rows
 let tsf = 0
 let tsa = 0
 let f_fin = 0
 let v_fin = 0
 let tdl = tentail-ten
-echo * envelope: t_end_of_cycle-EN Vpp > CACE\{simpath\}/envelope.txt
+echo * envelope: t_end_of_cycle-EN Vpp period (period printed on its own: echo keeps 6 digits) > CACE\{simpath\}/envelope.txt
 if n >= 50
 let k = 0
 dowhile k < n-1
@@ -173,7 +175,8 @@ let k = 0
 dowhile k < n-1
   let et = tc[k+1]-ten
   let ev = vp[k]
-  echo $&et $&ev >> CACE\{simpath\}/envelope.txt
+  let ep = tc[k+1]-tc[k]
+  echo $&et $&ev $&ep >> CACE\{simpath\}/envelope.txt
   let k = k+1
 end
 end

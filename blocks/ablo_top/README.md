@@ -18,29 +18,101 @@ No ideal element: the blocks hold only sg13_lv_nmos/pmos, cap_cmim and rppd; the
 (`tclsh scripts/spiral_model.tcl geometry/spiral.tcl --subckt-ct OUT --temp T`, L halves scaled for the
 ±5 % margin corners by scripts/lib/top_bench.tcl).
 
-**Spiral symbol (temporary):** `blocks/spiral/xschem/spiral_ct.sym` is a minimal primitive symbol made here
-(format `@name @pinlist spiral_ct`, pins LA LB CT SUB), until the spiral engineer's own spiral_ct.sym with the
-drawn tap is merged; replace it then (same pins).
+**Spiral symbol:** `blocks/spiral/xschem/spiral_ct.sym` is the spiral block's own (primitive, pins LA LB CT SUB;
+in LVS it resolves to `spiral_ct_lvs.spice`, whose third port is LC); the temporary one of this branch is gone.
 
 `xschem/xschemrc` adds the block folders to xschem's path (CACE netlists the DUT in this folder with it).
 
 ## Benches of record (cace/templates/, headers define every measure)
 | bench | rows | what |
 |---|---|---|
-| `tb_top_static.sch` | band_lo, band_hi, band_step, swing, i_core, i_active, duty_corner, duty_mc | EN held high from the DC point, 0.2 pC kick, 40 ns at ≤ 5 ps; f, Vpp, centre-tap (tail) current, VDD current, CLK duty (20 fF load) over 24 periods after 28 ns |
-| `tb_top_startup.sch` | t_settle_f, t_settle_a, i_avg | from the off state, EN 400 ns of a 40 µs period (1 %); final = last 100 ns of the window; per-cycle frequency (rising zero crossings) within 0.1 %, per-cycle Vpp within 10 %; i_avg = charge over 0–430 ns + off current for the rest of the period |
+| `tb_top_static.sch` | band_lo, band_hi, band_step, swing, i_core, i_active, duty_corner, duty_mc | EN held high from the DC point, 0.2 pC kick, 42 ns at ≤ 5 ps; f, Vpp, centre-tap (tail) current, VDD current, CLK duty (20 fF load) over 24 periods after 28 ns. Duty rows only where the tank is at 2.25–2.60 GHz (spec conditions); elsewhere CLK must toggle on every cycle (else the row fails) |
+| `tb_top_startup.sch` | t_settle_f, t_settle_a, i_avg | from the off state, EN 400 ns of a 40 µs period (1 %), ≤ 10 ps step; **final** = mean over the last 100 ns of the EN window (EN+300…EN+400 ns); per-cycle frequency from consecutive rising zero crossings of TANKP−TANKN, t_settle_f = end of the last cycle off final by > 0.1 %; per-cycle Vpp, t_settle_a = end of the last cycle off final by > 10 %; i_avg = charge over 0–430 ns + the current 20–25 ns after EN fell (still decaying: an upper bound, checked) for the rest of the 40 µs period. A core that does not start (< 50 cycles) fails both settling rows with "core did not start after EN" |
 | `tb_top_off.sch` | i_off | EN low, operating point, VDD current (27 °C row, 85 °C for information) |
 
 Runners (both read the same template files, substitute `CACE{...}` the same way and compute rows with the same
-code, scripts/lib/top_bench.tcl):
+code, scripts/lib/top_bench.tcl; the blocks are taken as they are in the tree, clkbuf included):
 ```
 tclsh scripts/run_top_benches.tcl --short -j 2     # CI short set (= the parameters of cace/ablo_top.yaml)
-tclsh scripts/run_top_benches.tcl --full -j 8      # the full matrix (make), reasons for the reduction in its header
-tclsh scripts/run_top_cace.tcl -j 2                # CACE on cace/ablo_top.yaml (the short set)
+tclsh scripts/run_top_benches.tcl --full           # the full matrix (make), all cores, reasons for the reduction in its header
+tclsh scripts/run_top_cace.tcl -j 2 [--sets P,..]  # CACE on cace/ablo_top.yaml (the short set, or some of its parameters)
 tclsh scripts/check_spec.tcl build/top/short/results.tsv
-tclsh tests/run_tests.tcl top                      # both short sets, figure-by-figure comparison, spec check
-tclsh faults/run_faults.tcl tail_mirror_oversized  # planted fault: MT 1:20 -> 1:30, i_core/i_active must fail
+tclsh tests/run_tests.tcl top                      # plain short set + CACE subset, figure-by-figure comparison, spec check
+tclsh scripts/make_datasheet.tcl [--form short]    # make: spiral + top benches, docs/datasheet.md + plots
+tclsh faults/run_faults.tcl pair_width_cut tail_mirror_oversized
 ```
+
+## Short set (CI) and full set, with reasons
+Short set = the parameters of `cace/ablo_top.yaml` (30 runs), per row typical + the two extremes:
+| row(s) | typical | extremes and why |
+|---|---|---|
+| band_lo, band_step | tt codes 0 7 8 15 | ff/bcs/bcs/1.32 V/−40 °C/L −5 % codes 14 15 (least C: highest code-15 frequency) |
+| band_hi, band_step | (same) | ss/wcs/wcs/1.08 V/85 °C/L +5 % code 0 (most C) and codes 4 5 (step ∝ f³·L·ΔC: the largest in-band step is at the top band edge of this corner; measured at all 16 codes) |
+| swing | tt | ss/wcs/wcs/1.08 V/85 °C/L −5 % code 15 (least tail current, lowest Q and Rp) |
+| i_core, i_active | tt | ff/bcs/bcs/1.32 V/85 °C code 0 (highest bias current) |
+| duty_corner, duty_mc | tt codes 7 8 | sf/typ/typ/1.08 V/85 °C code 8 (the buffer's trip-point skew corner) + the in-band codes above; MC 5 fixed seeds (tt_mismatch, code 8, 2.43 GHz) |
+| t_settle_f/a, i_avg | tt code 15 | sf/wcs/wcs/1.08 V/−40 °C (longest sequencer pre-charge), ff/bcs/bcs/1.32 V/85 °C (most current) |
+| i_off | tt 1.2 V | tt/ss/ff × 1.08/1.2/1.32 V at 27 °C (leakage worst at ff 1.32 V); ff 1.32 V 85 °C for information |
+
+Full set (`make`, scripts/run_top_benches.tcl --full): all 405 PVT corners (MOS tt/ss/ff/sf/fs × CAP × RES
+typ/bcs/wcs × 1.08/1.2/1.32 V × −40/27/85 °C) at the band edges (code 15 at L −5 %, code 0 at L +5 %), all 16
+codes at the corners that bound each row plus typical, 30 fixed-seed MC (static codes 0/8/15, start-up
+code 15), start-up at every MOS corner × {wcs 1.08 V, bcs 1.32 V} × {−40, 85 °C}, off current at all 135
+corners × 27/85 °C: ~1 250 runs, ~27 000 CPU-s (static ~20 s, start-up ~120 s, off ~2 s a run) = about an
+hour on 8 free cores. Reduction reason: every code at every corner would be 19 440 static runs (~110
+CPU-hours); the band edges bound band_lo/band_hi at every corner and the steps grow monotonically toward
+the corner with most L and C, where all codes run.
+
+## Measured (issue 4, short set, schematic view; `tclsh tests/run_tests.tcl top` under `taskset -c 0,1`)
+Worst value per row over the short set (scripts/check_spec.tcl on build/top/test_short/results.tsv; CACE on its
+subset gave the same figures to the last digit; two re-runs gave identical tables):
+
+| row | worst | corner | limit | verdict |
+|---|---|---|---|---|
+| band_lo | 2.2890 GHz | ff/bcs/bcs/1.32 V/−40 °C/L −5 %, code 15 | ≤ 2.30 | PASS (11 MHz) |
+| band_hi | 2.9641 GHz | ss/wcs/wcs/1.08 V/85 °C/L +5 %, code 0 | ≥ 2.55 | PASS (schematic; post-layout estimate below) |
+| band_step | 74.6 MHz | ss/wcs/wcs/1.08 V/85 °C/L +5 %, codes 4→5 (2.581 → 2.507 GHz) | ≤ 70 | **FAIL** (known-open, see band centring); tt 63.0 MHz |
+| i_core | 2.330 mA | ff/bcs/bcs/1.32 V/85 °C code 0 (tt 1.70 mA) | ≤ 2.4 | PASS |
+| i_active | 2.792 mA | same (tt 2.07 mA) | ≤ 3.0 | PASS |
+| i_off | 0.206 µA | ff/1.32 V/27 °C (85 °C: 1.68 µA, information) | ≤ 1.0 | PASS |
+| i_avg | 27.18 µA | ff/bcs/bcs/1.32 V/85 °C code 15 | ≤ 32 | PASS |
+| t_settle_f | 178.1 ns | sf/wcs/wcs/1.08 V/−40 °C code 15 (sequencer pre-charge 139.5 ns) | ≤ 250 | PASS |
+| t_settle_a | 181.1 ns | same | ≤ 250 | PASS |
+| swing | 0.495 Vpp | ss/wcs/wcs/1.08 V/85 °C/L −5 % code 15 (2.095 GHz, below the band; tail 1.61 mA) | ≥ 0.6 | **FAIL** (known-open) |
+| duty_mc | 52.19 % | MC seed 1 of 5, code 8 (2.43 GHz) | 47–53 | PASS |
+| duty_corner | 52.63 % | ss/wcs/wcs/1.08 V/85 °C/L +5 % code 4 (2.58 GHz) | 47–53 | PASS (codes outside 2.25–2.60 GHz: toggle only, 48.5–55.8 %) |
+
+The full matrix (`make`) was not run in issue 4: ~25 000 CPU-s does not fit the shared machine (3 jobs) in
+the issue's time; `make` runs it on all cores. Faults: `pair_width_cut` caught by the start-up bench ("core
+did not start after EN (0 cycles in the window)", 136 s); `tail_mirror_oversized` caught by i_core (3.47 mA) and
+i_active (36 s).
+
+## Band centring (post-layout view signed off)
+Layout moves the band down; measured shifts (tank bench, scripts/postlayout_core.tcl by the core's owner and
+scripts/postlayout_bank.tcl re-run here with the new bank): code 0 at ss/wcs/85 °C/L+5 % core −181 MHz, bank
+−210 MHz; code 15 at ff/bcs/−40 °C/L−5 % core −93 MHz, bank −39 MHz. With main's bank (unit 11.29 µm, C_f
+0.884 pF) the schematic gave band_hi 2.803 GHz → post-layout estimate 2.803 − 0.181 − 0.180 = 2.442 GHz
+(−108 MHz under 2.55), with band_lo 2.291 GHz (9 MHz margin; read with a stale spiral model file, ~0.1 % off): C_f could not fix both (hand estimate from
+the measured points: lowering C_f by the 0.11 pF band_hi needs puts code 15 near 2.36 GHz). Range widened: unit 11.84 µm (+10 % C), C_f 0.735 pF (−0.149 pF); switches unchanged.
+| | schematic | post-layout estimate (schematic + measured shifts) |
+|---|---|---|
+| band_lo, ff/bcs/−40 °C/L−5 %, code 15 | 2.2890 GHz (≤ 2.30: +11 MHz) | 2.2890 − 0.093 − 0.039 = 2.157 GHz |
+| band_hi, ss/wcs/85 °C/L+5 %, code 0 | 2.9641 GHz | 2.9641 − 0.181 − 0.210 = 2.573 GHz (≥ 2.55: +23 MHz; 2.580 if the shifts add as capacitance) |
+
+Cost, measured: band_step 74.6 MHz at ss/wcs/85 °C/L+5 % (68.3 MHz with main's bank at the same corner, where
+the schematic band_hi had no post-layout margin). The step at the band top scales as f³·L·ΔC_unit, so at this
+corner a 4-bit binary bank cannot give both the post-layout range (estimate from the explored points: ΔC_unit
+≥ +5 %) and a 70 MHz step (≤ about +2 %); coverage was put first. Also: the bank's term in the tank 1/Q at ss/wcs/85 °C
+post-layout is 0.018 against its 0.016 hand budget (tests/test_layout_bank.tcl, known-open). Not included in
+the estimate: the clock buffer's and the top-level routing's layout C on the tank (issue 5: postlayout_top).
+Explored (all at the two band corners, all 16 codes at the ss corner): unit/C_f-half 11.76/21.90,
+11.80/21.60, 11.84/21.25, 11.51/23.41 (band_step 75.0 MHz, post band_hi ≈ 2.52 GHz), 11.84/20.69 (chosen).
+
+## Open
+- band_step (above) and swing below the band (code 15 at the slow corner; the ceiling at ff 85 °C leaves
+  no tail current to add); the bank Q term at ss/85 °C.
+- Full matrix not run; the datasheet of record needs `make` on a free 8-core machine (~1 h).
+- `make test` share: measured below.
 
 MEASURED_SECTION
 
