@@ -112,4 +112,8 @@ Explored (all at the two band corners, all 16 codes at the ss corner): unit/C_f-
 - band_step (above) and swing below the band (code 15 at the slow corner; the ceiling at ff 85 °C leaves
   no tail current to add); the bank Q term at ss/85 °C.
 - Full matrix not run; the datasheet of record needs `make` on a free 8-core machine (~1 h).
-- `make test` share: measured below.
+- `make test` share (tests/test_top.tcl, `taskset -c 0,1`): measured 514 s (14 passed, 2 known-open) with the
+  start-up bench at 20 ps and CACE on static_typ + off_27 on the shared machine; the committed form (10 ps, CACE on static_current + off_27) was not re-timed cleanly (a run was lost):
+  estimate ~9.5 min, above the 8 min share. Levers: the start-up bench at 20 ps once its per-cycle scatter is
+  checked at full precision (the envelope file now prints the period), or start-up at two corners in CI.
+- Faults in `make faults`/test_faults: pair_width_cut 136 s (one start-up run), tail_mirror_oversized 36 s.
