@@ -63,7 +63,7 @@ hour on 8 free cores. Reduction reason: every code at every corner would be 19 4
 CPU-hours); the band edges bound band_lo/band_hi at every corner and the steps grow monotonically toward
 the corner with most L and C, where all codes run.
 
-## Measured (issue 4, short set, schematic view; `tclsh tests/run_tests.tcl top` under `taskset -c 0,1`)
+## Measured (issue 4, short set, schematic view; `make_datasheet.tcl --form short`, same numbers as `tests/run_tests.tcl top`)
 Worst value per row over the short set (scripts/check_spec.tcl on build/top/test_short/results.tsv; CACE on its
 subset gave the same figures to the last digit; two re-runs gave identical tables):
 
@@ -75,9 +75,9 @@ subset gave the same figures to the last digit; two re-runs gave identical table
 | i_core | 2.330 mA | ff/bcs/bcs/1.32 V/85 °C code 0 (tt 1.70 mA) | ≤ 2.4 | PASS |
 | i_active | 2.792 mA | same (tt 2.07 mA) | ≤ 3.0 | PASS |
 | i_off | 0.206 µA | ff/1.32 V/27 °C (85 °C: 1.68 µA, information) | ≤ 1.0 | PASS |
-| i_avg | 27.18 µA | ff/bcs/bcs/1.32 V/85 °C code 15 | ≤ 32 | PASS |
-| t_settle_f | 178.1 ns | sf/wcs/wcs/1.08 V/−40 °C code 15 (sequencer pre-charge 139.5 ns) | ≤ 250 | PASS |
-| t_settle_a | 181.1 ns | same | ≤ 250 | PASS |
+| i_avg | 27.20 µA | ff/bcs/bcs/1.32 V/85 °C code 15 | ≤ 32 | PASS |
+| t_settle_f | 178.0 ns | sf/wcs/wcs/1.08 V/−40 °C code 15 (sequencer pre-charge 139.5 ns) | ≤ 250 | PASS |
+| t_settle_a | 180.9 ns | same | ≤ 250 | PASS |
 | swing | 0.495 Vpp | ss/wcs/wcs/1.08 V/85 °C/L −5 % code 15 (2.095 GHz, below the band; tail 1.61 mA) | ≥ 0.6 | **FAIL** (known-open) |
 | duty_mc | 52.19 % | MC seed 1 of 5, code 8 (2.43 GHz) | 47–53 | PASS |
 | duty_corner | 52.63 % | ss/wcs/wcs/1.08 V/85 °C/L +5 % code 4 (2.58 GHz) | 47–53 | PASS (codes outside 2.25–2.60 GHz: toggle only, 48.5–55.8 %) |
