@@ -63,7 +63,7 @@ hour on 8 free cores. Reduction reason: every code at every corner would be 19 4
 CPU-hours); the band edges bound band_lo/band_hi at every corner and the steps grow monotonically toward
 the corner with most L and C, where all codes run.
 
-## Measured (issue 4, short set, schematic view; `tclsh tests/run_tests.tcl top` under `taskset -c 0,1`)
+## Measured (issue 4, short set, schematic view; `make_datasheet.tcl --form short`, same numbers as `tests/run_tests.tcl top`)
 Worst value per row over the short set (scripts/check_spec.tcl on build/top/test_short/results.tsv; CACE on its
 subset gave the same figures to the last digit; two re-runs gave identical tables):
 
@@ -75,9 +75,9 @@ subset gave the same figures to the last digit; two re-runs gave identical table
 | i_core | 2.330 mA | ff/bcs/bcs/1.32 V/85 °C code 0 (tt 1.70 mA) | ≤ 2.4 | PASS |
 | i_active | 2.792 mA | same (tt 2.07 mA) | ≤ 3.0 | PASS |
 | i_off | 0.206 µA | ff/1.32 V/27 °C (85 °C: 1.68 µA, information) | ≤ 1.0 | PASS |
-| i_avg | 27.18 µA | ff/bcs/bcs/1.32 V/85 °C code 15 | ≤ 32 | PASS |
-| t_settle_f | 178.1 ns | sf/wcs/wcs/1.08 V/−40 °C code 15 (sequencer pre-charge 139.5 ns) | ≤ 250 | PASS |
-| t_settle_a | 181.1 ns | same | ≤ 250 | PASS |
+| i_avg | 27.20 µA | ff/bcs/bcs/1.32 V/85 °C code 15 | ≤ 32 | PASS |
+| t_settle_f | 178.0 ns | sf/wcs/wcs/1.08 V/−40 °C code 15 (sequencer pre-charge 139.5 ns) | ≤ 250 | PASS |
+| t_settle_a | 180.9 ns | same | ≤ 250 | PASS |
 | swing | 0.495 Vpp | ss/wcs/wcs/1.08 V/85 °C/L −5 % code 15 (2.095 GHz, below the band; tail 1.61 mA) | ≥ 0.6 | **FAIL** (known-open) |
 | duty_mc | 52.19 % | MC seed 1 of 5, code 8 (2.43 GHz) | 47–53 | PASS |
 | duty_corner | 52.63 % | ss/wcs/wcs/1.08 V/85 °C/L +5 % code 4 (2.58 GHz) | 47–53 | PASS (codes outside 2.25–2.60 GHz: toggle only, 48.5–55.8 %) |
@@ -112,9 +112,11 @@ Explored (all at the two band corners, all 16 codes at the ss corner): unit/C_f-
 - band_step (above) and swing below the band (code 15 at the slow corner; the ceiling at ff 85 °C leaves
   no tail current to add); the bank Q term at ss/85 °C.
 - Full matrix not run; the datasheet of record needs `make` on a free 8-core machine (~1 h).
-- `make test` share: measured below.
-
-MEASURED_SECTION
+- `make test` share (tests/test_top.tcl, `taskset -c 0,1`): measured 514 s (14 passed, 2 known-open) with the
+  start-up bench at 20 ps and CACE on static_typ + off_27 on the shared machine; the committed form (10 ps, CACE on static_current + off_27) was not re-timed cleanly (a run was lost):
+  estimate ~9.5 min, above the 8 min share. Levers: the start-up bench at 20 ps once its per-cycle scatter is
+  checked at full precision (the envelope file now prints the period), or start-up at two corners in CI.
+- Faults in `make faults`/test_faults: pair_width_cut 136 s (one start-up run), tail_mirror_oversized 36 s.
 
 ## Layout (`blocks/ablo_top/layout/ablo_top_layout.tcl`; `make layout-top`)
 
