@@ -34,7 +34,8 @@ foreach {k v} $argv {
 dict with opt {}
 if {${-form} ni {short ci}} { die "-form '${-form}': short or ci" }
 if {${-pre} ni {0 1}} { die "-pre '${-pre}': 0 or 1" }
-if {![string is integer -strict ${-j}] || ${-j} < 1 || ${-j} > 2} { die "-j '${-j}': 1 or 2 (at most two heavy jobs at once)" }
+set ncpu [exec nproc]
+if {![string is integer -strict ${-j}] || ${-j} < 1 || ${-j} > $ncpu} { die "-j '${-j}': 1 to $ncpu (this machine's cores)" }
 set pex [file normalize ${-pex}]
 if {![file readable $pex]} { die "cannot read the extracted netlist $pex (run scripts/signoff_top.tcl first)" }
 set f [open $pex]; set t [read $f]; close $f
