@@ -11,8 +11,16 @@ BUILD    := build
 REFS_SRC ?= ../shared/refs
 TOOLS    := ngspice xschem magic netgen klayout tclsh
 
-.DEFAULT_GOAL := datasheet
-.PHONY: help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq postlayout-bias mc-bias postlayout-bank layout-top postlayout-top layout-png top faults signoff clean
+.DEFAULT_GOAL := all
+.PHONY: all help datasheet test tools venv refs spiral spiral-model spiral-bench spiral-layout layout postlayout-seq postlayout-bias mc-bias postlayout-bank layout-top postlayout-top layout-png top faults signoff clean
+
+all: tools venv ## the main job: top layout sign-off, post-layout benches, full-matrix datasheet, sign-off report (~2 h on 8 cores)
+	@t0=$$(date +%s); rc=0; \
+	echo "== main job 1 of 4: layout sign-off of ablo_top (make layout-top)"; tclsh scripts/signoff_top.tcl || rc=1; \
+	echo "== main job 2 of 4: post-layout benches, short set (scripts/postlayout_top.tcl)"; tclsh scripts/postlayout_top.tcl -form short -pre 0 -j $$(nproc) || rc=1; \
+	echo "== main job 3 of 4: full-matrix datasheet (scripts/make_datasheet.tcl)"; tclsh scripts/make_datasheet.tcl || rc=1; \
+	echo "== main job 4 of 4: sign-off report (scripts/make_signoff.tcl)"; tclsh scripts/make_signoff.tcl -results "build/top/full/results.tsv build/noise_full/results.tsv" -post build/postlayout_top/results.tsv || rc=1; \
+	echo "main job: $$(( $$(date +%s) - t0 )) s; exit $$rc (non-zero: a step failed or a spec row fails, see docs/datasheet.md and docs/signoff.md)"; exit $$rc
 
 help: ## list the targets
 	@grep -E '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-15s %s\n", $$1, $$2}'

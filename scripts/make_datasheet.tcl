@@ -36,6 +36,7 @@ set benches [list \
     spiral_y11_plain [list {tclsh scripts/spiral_bench.tcl geometry/spiral.tcl} build/spiral/results.tsv {0}] \
     top_plain_$form   [list [list tclsh scripts/run_top_benches.tcl --$form --reuse -j $jobs] build/top/$form/results.tsv {0 2}] \
     top_cace_short   [list [list tclsh scripts/run_top_cace.tcl -j $jobs] build/top/cace/results.tsv {0 2}] \
+    noise_$form      [list [list tclsh scripts/run_noise_bench.tcl --$form -j [expr {min($jobs, 4)}] --out build/noise_$form] build/noise_$form/results.tsv {0}] \
 ]
 set agree_tol 0.005 ;# 0.5 %: both run the same deck on the same model; only print rounding differs
 set t0 [clock seconds]
@@ -91,7 +92,10 @@ lassign [compare [read_results build/cace/results.tsv] [read_results build/spira
 lassign [compare [read_results build/top/cace/results.tsv] [read_results build/top/$form/results.tsv] $agree_tol top [expr {$form eq "full"}]] n_top w_top n_short_only
 puts "CACE and plain ngspice agree: spiral $n_sp figures (worst [format %.2g [expr {$w_sp*100}]] %), top $n_top figures (worst [format %.2g [expr {$w_top*100}]] %; $n_short_only short-set-only figures are compared in tests/test_top.tcl)"
 if {$n_top < 20} { puts stderr "make_datasheet: only $n_top CACE top figures overlap the full run (expected the short set's corners in it)"; exit 1 }
-set results [list build/cace/results.tsv build/top/$form/results.tsv]
+# the area row is measured on the drawn layout by scripts/signoff_top.tcl (make layout-top, run before this by `make`)
+set area_tsv build/ablo_top/results.tsv
+if {![file exists $area_tsv]} { puts stderr "make_datasheet: no $area_tsv: run `make layout-top` first (the area row is measured on the drawn GDS)"; exit 1 }
+set results [list build/cace/results.tsv build/top/$form/results.tsv build/noise_$form/results.tsv $area_tsv]
 
 set measured {}
 foreach id $spec::rows { if {[dict get $spec::row($id) bench] ne ""} { lappend measured $id } }

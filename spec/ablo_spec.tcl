@@ -98,10 +98,10 @@ row duty_corner {
 row pn_1m {
     parameter "Leeson phase noise at 1 MHz offset" conditions "Leeson from tank Q, measured swing, noise factor from .noise"
     unit dBc/Hz brief "<= -100 dBc/Hz" min "" max -100 verdict confirmed reason ""
-    bench ""
+    bench cace/templates/tb_noise.sch
 }
 row area {
     parameter "area" conditions "bounding box of ablo_top incl. guard rings"
     unit mm2 brief "<= 0.12 mm2" min "" max 0.12 verdict confirmed reason ""
-    bench ""
+    bench blocks/ablo_top/layout/ablo_top_layout.tcl
 }
