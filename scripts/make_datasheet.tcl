@@ -36,7 +36,7 @@ set benches [list \
     spiral_y11_plain [list {tclsh scripts/spiral_bench.tcl geometry/spiral.tcl} build/spiral/results.tsv {0}] \
     top_plain_$form   [list [list tclsh scripts/run_top_benches.tcl --$form --reuse -j $jobs] build/top/$form/results.tsv {0 2}] \
     top_cace_short   [list [list tclsh scripts/run_top_cace.tcl -j $jobs] build/top/cace/results.tsv {0 2}] \
-    noise_$form      [list [list tclsh scripts/run_noise_bench.tcl --$form -j [expr {min($jobs, 4)}] --out build/noise_$form] build/noise_$form/results.tsv {0}] \
+    noise_$form      [list [list tclsh scripts/run_noise_bench.tcl --$form -j [expr {min($jobs, 4)}] --out [file normalize build/noise_$form]] build/noise_$form/results.tsv {0}] \
 ]
 set agree_tol 0.005 ;# 0.5 %: both run the same deck on the same model; only print rounding differs
 set t0 [clock seconds]
@@ -156,6 +156,7 @@ if {[file exists $pl_file]} {
     set pl_note "from $pl_file ([clock format [file mtime $pl_file] -format {%Y-%m-%d} -gmt 1])"
 }
 lappend md "Post-layout column: $pl_note." ""
+set readme_rows {}
 lappend md "| row | parameter | conditions | limit | brief | worst | worst corner | margin | status | post-layout worst | bench |"
 lappend md "|---|---|---|---|---|---|---|---|---|---|---|"
 foreach id $spec::rows {
@@ -178,9 +179,19 @@ foreach id $spec::rows {
         if {$pv ne "FAIL (no measurement)"} { set plc "$pw$ud at $pc ($pv)" }
     }
     set cells [linsert $cells end-1 $plc]
+    # the README's short table (between its datasheet markers): row, limit, brief, schematic worst, status, post-layout
+    lappend readme_rows "| $id | $lim | [dict get $r brief] | [lindex $cells 0] ([lindex $cells 1]) | [lindex $cells 3] | $plc |"
     lappend md "| $id | [dict get $r parameter] | [dict get $r conditions] | $lim | [dict get $r brief] | [join $cells { | }] |"
 }
 lappend md "" "Reasons for rows the milestone added or revised:" ""
+# README.md: replace the table between <!-- datasheet:begin --> and <!-- datasheet:end --> (nothing else)
+set f [open README.md]; set rd [read $f]; close $f
+set b [string first "<!-- datasheet:begin -->" $rd]; set e [string first "<!-- datasheet:end -->" $rd]
+if {$b < 0 || $e < $b} { puts stderr "make_datasheet: README.md has no datasheet markers"; exit 1 }
+set tab [join [concat [list "<!-- datasheet:begin -->" "" \
+    "| row | limit | brief | worst, schematic ($form set) | status | worst, post-layout (short set) |" "|---|---|---|---|---|---|"] $readme_rows [list ""]] \n]
+set rd "[string range $rd 0 [expr {$b-1}]]$tab[string range $rd $e end]"
+set f [open README.md w]; puts -nonewline $f $rd; close $f
 foreach id $spec::rows {
     set r $spec::row($id)
     if {[dict get $r verdict] ne "confirmed"} { lappend md "- **$id** ([dict get $r verdict]): [dict get $r reason]" }
