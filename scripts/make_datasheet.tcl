@@ -10,6 +10,9 @@
 # full matrix with plain ngspice (scripts/run_top_benches.tcl --full --reuse, ~1 h on 8 cores from a clean
 # build; --reuse keeps a run whose deck, DUT netlist and spiral model are unchanged) and the short set
 # with CACE (scripts/run_top_cace.tcl), which must agree with the full run on every figure both measured.
+# Phase noise (pn_1m): the noise bench's short set (typical + the two corners that bound the row, docs/phase_noise.md);
+# its --full form (every code at those corners, ~64 runs) is left to a by-hand run: the short set's margin is
+# over 20 dB (docs/phase_noise.md), and the CPU goes to the chip matrix.
 # Rows that no bench measures yet show the hand-analysis estimate from docs/hand_estimates.tsv,
 # marked "hand estimate, not measured"; they are never counted as passing.
 # Exit 1 if a bench crashes, the two runners disagree, or a measured row fails its limit (the
@@ -36,7 +39,7 @@ set benches [list \
     spiral_y11_plain [list {tclsh scripts/spiral_bench.tcl geometry/spiral.tcl} build/spiral/results.tsv {0}] \
     top_plain_$form   [list [list tclsh scripts/run_top_benches.tcl --$form --reuse -j $jobs] build/top/$form/results.tsv {0 2}] \
     top_cace_short   [list [list tclsh scripts/run_top_cace.tcl -j $jobs] build/top/cace/results.tsv {0 2}] \
-    noise_$form      [list [list tclsh scripts/run_noise_bench.tcl --$form -j [expr {min($jobs, 4)}] --out [file normalize build/noise_$form]] build/noise_$form/results.tsv {0}] \
+    noise_short      [list [list tclsh scripts/run_noise_bench.tcl --short -j [expr {min($jobs, 4)}] --out [file normalize build/noise_short]] build/noise_short/results.tsv {0}] \
 ]
 set agree_tol 0.005 ;# 0.5 %: both run the same deck on the same model; only print rounding differs
 set t0 [clock seconds]
@@ -95,7 +98,7 @@ if {$n_top < 20} { puts stderr "make_datasheet: only $n_top CACE top figures ove
 # the area row is measured on the drawn layout by scripts/signoff_top.tcl (make layout-top, run before this by `make`)
 set area_tsv build/ablo_top/results.tsv
 if {![file exists $area_tsv]} { puts stderr "make_datasheet: no $area_tsv: run `make layout-top` first (the area row is measured on the drawn GDS)"; exit 1 }
-set results [list build/cace/results.tsv build/top/$form/results.tsv build/noise_$form/results.tsv $area_tsv]
+set results [list build/cace/results.tsv build/top/$form/results.tsv build/noise_short/results.tsv $area_tsv]
 
 set measured {}
 foreach id $spec::rows { if {[dict get $spec::row($id) bench] ne ""} { lappend measured $id } }

@@ -11,48 +11,66 @@ and how little it draws when `EN` is low. The specification is `spec/ablo_spec.t
 
 ## Set-up on a fresh machine (two commands)
 ```
-make          # the main job: runs the benches of record and writes docs/datasheet.md
-make test     # the CI short form: every test, ends with "N passed, N failed"
+make          # the main job: top layout sign-off, post-layout benches, full-matrix datasheet, sign-off report
+make test     # the CI short form (.ci/run): every test, prints each stage's time, ends "N passed, N failed"
 ```
-`make test` from a clean clone took 5 min 37 s on 8 cores (86 passed, 0 failed, 1 skipped: the
-clock buffer's duty, a known-open requirement printed as OPEN). The longest stages: spiral layout
-sign-off 104 s, core benches 80 s, clock buffer 70 s, planted faults 53 s. A full 2-core
-(`taskset -c 0,1`) run after the one-thread-per-ngspice fix is still to be timed end to end.
+Both check the tools first (`make tools` says which one is missing) and make the project venv (`.venv`,
+CACE 2.13.0 and its dependencies pinned in `requirements.txt`). `make help` lists every target.
 
-Both make the project venv (`.venv`, CACE 2.13.0 and its dependencies pinned in
-`requirements.txt`) and check the tools first (`make tools` says which one is missing). CACE is
-served under its own name at the pinned version; no substitute package was needed.
-`make help` lists every target. `.ci/run` runs `make test`.
+- `make` writes `docs/datasheet.md` (every spec row: worst value, corner, limit, the brief's figure, margin,
+  post-layout worst, and the bench of record as a link), the plots `docs/top_*.png`, `docs/signoff.md`
+  (DRC per tool and rule, LVS by both tools, extraction, spec rows schematic vs post-layout, Monte Carlo
+  statistics, planted faults) and the table below. It prints which run of how many it is at and the time
+  taken. It exits non-zero when a step fails **or a spec row fails**: see "Open" below. MAIN_JOB_TIME
+- `make test` on 2 cores (`taskset -c 0,1 bash .ci/run` from a clean clone): CI_TIME
 
-## Pinout
-| pin | dir | what |
-|---|---|---|
-| `EN` | in | duty-cycle gate: high = oscillate, low = everything off (off-current row) |
-| `BAND[3:0]` | in | 4-bit band select, binary-weighted cap bank, code 0 = highest frequency |
-| `VDD`, `VSS` | supply | 1.2 V ± 10 %, −40 to 85 °C |
-| `TANKP`, `TANKN` | out | the differential tank |
-| `CLK` | out | CMOS clock from the tank, rail to rail |
+## Layout
 
-## Status
-| part | state |
+![ablo_top layout: the spiral on top, core and bank under its ports, clock buffer, bias and sequencer to the right](docs/ablo_top_layout.png)
+
+ablo_top, 256.06 × 468.35 µm = 0.11993 mm² (bounding box of the GDS with guard rings; limit 0.12 mm²),
+rendered from the GDS by KLayout in batch (`make layout-png`). Floorplan, symmetry and sign-off:
+`blocks/ablo_top/README.md`; every block's own layout section in `blocks/<block>/README.md`.
+
+## Pinout (`blocks/ablo_top/xschem/ablo_top.sym`)
+| pin | dir | layout | what |
+|---|---|---|---|
+| `EN` | in | Metal3, right edge | duty-cycle gate: high = oscillate; low = everything off (row i_off) |
+| `BAND[3:0]` | in | Metal3, left edge | 4-bit band select, binary-weighted MIM bank, code 0 = highest frequency |
+| `VDD` | supply | TopMetal2 strap, right edge (and the spiral centre tap) | 1.2 V ± 10 %, −40 to 85 °C |
+| `VSS` | supply | Metal4 spine, left edge | ground, guard rings |
+| `TANKP`, `TANKN` | inout | TopMetal1 at the tank plates | the differential tank (DC level VDD through the centre tap) |
+| `CLK` | out | Metal3, right edge | CMOS clock from the tank, rail to rail, stated load 20 fF (blocks/clkbuf/README.md) |
+
+## Datasheet (summary; written by `make`, full table and plots in [docs/datasheet.md](docs/datasheet.md))
+<!-- datasheet:begin -->
+<!-- datasheet:end -->
+
+## Open (measured, not hidden)
+OPEN_ITEMS
+
+## Status of the parts
+| part | where |
 |---|---|
 | specification table, hand analysis (milestone 1) | `spec/ablo_spec.tcl`, `docs/hand_analysis.md` |
-| spec checker | `scripts/check_spec.tcl` (results format in its header) |
-| spiral: model, π-model (+ centre-tapped), Y11 bench (CACE + plain ngspice), layout, DRC (KLayout + Magic), layout with the centre tap drawn (cell `spiral_ct`), layout check, LVS (the kit's 3-terminal `inductor3` device), 3-terminal RC extraction, top-level symbol `spiral_ct.sym`, 3 planted faults | `scripts/spiral_model.tcl`, `blocks/spiral/` (its README says how each step runs) |
-| core + bank (`blocks/core`, `blocks/bank`) | schematics and a short-form tank bench (`scripts/run_core_benches.tcl`): band, step, core current and swing pass at typical + extremes with the centre-tapped spiral model; not yet on the datasheet |
-| bias + sequencer (`blocks/bias`, `blocks/seq`) | schematics, PVT bench (135 points) and XSPICE-vs-transistor equivalence (`scripts/run_bias_benches.tcl`) |
-| clock buffer (`blocks/clkbuf`) | rev B schematic and benches (spec conditions: duty at 2.25–2.60 GHz, toggle check at 2.85–2.95 GHz): duty 44.85–52.01 % over 45 corners × 5 inputs (1 of 225 out: ff −40 °C 1.08 V 0.6 V 2.6 GHz), MC 47.9–51.0 % (30 seeds), ≤ 0.268 mA, tank ≤ 7.2 fF/side; CLK toggles every cycle at 2.95 GHz with a code-0 swing of 0.35 V (10 corners at 1.08 V). Rev C (post-layout fix) not reached: sizing study in blocks/clkbuf/README.md (part 2: a CML front end with a class-A converter does not fit 0.45 mA at 10 fF per node). Laid out (90.5 × 99.3 µm, `make layout BLOCK=clkbuf` clean) but **fails post-layout** (stages tolerate ~1 fF per node, layout adds 8–15 fF; blocks/clkbuf/README.md). Known-open checks in `make test` |
-| layout flow + sequencer layout | `scripts/lib/layout.tcl`, `scripts/signoff_block.tcl` (`make layout BLOCK=seq`: GDS, KLayout + Magic DRC, KLayout + Netgen LVS, R/C extraction), `docs/layout_flow.md`; `blocks/seq` laid out and signed off, post-layout delay in its window (`blocks/seq/README.md`, Layout) |
-| cap bank layout | `blocks/bank/layout/bank_layout.tcl` (unit-cap rows, `make layout BLOCK=bank` signs off), `make postlayout-bank` (Q, per-bit R, tank bench pre vs post; `blocks/bank/README.md`, Layout) |
-| ablo_top (`blocks/ablo_top`, issue 4) | schematic + benches of record `cace/templates/tb_top_{static,startup,off}.sch`, plain-ngspice and CACE runners on the same templates, short set in `make test`, full matrix in `make` (not yet run: ~1 h on 8 free cores); bank re-sized for post-layout band centring. Short set: all rows pass but band_step (74.7 MHz at ss/wcs/85 °C/L+5 %) and swing (0.52 Vpp at code 15, 2.1 GHz, below the band), both known-open; `blocks/ablo_top/README.md` |
-| ablo_top layout | not yet (issue 5); rows without a bench of record (pn_1m, area) show hand estimates, marked as such |
-
-The spiral at the design point (n 3, w 12 µm, s 5 µm, d_out 196 µm, TopMetal2 over a TopMetal1
-underpass and leads, centre tap drawn): L 2.13 nH, Q 13.3 at 27 °C and 11.3 at 85 °C, SRF 28 GHz (Y11
-bench), 256 × 268 µm with its guard frame. `docs/datasheet.md` has the measured rows (regenerate it with
-`make datasheet` after a spiral change).
+| spec checker (every figure, measured vs limit) | `scripts/check_spec.tcl` |
+| spiral: model, π-model, Y11 bench, layout with centre tap, DRC, LVS as the kit's `inductor3` | `blocks/spiral/README.md`, `scripts/spiral_model.tcl` |
+| blocks: core, bank, bias, seq (XSPICE reference + transistor level), clkbuf | `blocks/<block>/README.md`: schematic, benches, layout, pre vs post layout |
+| ablo_top: schematic, benches of record (static, start-up, off), plain-ngspice and CACE runners | `blocks/ablo_top/README.md`, `cace/ablo_top.yaml`, `cace/templates/tb_top_*.sch` |
+| phase noise (`.noise`, trnoise check, Leeson) | `docs/phase_noise.md`, `cace/templates/tb_noise.sch` |
+| layout flow, extraction | `docs/layout_flow.md`, `docs/pex.md`, `scripts/signoff_block.tcl`, `scripts/signoff_top.tcl` |
+| planted faults (`make faults`) | `faults/<name>/fault.tcl`: what is planted, the check that must fail, its message |
 
 ## Re-running one piece by hand
+Every run of a bench of record keeps its deck in its own folder, with the kit's `.spiceinit` beside it, so one
+bench at one corner re-runs by hand with plain ngspice (the corner is in the folder name and in the deck's
+`.lib`/`.temp`/`.param` lines; edit them to move the corner):
+```
+cd build/top/full/runs/RUN_plain/parameters/A_edges/run_ss_wcs_wcs_1.08V_85C_L1.05_c0
+PDK=ihp-sg13g2 ngspice -b tb_top_static.spice                      # band_hi corner, code 0: f, Vpp, currents, duty
+tclsh scripts/run_top_benches.tcl --short --sets static_typ        # one parameter of the short set, from the template
+```
+Other pieces:
 ```
 tclsh scripts/spiral_model.tcl geometry/spiral.tcl --segments     # model figures, one per line
 tclsh scripts/spiral_bench.tcl                                     # Y11 bench at -40/27/85 C
