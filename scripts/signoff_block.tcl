@@ -19,6 +19,7 @@
 # KLayout DRC (the longest step) runs in the background while the Magic/Netgen steps run: at most two
 # tools at once. Exits 1 if any step fails (any DRC error, any LVS difference, a tool crash).
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts lib signoff.tcl]
 proc fail {msg} { puts stderr "signoff_block: ERROR: $msg"; exit 1 }
 set usage "usage: signoff_block.tcl -block NAME \[-fault NAME\] \[-out DIR\] \[-steps gen,drc,lvs,pex\]"
 set opt [dict create -block "" -fault "" -out "" -steps "gen,drc,lvs,pex"]
@@ -66,47 +67,9 @@ if {"gen" in $steps} {
 if {![file exists $gds]} { fail "no GDS $gds (run the gen step)" }
 
 # ---- netlists of the schematic
-proc xschem_netlist {sch dir name tcl} {
-    set rcf [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
-    file mkdir $dir
-    set net [file join $dir $name]
-    file delete -force $net
-    if {[catch {exec xschem -n -s -q -x --rcfile $rcf --tcl "$tcl; append XSCHEM_LIBRARY_PATH :[file dirname $sch]" -o $dir --netlist_filename $name $sch 2>@1} msg]} {
-        fail "xschem netlisting of $sch failed: $msg"
-    }
-    if {![file exists $net]} { fail "xschem wrote no $net" }
-    set f [open $net]; set t [read $f]; close $f
-    if {[regexp {IS MISSING} $t]} { fail "xschem: a symbol is missing in $net" }
-    regsub -all {\n\+} $t { } t   ;# join continuation lines
-    return $t
-}
-proc subckt_pins {txt block what} {
-    if {![regexp -line -nocase "^\\.subckt\\s+[list $block]\\s+(.*)$" $txt -> pl]} { fail "$what netlist has no '.subckt $block'" }
-    return [regexp -all -inline {\S+} $pl]
-}
 set t0 [clock milliseconds]
-set ndir [file join $out netlist]
-set lvs_txt [xschem_netlist $sch $ndir ${block}_lvs_raw.spice "set lvs_netlist 1"]
-# expr_eng(EXPR) (the kit rppd symbol's resistance): evaluate EXPR to a number
-while {[set i [string first "expr_eng(" $lvs_txt]] >= 0} {
-    set j [expr {$i + 9}]; set depth 1
-    while {$depth > 0} {
-        if {$j >= [string length $lvs_txt]} { fail "unbalanced expr_eng( in the LVS netlist" }
-        set c [string index $lvs_txt $j]
-        if {$c eq "("} { incr depth } elseif {$c eq ")"} { incr depth -1 }
-        incr j
-    }
-    set e [string range $lvs_txt [expr {$i + 9}] [expr {$j - 2}]]
-    if {[catch {expr $e} v]} { fail "cannot evaluate expr_eng($e) in the LVS netlist: $v" }
-    set lvs_txt [string replace $lvs_txt $i [expr {$j - 1}] [format %.6g $v]]
-}
-set lvs_net [file join $ndir ${block}_lvs.spice]
-set f [open $lvs_net w]; puts -nonewline $f $lvs_txt; close $f
-set sub_txt [xschem_netlist $sch $ndir ${block}_subckt.spice "set top_is_subckt 1"]
-set sub_net [file join $ndir ${block}_subckt.spice]
-set pins [subckt_pins $lvs_txt $block LVS]
-set pins2 [subckt_pins $sub_txt $block subckt]
-if {$pins ne $pins2} { fail "the two xschem netlists disagree on the pin order: {$pins} vs {$pins2}" }
+if {[catch {signoff::schematic_netlists $sch $block [file join $out netlist] [list [file dirname $sch]]} nl]} { fail $nl }
+dict with nl {}
 record netlist 1 [expr {([clock milliseconds]-$t0)/1000.0}]
 puts "== netlist: $lvs_net (KLayout), $sub_net (Netgen); pins: $pins"
 

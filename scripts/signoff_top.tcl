@@ -131,47 +131,11 @@ if {"gen" in $steps} {
 if {![file exists $gds]} { fail "no GDS $gds (run the gen step)" }
 
 # ---- netlists of the schematic (hierarchical: one .subckt per block)
-proc xschem_netlist {sch dir name tcl} {
-    set rcf [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
-    file mkdir $dir
-    set net [file join $dir $name]
-    file delete -force $net
-    set lib ""
-    foreach b {seq bias core bank clkbuf spiral ablo_top} { append lib ":[file join $::root blocks $b xschem]" }
-    if {[catch {exec xschem -n -s -q -x --rcfile $rcf --tcl "$tcl; append XSCHEM_LIBRARY_PATH $lib" -o $dir --netlist_filename $name $sch 2>@1} msg]} {
-        fail "xschem netlisting of $sch failed: $msg"
-    }
-    if {![file exists $net]} { fail "xschem wrote no $net" }
-    set f [open $net]; set t [read $f]; close $f
-    if {[regexp {IS MISSING} $t]} { fail "xschem: a symbol is missing in $net" }
-    regsub -all {\n\+} $t { } t
-    return $t
-}
-proc subckt_pins {txt cell what} {
-    if {![regexp -line -nocase "^\\.subckt\\s+[list $cell]\\s+(.*)$" $txt -> pl]} { fail "$what netlist has no '.subckt $cell'" }
-    return [regexp -all -inline {\S+} $pl]
-}
 set t0 [clock milliseconds]
-set ndir [file join $out netlist]
-set lvs_txt [xschem_netlist $sch $ndir ${top}_lvs_raw.spice "set lvs_netlist 1"]
-while {[set i [string first "expr_eng(" $lvs_txt]] >= 0} {
-    set j [expr {$i + 9}]; set depth 1
-    while {$depth > 0} {
-        if {$j >= [string length $lvs_txt]} { fail "unbalanced expr_eng( in the LVS netlist" }
-        set c [string index $lvs_txt $j]
-        if {$c eq "("} { incr depth } elseif {$c eq ")"} { incr depth -1 }
-        incr j
-    }
-    set e [string range $lvs_txt [expr {$i + 9}] [expr {$j - 2}]]
-    if {[catch {expr $e} v]} { fail "cannot evaluate expr_eng($e) in the LVS netlist: $v" }
-    set lvs_txt [string replace $lvs_txt $i [expr {$j - 1}] [format %.6g $v]]
-}
-set lvs_net [file join $ndir ${top}_lvs.spice]
-set f [open $lvs_net w]; puts -nonewline $f $lvs_txt; close $f
-set sub_txt [xschem_netlist $sch $ndir ${top}_subckt.spice "set top_is_subckt 1"]
-set sub_net [file join $ndir ${top}_subckt.spice]
-set pins [subckt_pins $lvs_txt $top LVS]
-if {$pins ne [subckt_pins $sub_txt $top subckt]} { fail "the two xschem netlists disagree on the pin order" }
+set libdirs {}
+foreach lib_b {seq bias core bank clkbuf spiral ablo_top} { lappend libdirs [file join $::root blocks $lib_b xschem] }
+if {[catch {signoff::schematic_netlists $sch $top [file join $out netlist] $libdirs} nl]} { fail $nl }
+dict with nl {}
 if {![regexp -line {^XL1 TANKP TANKN VDD VSS spiral_ct$} $lvs_txt]} { fail "the LVS netlist has no 'XL1 TANKP TANKN VDD VSS spiral_ct'" }
 record netlist 1 [expr {([clock milliseconds]-$t0)/1000.0}]
 puts "== netlist: $lvs_net (KLayout), $sub_net (Netgen); pins: $pins"

@@ -39,3 +39,51 @@ proc signoff::run_magic {run_dir script rc done_tag fail_tag} {
     if {[regexp -line "^$fail_tag (.*)\$" $out -> m]} { fail "Magic: $m (log $run_dir/magic.log)" }
     return [list $out $dt]
 }
+
+# signoff::schematic_netlists SCH CELL NDIR LIBDIRS — the two xschem netlists of a schematic for sign-off:
+# NDIR/CELL_lvs.spice (lvs_netlist: M-prefix MOS, the kit's KLayout LVS form; the rppd symbol's expr_eng(EXPR)
+# evaluated to a number) and NDIR/CELL_subckt.spice (top_is_subckt: X prefix, what Magic writes, for Netgen).
+# LIBDIRS: folders appended to XSCHEM_LIBRARY_PATH (the block's xschem/ folders). Both must give the same
+# .subckt pin list. Returns a dict: lvs_txt lvs_net sub_txt sub_net pins. Errors (with the reason) on any failure.
+proc signoff::xschem_netlist {sch dir name tcl libdirs} {
+    set rcf [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
+    file mkdir $dir
+    set net [file join $dir $name]
+    file delete -force $net
+    set lib ""
+    foreach d $libdirs { append lib ":$d" }
+    if {[catch {exec xschem -n -s -q -x --rcfile $rcf --tcl "$tcl; append XSCHEM_LIBRARY_PATH $lib" -o $dir --netlist_filename $name $sch 2>@1} msg]} {
+        error "xschem netlisting of $sch failed: $msg"
+    }
+    if {![file exists $net]} { error "xschem wrote no $net" }
+    set f [open $net]; set t [read $f]; close $f
+    if {[regexp {IS MISSING} $t]} { error "xschem: a symbol is missing in $net" }
+    regsub -all {\n\+} $t { } t   ;# join continuation lines
+    return $t
+}
+proc signoff::subckt_pins {txt cell what} {
+    if {![regexp -line -nocase "^\\.subckt\\s+[list $cell]\\s+(.*)$" $txt -> pl]} { error "$what netlist has no '.subckt $cell'" }
+    return [regexp -all -inline {\S+} $pl]
+}
+proc signoff::schematic_netlists {sch cell ndir libdirs} {
+    set lvs_txt [signoff::xschem_netlist $sch $ndir ${cell}_lvs_raw.spice "set lvs_netlist 1" $libdirs]
+    while {[set i [string first "expr_eng(" $lvs_txt]] >= 0} {
+        set j [expr {$i + 9}]; set depth 1
+        while {$depth > 0} {
+            if {$j >= [string length $lvs_txt]} { error "unbalanced expr_eng( in the LVS netlist" }
+            set c [string index $lvs_txt $j]
+            if {$c eq "("} { incr depth } elseif {$c eq ")"} { incr depth -1 }
+            incr j
+        }
+        set e [string range $lvs_txt [expr {$i + 9}] [expr {$j - 2}]]
+        if {[catch {expr $e} v]} { error "cannot evaluate expr_eng($e) in the LVS netlist: $v" }
+        set lvs_txt [string replace $lvs_txt $i [expr {$j - 1}] [format %.6g $v]]
+    }
+    set lvs_net [file join $ndir ${cell}_lvs.spice]
+    set f [open $lvs_net w]; puts -nonewline $f $lvs_txt; close $f
+    set sub_txt [signoff::xschem_netlist $sch $ndir ${cell}_subckt.spice "set top_is_subckt 1" $libdirs]
+    set pins [signoff::subckt_pins $lvs_txt $cell LVS]
+    set pins2 [signoff::subckt_pins $sub_txt $cell subckt]
+    if {$pins ne $pins2} { error "the two xschem netlists disagree on the pin order: {$pins} vs {$pins2}" }
+    return [dict create lvs_txt $lvs_txt lvs_net $lvs_net sub_txt $sub_txt sub_net [file join $ndir ${cell}_subckt.spice] pins $pins]
+}
