@@ -142,10 +142,10 @@ foreach id $spec::rows {
     set lim [spec::limit_text $id]
     set u [dict get $spec::row($id) unit]
     set cells {}
-    foreach src [list $sch $post] {
+    foreach src [list $sch $post] view {schematic post} {
         if {![dict exists $src $id]} {
             # a schematic row with no figure, when results were given, is a failure, never a blank
-            if {$src eq $sch && [llength ${-results}]} { incr specfail; lappend cells "**not run**" ""; continue }
+            if {$view eq "schematic" && [llength ${-results}] > 1} { incr specfail; lappend cells "**not run**" ""; continue }
             lappend cells "not run" ""; continue
         }
         lassign [worst $id [dict get $src $id]] w c m
@@ -175,11 +175,13 @@ if {${-faults}} {
 set ft [slurp [file join $sdir faults.log]]
 set nmiss 0
 foreach line [split $ft \n] {
-    if {[regexp {^(CAUGHT|MISSED)\s+(\S+) \((\d+) s\): (.*?) -> (.*)$} $line -> v name dt what rest]} {
-        if {$v eq "MISSED"} { incr nmiss }
-        set by [expr {[regexp {^(\S+) exit} $rest -> b] ? $b : "-"}]
-        set msg [expr {[regexp {exit \d+: (.*)$} $rest -> m] ? $m : $rest}]
-        lappend ftab "| $name | $what | [expr {$v eq "CAUGHT" ? $by : "**MISSED**"}] | [string map {| /} $msg] | $dt s |"
+    # run_faults.tcl: "CAUGHT  NAME (T s): WHAT -> BY exit CODE: MESSAGE" (WHAT may itself contain "->")
+    if {[regexp {^CAUGHT\s+(\S+) \((\d+) s\): (.*) -> (.*?) exit (-?\d+): (.*)$} $line -> name dt what by code msg]} {
+        regsub -all {\s+} [string trim $msg] " " msg
+        lappend ftab "| $name | [string map {| /} $what] | $by (exit $code) | [string map {| /} $msg] | $dt s |"
+    } elseif {[regexp {^MISSED\s+(\S+) \((\d+) s\): (.*)$} $line -> name dt rest]} {
+        incr nmiss
+        lappend ftab "| $name | [string map {| /} $rest] | **MISSED** | | $dt s |"
     }
 }
 
