@@ -19,7 +19,7 @@ all: tools venv ## the main job: top layout sign-off, post-layout benches, full-
 	echo "== main job 1 of 4: layout sign-off of ablo_top (make layout-top)"; tclsh scripts/signoff_top.tcl || rc=1; \
 	echo "== main job 2 of 4: post-layout benches, short set (scripts/postlayout_top.tcl)"; tclsh scripts/postlayout_top.tcl -form short -pre 0 -j $$(nproc) || rc=1; \
 	echo "== main job 3 of 4: full-matrix datasheet (scripts/make_datasheet.tcl)"; tclsh scripts/make_datasheet.tcl || rc=1; \
-	echo "== main job 4 of 4: sign-off report (scripts/make_signoff.tcl)"; tclsh scripts/make_signoff.tcl -results "build/top/full/results.tsv build/noise_short/results.tsv" -post build/postlayout_top/results.tsv || rc=1; \
+	echo "== main job 4 of 4: sign-off report (scripts/make_signoff.tcl)"; tclsh scripts/make_signoff.tcl -results "build/top/full/results.tsv build/top/cace/results.tsv build/noise_short/results.tsv build/cace/results.tsv" -post build/postlayout_top/results.tsv || rc=1; \
 	echo "main job: $$(( $$(date +%s) - t0 )) s; exit $$rc (non-zero: a step failed or a spec row fails, see docs/datasheet.md and docs/signoff.md)"; exit $$rc
 
 help: ## list the targets

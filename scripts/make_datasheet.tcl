@@ -82,6 +82,10 @@ proc compare {a b tol what {subset 0}} {
             if {!$subset || [dict exists $a $k]} { lappend only $k }
             continue
         }
+        # band_step at a corner is the largest step over the codes run there: the full run has all 16 codes
+        # where the short set has 4, so the two are different measures (tests/test_top.tcl compares CACE and
+        # plain ngspice on the same short set, band_step included)
+        if {$subset && [string match "band_step *" $k]} { continue }
         incr n
         set x [dict get $a $k]; set y [dict get $b $k]
         set d [expr {abs($x-$y)/max(abs($y),1e-30)}]
@@ -98,7 +102,9 @@ if {$n_top < 20} { puts stderr "make_datasheet: only $n_top CACE top figures ove
 # the area row is measured on the drawn layout by scripts/signoff_top.tcl (make layout-top, run before this by `make`)
 set area_tsv build/ablo_top/results.tsv
 if {![file exists $area_tsv]} { puts stderr "make_datasheet: no $area_tsv: run `make layout-top` first (the area row is measured on the drawn GDS)"; exit 1 }
-set results [list build/cace/results.tsv build/top/$form/results.tsv build/noise_short/results.tsv $area_tsv]
+# the CACE short set's figures count too: its corners are chosen per row (e.g. band_step's worst corner), and
+# the full set runs all 16 codes only at the corners that bound the band edges
+set results [list build/cace/results.tsv build/top/$form/results.tsv build/top/cace/results.tsv build/noise_short/results.tsv $area_tsv]
 
 set measured {}
 foreach id $spec::rows { if {[dict get $spec::row($id) bench] ne ""} { lappend measured $id } }
@@ -151,7 +157,7 @@ set pl_file build/postlayout_top/results.tsv
 array set plsum {}
 set pl_note "not run: $pl_file absent"
 if {[file exists $pl_file]} {
-    set prc [catch {exec tclsh scripts/check_spec.tcl $pl_file --rows [join $measured ,] --summary build/summary_postlayout.tsv 2>@1} pout]
+    set prc [catch {exec tclsh scripts/check_spec.tcl $pl_file $area_tsv --rows [join $measured ,] --summary build/summary_postlayout.tsv 2>@1} pout]
     if {![file exists build/summary_postlayout.tsv]} { puts stderr "make_datasheet: check_spec could not read $pl_file: $pout"; exit 1 }
     set f [open build/summary_postlayout.tsv]
     foreach line [split [string trim [read $f]] \n] { set plsum([lindex [split $line \t] 0]) [split $line \t] }
@@ -179,7 +185,7 @@ foreach id $spec::rows {
     set plc "-"
     if {[info exists plsum($id)]} {
         lassign $plsum($id) - pw pc - - pm pv
-        if {$pv ne "FAIL (no measurement)"} { set plc "$pw$ud at $pc ($pv)" }
+        if {![string match "*no measurement*" $pv]} { set plc "$pw$ud at $pc ($pv)" } else { set plc "not run post-layout" }
     }
     set cells [linsert $cells end-1 $plc]
     # the README's short table (between its datasheet markers): row, limit, brief, schematic worst, status, post-layout

@@ -140,7 +140,7 @@ lappend srows "|---|---|---|---|---|---|---|"
 set specfail 0
 foreach id $spec::rows {
     set lim [spec::limit_text $id]
-    set u [dict get $spec::row($id) unit]
+    set u [dict get $spec::row($id) unit]; if {$u eq "1"} { set u "" }
     set cells {}
     foreach src [list $sch $post] view {schematic post} {
         if {![dict exists $src $id]} {

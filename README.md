@@ -21,8 +21,16 @@ CACE 2.13.0 and its dependencies pinned in `requirements.txt`). `make help` list
   post-layout worst, and the bench of record as a link), the plots `docs/top_*.png`, `docs/signoff.md`
   (DRC per tool and rule, LVS by both tools, extraction, spec rows schematic vs post-layout, Monte Carlo
   statistics, planted faults) and the table below. It prints which run of how many it is at and the time
-  taken. It exits non-zero when a step fails **or a spec row fails**: see "Open" below. MAIN_JOB_TIME
-- `make test` on 2 cores (`taskset -c 0,1 bash .ci/run` from a clean clone): CI_TIME
+  taken. It exits non-zero when a step fails **or a spec row fails**: see "Open" below.
+  Measured on the shared 8-core machine on 2026-12-16, step by step: top sign-off 182 s, post-layout short set
+  1277 s (15 runs, 2 at a time; an extracted start-up run alone takes ~14 min of one core), full-matrix datasheet
+  4320 s plain ngspice (1302 runs, 6 at a time) + CACE short set 141 s + noise 48 s, sign-off report ~1000 s
+  (block sign-offs and the 11 planted faults): about 2 h in all.
+- `make test` on 2 cores (`taskset -c 0,1 bash .ci/run` from a clean clone of de57cee, 2026-12-16): **36 min 49 s**,
+  269 passed, 0 failed, 6 known-open (printed as OPEN, listed by name; each turns into a FAIL the day it passes).
+  The machine was shared (load ~8 on 8 cores) while it ran; the longest stages: test_top 460 s, test_faults 414 s
+  (every planted fault), test_spiral_layout 247 s, test_layout_top 227 s, test_core 179 s. The runner prints
+  every stage's time at the end.
 
 ## Layout
 
@@ -44,10 +52,47 @@ rendered from the GDS by KLayout in batch (`make layout-png`). Floorplan, symmet
 
 ## Datasheet (summary; written by `make`, full table and plots in [docs/datasheet.md](docs/datasheet.md))
 <!-- datasheet:begin -->
+
+| row | limit | brief | worst, schematic (full set) | status | worst, post-layout (short set) |
+|---|---|---|---|---|---|
+| spiral_L | 1.8 .. 2.4 nH | 1.8-2.4 nH | 2.12704 nH (-40C (3 values)) | **PASS** | not run post-layout |
+| spiral_Q | >= 10 | >= 8 | 11.3194 (85C (3 values)) | **PASS** | not run post-layout |
+| spiral_SRF | >= 7.2 GHz | >= 7.2 GHz | 28.3659 GHz (85C (3 values)) | **PASS** | not run post-layout |
+| band_lo | <= 2.30 GHz | 2.30-2.55 GHz covered | 2.29718 GHz (ss_bcs_bcs_1.32V_-40C_L0.95 (441 values)) | **PASS** | 2.19620 GHz at ff_bcs_bcs_1.32V_-40C_L0.95 (PASS) |
+| band_hi | >= 2.55 GHz | 2.30-2.55 GHz covered | 2.93284 GHz (ff_wcs_bcs_1.08V_85C_L1.05 (441 values)) | **PASS** | 2.64818 GHz at ss_wcs_wcs_1.08V_85C_L1.05 (PASS) |
+| band_step | <= 70 MHz | (not in brief) | 74.600 MHz (ss_wcs_wcs_1.08V_85C_L1.05 (8 values)) | **FAIL** | not run post-layout |
+| i_core | <= 2.4 mA | <= 2.0 mA | 2.3328 mA (ff_bcs_bcs_1.32V_85C_L0.95_c15 (997 values)) | **PASS** | 2.3283 mA at ff_bcs_bcs_1.32V_85C_L1_c0 (PASS) |
+| i_active | <= 3.0 mA | <= 3 mA | 2.7926 mA (ff_bcs_bcs_1.32V_85C_L1_c0 (997 values)) | **PASS** | 2.6179 mA at ff_bcs_bcs_1.32V_85C_L1_c0 (PASS) |
+| i_off | <= 1.0 uA | <= 1 uA | 0.20638 uA (ff_typ_typ_1.32V_27C_L1 (144 values)) | **PASS** | 0.20638 uA at ff_typ_typ_1.32V_27C_L1 (PASS) |
+| i_avg | <= 32 uA | (not in brief) | 27.1989 uA (ff_bcs_bcs_1.32V_85C_L1_c15 (55 values)) | **PASS** | 28.0154 uA at ff_bcs_bcs_1.32V_85C_L1_c15 (PASS) |
+| t_settle_f | <= 250 ns | <= 250 ns | 194.42 ns (ss_wcs_wcs_1.08V_-40C_L1_c15 (55 values)) | **PASS** | 182.84 ns at sf_wcs_wcs_1.08V_-40C_L1_c15 (PASS) |
+| t_settle_a | <= 250 ns | <= 250 ns | 213.98 ns (ss_wcs_wcs_1.08V_-40C_L1_c15 (55 values)) | **PASS** | 185.37 ns at sf_wcs_wcs_1.08V_-40C_L1_c15 (PASS) |
+| swing | >= 0.6 Vpp | >= 0.6 Vpp | 0.4957 Vpp (ss_wcs_wcs_1.08V_85C_L0.95_c15 (997 values)) | **FAIL** | 0.4364 Vpp at ss_wcs_wcs_1.08V_85C_L0.95_c15 (FAIL) |
+| duty_mc | 47 .. 53 % | 50 +/- 3 % | 0 % (mc_seed30_c8 (35 values)) | **FAIL** | 0 % at mc_seed1_c8 (FAIL) |
+| duty_corner | 47 .. 53 % | (not in brief) | 0 % (tt_bcs_wcs_1.08V_-40C_L1.05_c0 (187 values)) | **FAIL** | 0 % at tt_typ_typ_1.2V_27C_L1_c0 (FAIL) |
+| pn_1m | <= -100 dBc/Hz | <= -100 dBc/Hz | -121.83 dBc/Hz (ss_typ_wcs_1.08V_85C_c15 (3 values)) | **PASS** | not run post-layout |
+| area | <= 0.12 mm2 | <= 0.12 mm2 | 0.11993 mm2 (ablo_top (1 values)) | **PASS** | 0.11993 mm2 at ablo_top (PASS) |
 <!-- datasheet:end -->
 
 ## Open (measured, not hidden)
-OPEN_ITEMS
+The datasheet and `docs/signoff.md` print every failing row; in short:
+- **Clock buffer after layout** (issue 5): on the extracted ablo_top the tank oscillates but `CLK` does not
+  toggle (duty rows post-layout: 0 %). Rev B's self-biased stages tolerate ~1–2 fF per node; the layout adds
+  8–15 fF. Four rev C studies (self-biased ×2–×3, CML + class-A converter, AC-coupled comparator, mirror-biased
+  CS stages; `blocks/clkbuf/README.md`, decks in `blocks/clkbuf/explore/`) all skip cycles at ss −40 °C 1.08 V
+  with 10 fF per node within the 0.45 mA left in the 3 mA budget. Open decision: a floorplan holding those nodes
+  to 2–3 fF, more current, or another clock scheme.
+- **swing** below 0.6 Vpp at code 15 at the slow corner (ss/wcs/85 °C/L −5 %, tank at ~2.09 GHz, below the band
+  of use): schematic and post-layout; the tail cannot grow (i_core at ff 85 °C is at 2.33 of 2.4 mA).
+- **band_step** 74.6 MHz > 70 MHz at ss/wcs/85 °C/L +5 %: the bank was widened so the post-layout band still
+  reaches 2.55 GHz (measured post-layout band_hi 2.648 GHz); a 4-bit binary bank cannot give both there
+  (`blocks/ablo_top/README.md`, band centring).
+- The bank's loss term at ss/85 °C post-layout (0.0171 against its 0.016 hand budget), a block budget, not a spec row.
+- **CLK before layout**: the full matrix finds CLK skipping cycles at code 0 (tank at 2.94–3.15 GHz, above the band
+  of use, where the spec still asks CLK to toggle) at 11 corners, all at 1.08 V, mostly −40 °C; and one Monte
+  Carlo seed (30, tt 27 °C, code 8) counts 24 CLK rises in 23 tank cycles (an extra edge). Duty in the band of
+  use is otherwise 47–53 %. The clock buffer's own bench also misses at ff −40 °C 1.08 V, 0.6 V, 2.6 GHz (44.85 %).
+- band_lo passes the schematic full matrix by 2.8 MHz (2.2972 GHz at ss/bcs/bcs/1.32 V/−40 °C/L −5 %).
 
 ## Status of the parts
 | part | where |
