@@ -42,18 +42,6 @@ set t_all [clock milliseconds]
 set results {}    ;# {step verdict seconds}
 
 # run one step: prints its output, records PASS/FAIL and the time
-proc step {name args} {
-    global results
-    set t0 [clock milliseconds]
-    set rc [catch {exec {*}$args 2>@1} txt opts]
-    regsub {\nchild process exited abnormally$} $txt {} txt
-    set dt [expr {([clock milliseconds]-$t0)/1000.0}]
-    puts "== $name ([format %.1f $dt] s)"
-    puts $txt
-    lappend results [list $name [expr {$rc ? "FAIL" : "PASS"}] $dt]
-    return [expr {!$rc}]
-}
-proc record {name ok dt} { global results; lappend results [list $name [expr {$ok ? "PASS" : "FAIL"}] $dt] }
 
 # ---- gen
 if {"gen" in $steps} {

@@ -65,18 +65,6 @@ if {![info exists env(PDK_ROOT)]} { set env(PDK_ROOT) /opt/pdk }
 set env(PDK) ihp-sg13g2
 set t_all [clock milliseconds]
 set results {}
-proc step {name args} {
-    global results
-    set t0 [clock milliseconds]
-    set rc [catch {exec {*}$args 2>@1} txt]
-    regsub {\nchild process exited abnormally$} $txt {} txt
-    set dt [expr {([clock milliseconds]-$t0)/1000.0}]
-    puts "== $name ([format %.1f $dt] s)"
-    puts $txt
-    lappend results [list $name [expr {$rc ? "FAIL" : "PASS"}] $dt]
-    return [expr {!$rc}]
-}
-proc record {name ok dt} { global results; lappend results [list $name [expr {$ok ? "PASS" : "FAIL"}] $dt] }
 proc summary_exit {} {
     global results t_all top gds
     set nfail 0

@@ -8,22 +8,6 @@ set ::cace_tol 0.005
 set ::cace_rows {spiral_L spiral_Q spiral_SRF}
 set ::cace_corners {-40C 27C 85C}
 
-# read_results FILE -> dict "row corner" -> {value unit}; errors on a malformed line or a repeat
-proc read_results {path} {
-    if {![file readable $path]} { error "no results file $path" }
-    set f [open $path]; set lines [split [read $f] \n]; close $f
-    set d {}
-    foreach line $lines {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set fs [regexp -all -inline {\S+} $line]
-        if {[llength $fs] != 4} { error "$path: malformed line '$line'" }
-        lassign $fs id corner value unit
-        if {[dict exists $d "$id $corner"]} { error "$path: $id $corner given twice" }
-        dict set d "$id $corner" [list $value $unit]
-    }
-    return $d
-}
 
 set ::cace_fresh 0
 check cace_matches_plain_bench {

@@ -15,21 +15,6 @@ set ::top_cace [file join $::t::root build top test_cace]
 set ::top_cace_sets static_current,off_27
 set ::top_tol  1e-4   ;# same decks, same ngspice, same seeds: the figures must be identical to print rounding
 
-proc top_read {path} {
-    if {![file readable $path]} { error "no results file $path" }
-    set f [open $path]; set lines [split [read $f] \n]; close $f
-    set d {}
-    foreach line $lines {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set fs [regexp -all -inline {\S+} $line]
-        if {[llength $fs] != 4} { error "$path: malformed line '$line'" }
-        lassign $fs id corner value unit
-        if {[dict exists $d "$id $corner"]} { error "$path: $id $corner given twice" }
-        dict set d "$id $corner" [list $value $unit]
-    }
-    return $d
-}
 
 lassign [run_cmd tclsh [file join $::t::root scripts run_top_benches.tcl] --short -j 2 --out $::top_out] ::top_rc ::top_log
 puts $::top_log
@@ -43,8 +28,8 @@ check top_cace_short_runs {
     if {$::topc_rc ni {0 2}} { error "run_top_cace.tcl exit $::topc_rc" }
 }
 check top_cace_matches_plain {
-    set p [top_read [file join $::top_out results.tsv]]
-    set c [top_read [file join $::top_cace results.tsv]]
+    set p [read_results [file join $::top_out results.tsv]]
+    set c [read_results [file join $::top_cace results.tsv]]
     set n 0; set worst 0.0
     foreach k [lsort -unique [concat [dict keys $p] [dict keys $c]]] {
         if {![dict exists $p $k]} { error "$k measured by CACE only" }

@@ -87,3 +87,18 @@ proc signoff::schematic_netlists {sch cell ndir libdirs} {
     if {$pins ne $pins2} { error "the two xschem netlists disagree on the pin order: {$pins} vs {$pins2}" }
     return [dict create lvs_txt $lvs_txt lvs_net $lvs_net sub_txt $sub_txt sub_net [file join $ndir ${cell}_subckt.spice] pins $pins]
 }
+
+# step NAME CMD ARGS... — runs one sign-off step, prints "== NAME (T s)" and its output, appends
+# {NAME PASS|FAIL T} to the caller's global `results`; returns 1 on success. record NAME OK T adds a row.
+proc step {name args} {
+    global results
+    set t0 [clock milliseconds]
+    set rc [catch {exec {*}$args 2>@1} txt]
+    regsub {\nchild process exited abnormally$} $txt {} txt
+    set dt [expr {([clock milliseconds]-$t0)/1000.0}]
+    puts "== $name ([format %.1f $dt] s)"
+    puts $txt
+    lappend results [list $name [expr {$rc ? "FAIL" : "PASS"}] $dt]
+    return [expr {!$rc}]
+}
+proc record {name ok dt} { global results; lappend results [list $name [expr {$ok ? "PASS" : "FAIL"}] $dt] }
