@@ -1,4 +1,4 @@
-# blocks/clkbuf — clock buffer (rev B; laid out and signed off, but fails post-layout; duty open at ff −40 °C 1.08 V 0.6 V 2.55–2.6 GHz; rev C not reached, see "Rev C study" parts 1 and 2)
+# blocks/clkbuf — clock buffer (rev B; laid out and signed off, but fails post-layout; duty open at ff −40 °C 1.08 V 0.6 V 2.55–2.6 GHz; rev C not reached, see "Rev C study" parts 1, 2 and 5)
 
 Converts the tank (TANKP/TANKN, common mode at VDD, 0.15–0.6 V single-ended amplitude, 2.25–2.95 GHz) to a CMOS
 clock CLK. Pins `TANKP TANKN EN CLK VDD VSS` (EN high = on; EN low = every branch open). 53 devices:
@@ -108,6 +108,50 @@ ideal `cpar` on every internal node (bench only). Small-signal (`.ac`, different
   conversion (inverters that take over from a CML swing of ≥ ±0.25 V with their DC level held by something other than
   an AC-coupled gate, e.g. the CML output common mode designed to the inverter threshold with a replica); or (c) a
   larger current budget. The block (schematic, layout, tests, current check 0.30 mA) is still rev B.
+
+### Rev C study, part 5: split-gate chain without limiters, split-gate comparator on the duty loop (2026-12-16; not reached)
+Deck `explore/revc_split.tcl` (usage and every option in its header; its defaults are **candidate D**): rev B's topology
+with the two limiters (Ml1, Ml2) removed and the stages resized — stages 1–2 N 3 / P 6 µm (pb mirror Mbp 0.3 µm:
+61–67 µA per stage at 1.08 V, 93–101 µA at ff 1.32 V), comparator N 2 / P 4 µm (NMOS gate from `vc` through rppd
+0.5×20 µm, as rev B), inverters 1/2 µm → 2/4 µm, Rrb 200 µm, **CLK load 10 fF**; an ideal `cpar` on every internal
+signal node (bench only). All figures measured this session, 8 CLK periods after 60 ns.
+
+| case (cpar 5 fF unless stated) | runs | result |
+|---|---|---|
+| 45 PVT corners × {0.15 V 2.60 GHz, 0.60 V 2.60 GHz, 0.15 V 2.25 GHz} | 135 | no skipped cycle, duty **50.28 … 52.18 %**, I ≤ 0.454 mA |
+| MC 30 seeds, tt 27 °C 1.2 V, 0.15 V 2.4 GHz | 30 | mean 50.96 %, σ 0.55 %, 49.83 … 52.14 % |
+| toggle 0.35 V at 2.95 and 3.2 GHz, 45 corners | 90 | 8 skip: sf 1.08 V −40/27 °C at 2.95 and 3.2 GHz; ss/sf 1.08 V 27/85 °C and sf 1.2 V 27 °C at 3.2 GHz |
+| ff 85 °C 1.32 V 0.6 V 3.1 GHz (the i_active corner's code 0) | 1 | 50.46 %, **0.459 mA** (0.499 mA with a 20 fF CLK load) |
+| ss −40 °C 1.08 V 0.15 V 2.6 GHz at cpar 0 / 5 / 6 / 7 fF | 4 | 50.15 % / 51.58 % / 53.06 % / skips |
+| sf 85 °C 1.08 V 0.15 V 2.6 GHz at cpar 5 / 6 / 7 fF | 3 | 51.47 % / 79.24 % / skips |
+| ss −40 °C 1.08 V, 0.20–0.25 V input (the tank's real amplitude near 2.6 GHz), cpar 8–10 fF | 3 | skips |
+
+Other variants (same deck, options in its header), all measured on the stress set above:
+- CLK load 20 fF with the same inverters: ss −40 °C 3.2 GHz skips, ss 85 °C 46.47 %; heavier inverters (2/4 → 4/8 µm)
+  at 20 fF: sf 85 °C skips, 0.61 mA at ff 85 °C 1.32 V 3.1 GHz. The load on node c decides the sf corners.
+- Three gain stages before the comparator: still skips at ss/sf 1.08 V with cpar 8 fF, 0.567 mA at ff 85 °C 1.32 V.
+- No duty loop, three self-biased stages DC into the inverters: duty 10–37 % (the last stage's output sits at
+  Vgs,n of its own current, not at the inverter's trip point) or skips.
+- Loop on the last or first stage's NMOS gate through rppd (self-bias rppd 50–200 µm in place of the pass device):
+  duty 15–64 % or skips; a long rppd on a 2.6 GHz node adds its own capacitance, and with the first stage biased from
+  `vc` alone the loop has no DC path and rails.
+- A self-biased inverter as the slicer: at ss −40 °C 1.08 V an inverter (N 4 / P 8 µm) at its trip point draws
+  10 µA (101 µA at tt, 310 µA at ff 85 °C 1.32 V: op point) and does not regenerate a 0.3–0.7 Vpp input at 2.6 GHz.
+
+Measured mechanism of the cliff at 6–7 fF: the gain stages still deliver 0.5–0.9 Vpp at s2 (cpar 8 fF, ss −40 °C),
+but the comparator's output c no longer crosses the first inverter's threshold every cycle (0.45–1.05 V at ss
+−40 °C); CLK stalls, `fp` rails, the integrator overshoots, and `vc` relaxes with a 7–15 ns period instead of
+settling (waveforms inspected at the ss and sf cases). The loop only works while c swings rail to rail.
+
+Conclusion (for the circuit owner / lead; issue 5): candidate D is the best found — it passes the whole block
+matrix and the MC at 5 fF per node — but it sits on a cliff at 6 fF, its current at the i_active corner (0.46–0.50 mA
+at ≈ 3 GHz) uses all of what i_active leaves (3.0 − 2.33 mA i_core − ≈ 0.21 mA bias/sequencer/mirror input ≈ 0.46 mA),
+and it still skips some 3.2 GHz toggle cases. To make it a sign-off design: (1) a floorplan that holds every signal
+node to ≤ 4 fF (the rev B layout gives 8–15 fF; a compact-layout measurement is in progress on a study branch);
+(2) a comparator/loop back end that cannot lose toggling (the loop's authority limited so that c always crosses the
+inverter threshold); (3) current: the CLK load restated from the counter's real input — the kit's sg13g2_dfrbp_1 CLK
+pin is 2.80 fF (2.72–3.17 fF, liberty typ 1.20 V 25 °C), so 10 fF covers it plus ≈ 20 µm of wire — and ≈ 55 µA freed
+by a 1:40 core mirror (halves IBIAS_OUT). None of this is in the block yet: the schematic, layout and tests are rev B.
 
 **Toggle amplitude (changed in rev B's benches):** outside the band (2.85–2.95 GHz) only the lowest codes apply, and
 the core swing at code 0 is ≥ ~0.35 V per side (project lead's figure), so the toggle cases now use 0.35 V (and 0.6 V)
