@@ -6,22 +6,13 @@
 #   tclsh lumped_cml.tcl NAME corner T_C vdd_V amp_V f_Hz cpar_fF [key=value ...]
 #   e.g. ... w2 ss -40 1.08 0.15 2.6e9 8 ns2=1 wt=8 wt2=8 lt=0.5 rl=5 rl2=5 wi=10 wi2=10 wn=1 wp=2 rv=80 rin=50
 # Prints "RES name corner T vdd amp f duty <%> per_ns <ns> i_ma <mA>" and min/max of the main nodes.
+source [file join [file dirname [info script]] deck_lib.tcl]
 lassign $argv name corner T vdd amp f cpar
 array set P {wi 4 rl 8 wt 4 lt 0.5 wn 0.6 wp 1.2 rf 50 cc 4 wxn 0.2 wxp 0.4 w3n 0.6 w3p 1.2 w4n 1.5 w4p 3 wsw 6 rv 160 rin 100 wb 2 ctk 5 seed 0 mc 0 nox 0 ns2 0 wi2 4 rl2 8 wt2 8 t0 30}
 foreach kv [lrange $argv 7 end] { lassign [split $kv =] k v; set P($k) $v }
 set mm [expr {$P(mc) ? "_mismatch" : ""}]
 set d "* explore
-.lib cornerMOSlv.lib mos_$corner$mm
-.lib cornerCAP.lib cap_typ$mm
-.lib cornerRES.lib res_typ$mm
-.temp $T
-.param vdd_v=$vdd amp_v=$amp f_hz=$f
-Vdd VDD 0 {vdd_v}
-Vp TANKP 0 SIN({vdd_v} {amp_v} {f_hz})
-Vn TANKN 0 SIN({vdd_v} {-amp_v} {f_hz})
-Ven EN 0 {vdd_v}
-Cl CLK 0 20f
-* enable inverter
+[deck::head $corner $mm typ typ $T $vdd $amp $f 20]* enable inverter
 XMei enb EN 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XMeip enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * bias (Vt referenced, rev B scaled)
@@ -77,17 +68,7 @@ set per [expr {1.0/$f}]; set t0 [expr {$P(t0)*1e-9}]; set nper 8; set t1 [expr {
 append d ".option seed=[expr {$P(seed)?$P(seed):1}]
 .control
 [expr {$P(mc) ? "setseed $P(seed)\nreset\n" : ""}]tran 5p [expr {$t1+1.5*$per}] 0
-meas tran ta when v(clk)=$h rise=1 td=$t0
-meas tran tb when v(clk)=$h rise=[expr {$nper+1}] td=$t0
-meas tran tf when v(clk)=$h fall=1 td=ta
-let hsum=0
-let k=1
-dowhile k <= $nper
-meas tran r when v(clk)=$h rise=\$&k td=$t0
-meas tran fl when v(clk)=$h fall=1 td=\$&r
-let hsum=hsum+fl-r
-let k=k+1
-end
+[deck::duty_meas $h $t0 $nper]meas tran tf when v(clk)=$h fall=1 td=ta
 meas tran iavg avg i(vdd) from=\$&ta to=\$&tb
 meas tran imin min v(clk) from=\$&ta to=\$&tb
 meas tran imax max v(clk) from=\$&ta to=\$&tb

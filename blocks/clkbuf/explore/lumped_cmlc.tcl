@@ -5,6 +5,7 @@
 # Writes NAME.cir (run with ngspice -b beside the project .spiceinit, PDK_ROOT=/opt/pdk PDK=ihp-sg13g2).
 #   tclsh lumped_cmlc.tcl NAME corner T_C vdd_V amp_V f_Hz cpar_fF [key=value ...]
 # Prints "RES name corner T vdd amp f duty <%> i_ma <mA> nclk <rises in 8 periods>".
+source [file join [file dirname [info script]] deck_lib.tcl]
 lassign $argv name corner T vdd amp f cpar
 array set P {wx2 0 rf 20 acin 0 cc 5 rg 200 rdt 100 rdb 300 wi 8 rl 12 wt 10 lt 0.5 ns2 1 wi2 8 rl2 12 wt2 10 wc 4 wtc 4 wpd 2 wpm 2 lp 0.13 w1n 0.6 w1p 1.2 wxn 0.3 wxp 0.6 w2n 1.5 w2p 3 rv 100 rin 200 wb 4 lb 1 wo 2 ctk 5 seed 0 mc 0 t0 30 res typ cap typ tstep 5p}
 foreach kv [lrange $argv 7 end] { lassign [split $kv =] k v; set P($k) $v }
@@ -12,17 +13,7 @@ set mm [expr {$P(mc) ? "_mismatch" : ""}]
 set s2 [expr {$P(ns2) ? "" : "*"}]
 set c1p [expr {$P(ns2) ? "o2p" : "o1p"}]; set c1n [expr {$P(ns2) ? "o2n" : "o1n"}]
 set d "* explore rev C
-.lib cornerMOSlv.lib mos_$corner$mm
-.lib cornerCAP.lib cap_$P(cap)$mm
-.lib cornerRES.lib res_$P(res)$mm
-.temp $T
-.param vdd_v=$vdd amp_v=$amp f_hz=$f
-Vdd VDD 0 {vdd_v}
-Vp TANKP 0 SIN({vdd_v} {amp_v} {f_hz})
-Vn TANKN 0 SIN({vdd_v} {-amp_v} {f_hz})
-Ven EN 0 {vdd_v}
-Cl CLK 0 20f
-XMei enb EN 0 0 sg13_lv_nmos w=0.3u l=0.13u
+[deck::head $corner $mm $P(cap) $P(res) $T $vdd $amp $f 20]XMei enb EN 0 0 sg13_lv_nmos w=0.3u l=0.13u
 XMeip enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 * bias: I(Mo) = Vgs(M1)/Rv (VDD terms cancel)
 XMbs vs enb VDD VDD sg13_lv_pmos w=2u l=0.13u
@@ -81,17 +72,7 @@ set per [expr {1.0/$f}]; set t0 [expr {$P(t0)*1e-9}]; set nper 8; set t1 [expr {
 append d ".option seed=[expr {$P(seed)?$P(seed):1}]
 .control
 [expr {$P(mc) ? "setseed $P(seed)\nreset\n" : ""}]tran $P(tstep) [expr {$t1+1.5*$per}] 0
-meas tran ta when v(clk)=$h rise=1 td=$t0
-meas tran tb when v(clk)=$h rise=[expr {$nper+1}] td=$t0
-let hsum=0
-let k=1
-dowhile k <= $nper
-meas tran r when v(clk)=$h rise=\$&k td=$t0
-meas tran fl when v(clk)=$h fall=1 td=\$&r
-let hsum=hsum+fl-r
-let k=k+1
-end
-meas tran iavg avg i(vdd) from=\$&ta to=\$&tb
+[deck::duty_meas $h $t0 $nper]meas tran iavg avg i(vdd) from=\$&ta to=\$&tb
 meas tran io avg i(vmo) from=$t0 to=$t1
 meas tran it1 avg i(vmt1) from=$t0 to=$t1
 let duty=100*hsum/(tb-ta)

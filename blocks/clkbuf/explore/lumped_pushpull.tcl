@@ -8,35 +8,13 @@
 #   (rev B itself: ns2=1 s3in=b wbp=0.2 wn1=1 wp1=2 wn2=1 wp2=2 wn3=1 wp3=2 wob=2 lt=1 wo=1 rv=800 rin=500 wmt2=0.3)
 # Prints "RES name corner T vdd amp f duty <%> per_ns <ns> i_ma <mA>" (duty empty when CLK skips); dbg=1 adds
 # min/max of the internal nodes. Results: blocks/clkbuf/README.md, "Rev C study".
+source [file join [file dirname [info script]] deck_lib.tcl]
 lassign $argv name corner T vdd amp f cpar
 array set P {rfb 0 ns2 0 s3in a cc2 4.5 wn2 2 wp2 4 wl2 8 cc1 4.5 cd 3.5 wn1 2 wp1 4 wl1 8 wi 4 rl 8 wt 8 lt 0.5 wo 0.5 wob 0.5 wbp 1 wmt2 0.75 rv 160 rin 100 wb 2 cc3 4.5 wn3 2 wp3 4 w3n 0.6 w3p 1.2 w4n 1.5 w4p 3 rrb 189 ctk 4 seed 0 mc 0 t0 50 dbg 0 tstep 5p}
 foreach kv [lrange $argv 7 end] { lassign [split $kv =] k v; set P($k) $v }
 set mm [expr {$P(mc) ? "_mismatch" : ""}]
 set d "* explore rev C
-.lib cornerMOSlv.lib mos_$corner$mm
-.lib cornerCAP.lib cap_typ$mm
-.lib cornerRES.lib res_typ$mm
-.temp $T
-.param vdd_v=$vdd amp_v=$amp f_hz=$f
-Vdd VDD 0 {vdd_v}
-Vp TANKP 0 SIN({vdd_v} {amp_v} {f_hz})
-Vn TANKN 0 SIN({vdd_v} {-amp_v} {f_hz})
-Ven EN 0 {vdd_v}
-Cl CLK 0 20f
-XMei enb EN 0 0 sg13_lv_nmos w=0.3u l=0.13u
-XMeip enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMbs vs enb VDD VDD sg13_lv_pmos w=1u l=0.13u
-XRin vs g 0 rppd w=0.5e-6 l=$P(rin)e-6
-XRin2 vs nv 0 rppd w=0.5e-6 l=$P(rin)e-6
-XRv g 0 0 rppd w=0.5e-6 l=$P(rv)e-6
-XM1 g g 0 0 sg13_lv_nmos w=$P(wb)u l=1u
-XM1b nv g 0 0 sg13_lv_nmos w=$P(wb)u l=1u
-XMo nv nv 0 0 sg13_lv_nmos w=$P(wo)u l=$P(lt)u
-XMob pb nv 0 0 sg13_lv_nmos w=$P(wob)u l=$P(lt)u
-XMbp pb pb VDD VDD sg13_lv_pmos w=$P(wbp)u l=0.13u
-XMbpo pb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XCpb pb VDD cap_cmim w=5e-6 l=5e-6
-* stage 1: split-gate push-pull straight from TANKP (rev B stage 1, scaled)
+[deck::head $corner $mm typ typ $T $vdd $amp $f 20][deck::bias_revb $P(rin) $P(rv) $P(wb) $P(wo) $P(lt) $P(wob) $P(wbp) 0.13]* stage 1: split-gate push-pull straight from TANKP (rev B stage 1, scaled)
 XCn1 TANKP xn1 cap_cmim w=$P(cc1)e-6 l=$P(cc1)e-6
 XCp1 TANKP xp1 cap_cmim w=$P(cc1)e-6 l=$P(cc1)e-6
 XCd TANKN 0 cap_cmim w=$P(cd)e-6 l=$P(cd)e-6
@@ -66,21 +44,7 @@ XMi3p clkb c VDD VDD sg13_lv_pmos w=$P(w3p)u l=0.13u
 XMi4n CLK clkb 0 0 sg13_lv_nmos w=$P(w4n)u l=0.13u
 XMi4p CLK clkb VDD VDD sg13_lv_pmos w=$P(w4p)u l=0.13u
 * duty loop (rev B)
-XMsw vss_sw EN 0 0 sg13_lv_nmos w=2u l=0.13u
-XRf CLK fp 0 rppd w=0.5e-6 l=100e-6
-XRd fp vss_sw 0 rppd w=0.5e-6 l=100e-6
-XCf fp 0 cap_cmim w=2e-6 l=2e-6
-XRrt VDD fr 0 rppd w=0.5e-6 l=600e-6
-XRrb fr vss_sw 0 rppd w=0.5e-6 l=$P(rrb)e-6
-XCr fr 0 cap_cmim w=2e-6 l=2e-6
-XMt2 ce pb VDD VDD sg13_lv_pmos w=$P(wmt2)u l=0.13u
-XMea md fp ce VDD sg13_lv_pmos w=4u l=1u
-XMeb vc fr ce VDD sg13_lv_pmos w=4u l=1u
-XMma md md 0 0 sg13_lv_nmos w=0.6u l=2u
-XMmb vc md 0 0 sg13_lv_nmos w=0.6u l=2u
-XCc vc 0 cap_cmim w=8e-6 l=8e-6
-XMvo vc enb 0 0 sg13_lv_nmos w=0.3u l=0.13u
-* lumped parasitics (bench estimate of extracted node caps)
+[deck::loop_revb $P(rrb) $P(wmt2) 8]* lumped parasitics (bench estimate of extracted node caps)
 "
 foreach n {xn1 xp1 a xn2 xp2 b xn3 xp3 c clkb} { append d "Cp_$n $n 0 ${cpar}f\n" }
 foreach n {TANKP TANKN} { append d "Cpt_$n $n 0 $P(ctk)f\n" }
@@ -89,17 +53,7 @@ set per [expr {1.0/$f}]; set t0 [expr {$P(t0)*1e-9}]; set nper 8; set t1 [expr {
 append d ".option seed=[expr {$P(seed)?$P(seed):1}]
 .control
 [expr {$P(mc) ? "setseed $P(seed)\nreset\n" : ""}]tran $P(tstep) [expr {$t1+1.5*$per}] 0
-meas tran ta when v(clk)=$h rise=1 td=$t0
-meas tran tb when v(clk)=$h rise=[expr {$nper+1}] td=$t0
-let hsum=0
-let k=1
-dowhile k <= $nper
-meas tran r when v(clk)=$h rise=\$&k td=$t0
-meas tran fl when v(clk)=$h fall=1 td=\$&r
-let hsum=hsum+fl-r
-let k=k+1
-end
-meas tran iavg avg i(vdd) from=$t0 to=$t1
+[deck::duty_meas $h $t0 $nper]meas tran iavg avg i(vdd) from=$t0 to=$t1
 meas tran i1 avg i(vm1) from=$t0 to=$t1\nmeas tran i3 avg i(vm3) from=$t0 to=$t1\nlet duty=100*hsum/(tb-ta)
 let per=(tb-ta)*1e9/$nper
 let ima=-1000*iavg

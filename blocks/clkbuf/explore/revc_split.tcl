@@ -14,36 +14,14 @@
 # and the stage currents i1.., is (comparator). dbg=1 adds min/max of every internal node.
 #   tclsh revc_split.tcl NAME corner T_C vdd_V amp_V f_Hz cpar_fF [key=value ...]   (cpar_NODE=x: that node only)
 #   e.g. tclsh revc_split.tcl d_ss ss -40 1.08 0.15 2.6e9 5
+source [file join [file dirname [info script]] deck_lib.tcl]
 lassign $argv name corner T vdd amp f cpar
 array set P {ns 2 wn 3 wp 6 wl 0 cc 4.5 wbp 0.3 wob 2 wo 1 lt 1 wb 1 rv 800 rin 500 wfb 0.15 lfb 1
   wsn 2 wsp 4 ccs 4.5 rs 20 wfbs 0.15 lfbs 2 w3n 1 w3p 2 w4n 2 w4p 4 cd 3.5 ctk 4 noslicer 0 loop1 0 loop3 0 wcc 8 loop 1 lsp 0.13 split 1 rsf 0 rrb 200 wmt2 0.3 seed 0 mc 0 t0 60 dbg 0 tstep 5p nper 8 cload 10}
 foreach kv [lrange $argv 7 end] { lassign [split $kv =] k v; set P($k) $v }
 set mm [expr {$P(mc) ? "_mismatch" : ""}]
 set d "* clkbuf rev C study deck (revc_split.tcl) $name
-.lib cornerMOSlv.lib mos_$corner$mm
-.lib cornerCAP.lib cap_typ$mm
-.lib cornerRES.lib res_typ$mm
-.temp $T
-.param vdd_v=$vdd amp_v=$amp f_hz=$f
-Vdd VDD 0 {vdd_v}
-Vp TANKP 0 SIN({vdd_v} {amp_v} {f_hz})
-Vn TANKN 0 SIN({vdd_v} {-amp_v} {f_hz})
-Ven EN 0 {vdd_v}
-Cl CLK 0 $P(cload)f
-XMei enb EN 0 0 sg13_lv_nmos w=0.3u l=0.13u
-XMeip enb EN VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-XMbs vs enb VDD VDD sg13_lv_pmos w=1u l=0.13u
-XRin vs g 0 rppd w=0.5e-6 l=$P(rin)e-6
-XRin2 vs nv 0 rppd w=0.5e-6 l=$P(rin)e-6
-XRv g 0 0 rppd w=0.5e-6 l=$P(rv)e-6
-XM1 g g 0 0 sg13_lv_nmos w=$P(wb)u l=1u
-XM1b nv g 0 0 sg13_lv_nmos w=$P(wb)u l=1u
-XMo nv nv 0 0 sg13_lv_nmos w=$P(wo)u l=$P(lt)u
-XMob pb nv 0 0 sg13_lv_nmos w=$P(wob)u l=$P(lt)u
-XMbp pb pb VDD VDD sg13_lv_pmos w=$P(wbp)u l=$P(lsp)u
-XMbpo pb EN VDD VDD sg13_lv_pmos w=0.3u l=0.13u
-XCpb pb VDD cap_cmim w=5e-6 l=5e-6
-XCd TANKN 0 cap_cmim w=$P(cd)e-6 l=$P(cd)e-6
+[deck::head $corner $mm typ typ $T $vdd $amp $f $P(cload)][deck::bias_revb $P(rin) $P(rv) $P(wb) $P(wo) $P(lt) $P(wob) $P(wbp) $P(lsp)]XCd TANKN 0 cap_cmim w=$P(cd)e-6 l=$P(cd)e-6
 "
 set in TANKP; set nodes {}
 for {set k 1} {$k <= $P(ns)} {incr k} {
@@ -52,21 +30,7 @@ for {set k 1} {$k <= $P(ns)} {incr k} {
   if {($P(loop3) && $k == $P(ns)) || ($P(loop1) && $k == 1)} {
     if {$P(rsf)} { append d "XRsf$k $o xn$k 0 rppd w=0.5e-6 l=$P(rsf)e-6\n" }
     append d "XRs$k vc xn$k 0 rppd w=0.5e-6 l=$P(rs)e-6\nXMpb$k pb VDD xp$k 0 sg13_lv_nmos w=$P(wfb)u l=$P(lfb)u\n"
-    append d "XMsw vss_sw EN 0 0 sg13_lv_nmos w=2u l=0.13u
-XRf CLK fp 0 rppd w=0.5e-6 l=100e-6
-XRd fp vss_sw 0 rppd w=0.5e-6 l=100e-6
-XCf fp 0 cap_cmim w=2e-6 l=2e-6
-XRrt VDD fr 0 rppd w=0.5e-6 l=600e-6
-XRrb fr vss_sw 0 rppd w=0.5e-6 l=$P(rrb)e-6
-XCr fr 0 cap_cmim w=2e-6 l=2e-6
-XMt2 ce pb VDD VDD sg13_lv_pmos w=$P(wmt2)u l=0.13u
-XMea md fp ce VDD sg13_lv_pmos w=4u l=1u
-XMeb vc fr ce VDD sg13_lv_pmos w=4u l=1u
-XMma md md 0 0 sg13_lv_nmos w=0.6u l=2u
-XMmb vc md 0 0 sg13_lv_nmos w=0.6u l=2u
-XCc vc 0 cap_cmim w=$P(wcc)e-6 l=$P(wcc)e-6
-XMvo vc enb 0 0 sg13_lv_nmos w=0.3u l=0.13u
-"
+    append d [deck::loop_revb $P(rrb) $P(wmt2) $P(wcc)]
   } else {
   append d "XMfb$k xn$k 0 $o VDD sg13_lv_pmos w=$P(wfb)u l=$P(lfb)u\nXMpb$k pb VDD xp$k 0 sg13_lv_nmos w=$P(wfb)u l=$P(lfb)u\n"
   }
@@ -81,21 +45,7 @@ if {$P(noslicer)} {
 # slicer: AC-coupled self-biased inverter (feedback PMOS pass, gate VSS, or rppd)
 append d "XCs $in xs cap_cmim w=$P(ccs)e-6 l=$P(ccs)e-6\n"
 if {$P(loop)} { append d "XRs vc xs 0 rppd w=0.5e-6 l=$P(rs)e-6\n"; if {$P(rsf)} { append d "XRsf c xs 0 rppd w=0.5e-6 l=$P(rsf)e-6\n" } } elseif {$P(rs) > 0} { append d "XRs xs c 0 rppd w=0.5e-6 l=$P(rs)e-6\n" } else { append d "XMfs xs 0 c VDD sg13_lv_pmos w=$P(wfbs)u l=$P(lfbs)u\n" }
-if {$P(loop)} { append d "XMsw vss_sw EN 0 0 sg13_lv_nmos w=2u l=0.13u
-XRf CLK fp 0 rppd w=0.5e-6 l=100e-6
-XRd fp vss_sw 0 rppd w=0.5e-6 l=100e-6
-XCf fp 0 cap_cmim w=2e-6 l=2e-6
-XRrt VDD fr 0 rppd w=0.5e-6 l=600e-6
-XRrb fr vss_sw 0 rppd w=0.5e-6 l=$P(rrb)e-6
-XCr fr 0 cap_cmim w=2e-6 l=2e-6
-XMt2 ce pb VDD VDD sg13_lv_pmos w=$P(wmt2)u l=0.13u
-XMea md fp ce VDD sg13_lv_pmos w=4u l=1u
-XMeb vc fr ce VDD sg13_lv_pmos w=4u l=1u
-XMma md md 0 0 sg13_lv_nmos w=0.6u l=2u
-XMmb vc md 0 0 sg13_lv_nmos w=0.6u l=2u
-XCc vc 0 cap_cmim w=8e-6 l=8e-6
-XMvo vc enb 0 0 sg13_lv_nmos w=0.3u l=0.13u
-" }
+if {$P(loop)} { append d [deck::loop_revb $P(rrb) $P(wmt2) $P(wcc)] }
 if {$P(split)} {
   append d "XCsp $in xsp cap_cmim w=$P(ccs)e-6 l=$P(ccs)e-6\nXMpbs pb VDD xsp 0 sg13_lv_nmos w=$P(wfb)u l=$P(lfb)u\n"
   append d "XMsn c xs 0 0 sg13_lv_nmos w=$P(wsn)u l=0.13u\nVms VDD VDDms 0\nXMsp c xsp VDDms VDD sg13_lv_pmos w=$P(wsp)u l=$P(lsp)u\n"
@@ -115,17 +65,7 @@ set per [expr {1.0/$f}]; set t0 [expr {$P(t0)*1e-9}]; set nper $P(nper); set t1 
 append d ".option seed=[expr {$P(seed)?$P(seed):1}]
 .control
 [expr {$P(mc) ? "setseed $P(seed)\nreset\n" : ""}]tran $P(tstep) [expr {$t1+1.5*$per}] 0
-meas tran ta when v(clk)=$h rise=1 td=$t0
-meas tran tb when v(clk)=$h rise=[expr {$nper+1}] td=$t0
-let hsum=0
-let k=1
-dowhile k <= $nper
-meas tran r when v(clk)=$h rise=\$&k td=$t0
-meas tran fl when v(clk)=$h fall=1 td=\$&r
-let hsum=hsum+fl-r
-let k=k+1
-end
-meas tran iavg avg i(vdd) from=$t0 to=$t1
+[deck::duty_meas $h $t0 $nper]meas tran iavg avg i(vdd) from=$t0 to=$t1
 let duty=100*hsum/(tb-ta)
 let per=(tb-ta)*1e9/$nper
 let ima=-1000*iavg

@@ -110,7 +110,8 @@ ideal `cpar` on every internal node (bench only). Small-signal (`.ac`, different
   larger current budget. The block (schematic, layout, tests, current check 0.30 mA) is still rev B.
 
 ### Rev C study, part 5: split-gate chain without limiters, split-gate comparator on the duty loop (2026-12-16; not reached)
-Deck `explore/revc_split.tcl` (usage and every option in its header; its defaults are **candidate D**): rev B's topology
+Deck `explore/revc_split.tcl` (usage and every option in its header; its defaults are **candidate D**; the header,
+bias, duty loop and duty measurement that the study decks share are in `explore/deck_lib.tcl`): rev B's topology
 with the two limiters (Ml1, Ml2) removed and the stages resized — stages 1–2 N 3 / P 6 µm (pb mirror Mbp 0.3 µm:
 61–67 µA per stage at 1.08 V, 93–101 µA at ff 1.32 V), comparator N 2 / P 4 µm (NMOS gate from `vc` through rppd
 0.5×20 µm, as rev B), inverters 1/2 µm → 2/4 µm, Rrb 200 µm, **CLK load 10 fF**; an ideal `cpar` on every internal
