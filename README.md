@@ -80,8 +80,10 @@ The datasheet and `docs/signoff.md` print every failing row; in short:
   toggle (duty rows post-layout: 0 %). Rev B's self-biased stages tolerate ~1–2 fF per node; the layout adds
   8–15 fF. Four rev C studies (self-biased ×2–×3, CML + class-A converter, AC-coupled comparator, mirror-biased
   CS stages; `blocks/clkbuf/README.md`, decks in `blocks/clkbuf/explore/`) all skip cycles at ss −40 °C 1.08 V
-  with 10 fF per node within the 0.45 mA left in the 3 mA budget. Open decision: a floorplan holding those nodes
-  to 2–3 fF, more current, or another clock scheme.
+  with 10 fF per node within the 0.45 mA left in the 3 mA budget. A fifth study (part 5, `explore/revc_split.tcl`)
+  found a candidate that passes the whole block matrix (135 runs, duty 50.3–52.2 %) and 30 MC seeds (σ 0.55 %) at
+  5 fF per node, but fails at 6–7 fF and needs 0.46–0.50 mA at the i_active corner. Open decision: a floorplan
+  holding those nodes to ≤ 4 fF plus a back end that cannot lose toggling, more current, or another clock scheme.
 - **swing** below 0.6 Vpp at code 15 at the slow corner (ss/wcs/85 °C/L −5 %, tank at ~2.09 GHz, below the band
   of use): schematic and post-layout; the tail cannot grow (i_core at ff 85 °C is at 2.33 of 2.4 mA).
 - **band_step** 74.6 MHz > 70 MHz at ss/wcs/85 °C/L +5 %: the bank was widened so the post-layout band still
