@@ -12,7 +12,10 @@ v {xschem version=3.4.7 file_version=1.2
 *   vpp = max - min of V(TANKP)-V(TANKN); iact_a = mean VDD current (the whole chip);
 *   icore_a = mean DC current out of the spiral centre tap (= the pair's tail current);
 *   duty_pct = CLK high time / period at VDD/2 over 24 CLK periods; nclk/nin = CLK rises and tank cycles
-*   in the window (must both be 24, else the buffer skipped cycles). CLK load 20 fF (blocks/clkbuf README).
+*   (must both be 24, else the buffer skipped cycles), each counted over 24 periods that start half a period
+*   before its own first edge (tank: ta; CLK: its first rise after ta), so that no counted edge sits on a window
+*   edge (counted in (ta, tb] a tank crossing sampled at ta was lost: MC seed 30 read 23 cycles for 24).
+*   CLK load 20 fF (blocks/clkbuf README).
 * Ideal sources and the 20 fF load are bench elements only. One line per run -> CACE{filename}_CACE{N}.data.
 }
 G {}
@@ -100,14 +103,19 @@ if tb > tm
   let nm2 = nv-2
   let ac = v(clk) gt hv
   let ai = vd gt 0
-  let w = (time gt ta) * (time le tb)
-  let rc = ac[1,$&nm]*(1-ac[0,$&nm2])*w[1,$&nm]
-  let ri = ai[1,$&nm]*(1-ai[0,$&nm2])*w[1,$&nm]
-  let nclk = mean(rc)*length(rc)
+  let tp = (tb-ta)/24
+  let wi = (time gt ta-tp/2) * (time le tb-tp/2)
+  let ri = ai[1,$&nm]*(1-ai[0,$&nm2])*wi[1,$&nm]
   let nin = mean(ri)*length(ri)
+  let c0 = -1
+  meas tran c0 when v(clk)=$&hv rise=1 td=$&ta
+  if c0 > ta
+    let wc = (time gt c0-tp/2) * (time le c0+23.5*tp)
+    let rc = ac[1,$&nm]*(1-ac[0,$&nm2])*wc[1,$&nm]
+    let nclk = mean(rc)*length(rc)
+  end
   let hsum = 0
   let k = 1
-  meas tran c0 when v(clk)=$&hv rise=1 td=$&ta
   meas tran c24 when v(clk)=$&hv rise=25 td=$&ta
   dowhile k <= 24
     meas tran r when v(clk)=$&hv rise=$&k td=$&ta
