@@ -33,17 +33,21 @@
 # (clkbuf_off case nA); prints every figure against its limit. Exit 1 if xschem or any ngspice run fails (a crash is
 # a failure) or a toggle case skips a cycle; the duty/current limits are judged by scripts/check_spec.tcl and
 # tests/test_clkbuf.tcl.
-# Usage: tclsh scripts/run_clkbuf_benches.tcl [--short] [--seeds N1,N2,..] [--only-mc] [--out DIR] [-j JOBS]
+# Usage: tclsh scripts/run_clkbuf_benches.tcl [--block clkbuf|clkbuf_c] [--short] [--seeds N1,N2,..] [--only-mc] [--out DIR] [-j JOBS]
+#        --block: which clock buffer (default clkbuf, rev B; clkbuf_c = rev C): its own bench blocks/BLOCK/xschem/tb_duty.sch
+#                 and its own block limits (current, tank load; below)
 #        [--netlist SPICE]   (use SPICE as the bench deck instead of netlisting tb_duty.sch: post-layout runs)
 #        [--cases LIST]      (run only these {kind mos T_C vdd_V amp_V f_Hz seed} cases; kind corner|toggle|mc|off)
 set root [file normalize [file join [file dirname [info script]] ..]]
-set out  [file join $root build clkbuf]
-set short 0; set seeds {}; set only_mc 0; set jobs 2; set netlist_in ""; set cases_in ""
+set out  ""
+set short 0; set seeds {}; set only_mc 0; set jobs 2; set netlist_in ""; set cases_in ""; set block clkbuf
 proc die {msg} { puts stderr "run_clkbuf_benches: FAIL: $msg"; exit 1 }
 for {set i 0} {$i < $argc} {incr i} {
     set a [lindex $argv $i]
     switch -- $a {
         --short   { set short 1 }
+        --block   { set block [lindex $argv [incr i]]
+                    if {$block ni {clkbuf clkbuf_c}} { die "--block: '$block' is not a clock buffer (clkbuf, clkbuf_c)" } }
         --seeds   { set seeds [split [lindex $argv [incr i]] ,]
                     foreach s $seeds { if {![string is integer -strict $s] || $s < 1} { die "--seeds: '$s' is not a positive integer" } } }
         --only-mc { set only_mc 1 }
@@ -65,8 +69,15 @@ set env(PDK) ihp-sg13g2
 set settle_ns 50.0      ;# duty loop settling before the measurement window (slowest corner: ~25 ns to 0.5 %)
 set nper 8
 set tstep 5p            ;# transient step: duty within 0.01 % of a 1 ps run (tt, measured), 4x faster
-set duty_min_pct 47.0; set duty_max_pct 53.0; set i_max_ma 0.30; set ioff_max_na 10.0
-set cload_max_ff 10.0; set rload_min_kohm 5.0   ;# 2 x 5 kOhm adds 2.2 % to the 1/Rp_diff of the worst tank (221 Ohm, hand_analysis section 4)
+if {$out eq ""} { set out [file join $root build $block] }
+set duty_min_pct 47.0; set duty_max_pct 53.0; set ioff_max_na 10.0
+set rload_min_kohm 5.0   ;# 2 x 5 kOhm adds 2.2 % to the 1/Rp_diff of the worst tank (221 Ohm, hand_analysis section 4)
+# block budgets: rev B 0.30 mA and 10 fF per tank side (blocks/clkbuf/README.md); rev C: what i_active leaves
+# (blocks/clkbuf_c/README.md, Budgets)
+switch -- $block {
+    clkbuf   { set i_max_ma 0.30; set cload_max_ff 10.0 }
+    clkbuf_c { set i_max_ma 0.45; set cload_max_ff 10.0 }
+}
 
 # ---- cases: {kind mos T_C vdd_V amp_V f_Hz seed}
 set duty_inputs   {0.15 2.4e9 0.15 2.25e9 0.15 2.6e9 0.6 2.25e9 0.6 2.6e9}   ;# band of use 2.30-2.55 GHz + margin
@@ -109,7 +120,7 @@ proc label {c} {
 # ---- netlist the bench once
 file mkdir $out
 set rc_file [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
-set sch [file join $root blocks clkbuf xschem tb_duty.sch]
+set sch [file join $root blocks $block xschem tb_duty.sch]
 set net [file join $out tb_duty.spice]
 file delete -force $net
 if {$netlist_in ne ""} {
