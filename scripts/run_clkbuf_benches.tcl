@@ -70,14 +70,9 @@ set settle_ns 50.0      ;# duty loop settling before the measurement window (slo
 set nper 8
 set tstep 5p            ;# transient step: duty within 0.01 % of a 1 ps run (tt, measured), 4x faster
 if {$out eq ""} { set out [file join $root build $block] }
-set duty_min_pct 47.0; set duty_max_pct 53.0; set ioff_max_na 10.0
-set rload_min_kohm 5.0   ;# 2 x 5 kOhm adds 2.2 % to the 1/Rp_diff of the worst tank (221 Ohm, hand_analysis section 4)
-# block budgets: rev B 0.30 mA and 10 fF per tank side (blocks/clkbuf/README.md); rev C: what i_active leaves
-# (blocks/clkbuf_c/README.md, Budgets)
-switch -- $block {
-    clkbuf   { set i_max_ma 0.30; set cload_max_ff 10.0 }
-    clkbuf_c { set i_max_ma 0.45; set cload_max_ff 10.0 }
-}
+set duty_min_pct 47.0; set duty_max_pct 53.0
+source [file join [file dirname [info script]] lib clkbuf_budgets.tcl]   ;# block budgets per clock buffer
+dict with ::clkbuf_budget $block {}
 
 # ---- cases: {kind mos T_C vdd_V amp_V f_Hz seed}
 set duty_inputs   {0.15 2.4e9 0.15 2.25e9 0.15 2.6e9 0.6 2.25e9 0.6 2.6e9}   ;# band of use 2.30-2.55 GHz + margin
