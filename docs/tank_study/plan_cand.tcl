@@ -1,5 +1,5 @@
-# plan_cand.tcl — the bank candidate (unit 11.7 um, C_f m=2 x 11.365 x 11.44 um; blocks/bank/xschem/bank.sch on
-# branch tank-study) at the bounding corners: band_hi/band_step corners (all codes that can be in band or just
+# plan_cand.tcl — the bank candidate (unit 11.7 um, C_f m=2 x 11.365 x 11.44 um; bank.sch edited by
+# `tclsh docs/tank_study/bank_variants.tcl cand`) at the bounding corners: band_hi/band_step corners (all codes in band or just
 # above it), band_lo corners, swing corner. Run on the schematic (ts.tcl netlists the worktree) and on its extraction.
 foreach c {0 1 2 3 4 5 6 7 8 9} { v hi_c$c [list ss wcs wcs 1.08 85 1.05 $c] {} }
 foreach c {0 1 2 3 4 5 6 7} { v hi2_c$c [list ff wcs bcs 1.08 85 1.05 $c] {} }

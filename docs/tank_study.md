@@ -172,7 +172,7 @@ With 10-15 MHz coverage margins the best is 70.7 MHz (S 1.5) / 72.1 MHz (S 1).
 - `band_model.tcl ... best_post 0.022 0.0361` keeps 15 MHz margin on both edges at the worst corners. Its pick is S 1 (switches as now), unit 11.0 µm, C_f length 10.56 µm at w 11.84.
 - It was laid out as unit 11.0 µm with C_f per side m = 2 × 7.33 × 17.04 µm. That is the same C within 0.3 %, and the C_f row grows by what the unit rows lose, so the bank keeps its height (`bank_variants.tcl po`).
 - `signoff_top.tcl -out build/ablo_top_po`: KLayout LVS match, Netgen match, extraction done.
-- **Both DRC decks flag 2 (KLayout) / 4 (Magic) Metal2 spacing errors (M2.b).** These come from the generator at the narrower unit; they were not located and not fixed.
+- **Both DRC decks flag 2 (KLayout) / 4 (Magic) Metal2 spacing errors (M2.b).** KLayout puts them in the bank cell at x 48.67-48.92, y 35.84-36.08 µm: two Metal2 corners 0.125 µm apart in the switch channel, brought together by the narrower unit pitch. A generator fix is needed; not done here.
 - Measured:
 
 | post-layout-only design | model | measured sch | measured post |
