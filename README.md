@@ -85,10 +85,17 @@ The datasheet and `docs/signoff.md` print every failing row; in short:
   5 fF per node, but fails at 6–7 fF and needs 0.46–0.50 mA at the i_active corner. Open decision: a floorplan
   holding those nodes to ≤ 4 fF plus a back end that cannot lose toggling, more current, or another clock scheme.
 - **swing** below 0.6 Vpp at code 15 at the slow corner (ss/wcs/85 °C/L −5 %, tank at ~2.09 GHz, below the band
-  of use): schematic and post-layout; the tail cannot grow (i_core at ff 85 °C is at 2.33 of 2.4 mA).
+  of use): schematic and post-layout; the tail cannot grow (i_core at ff 85 °C is at 2.33 of 2.4 mA). The tank study
+  (`docs/tank_study.md`) finds no tank sizing that closes it without current or area (the tail's 1.45:1 corner spread
+  is the largest term; ideal bank switches would give 0.625/0.556 Vpp); in the band of use the least swing is
+  0.651 Vpp (schematic) / 0.679 Vpp (post-layout). Decision for the spec owner: the row's conditions, or a new
+  amplitude-regulated tail block.
 - **band_step** 74.6 MHz > 70 MHz at ss/wcs/85 °C/L +5 %: the bank was widened so the post-layout band still
   reaches 2.55 GHz (measured post-layout band_hi 2.648 GHz); a 4-bit binary bank cannot give both there
-  (`blocks/ablo_top/README.md`, band centring).
+  (`blocks/ablo_top/README.md`, band centring). The tank study measured more failing corners than the full matrix
+  runs at every code (75.2 MHz at ss/wcs/wcs/1.32 V/85 °C/L +5 %; post-layout 73.4 MHz) and no bank that meets 70 MHz
+  with coverage in both views; with coverage signed off after layout only, a bank with an 11.0 µm unit measured
+  ≤ 66 MHz in both views. Decision for the spec owner.
 - The bank's loss term at ss/85 °C post-layout (0.0171 against its 0.016 hand budget), a block budget, not a spec row.
 - **CLK before layout**: the full matrix finds CLK skipping cycles at code 0 (tank at 2.94–3.15 GHz, above the band
   of use, where the spec still asks CLK to toggle) at 11 corners, all at 1.08 V, mostly −40 °C; and one Monte
