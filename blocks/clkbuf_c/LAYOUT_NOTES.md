@@ -118,6 +118,11 @@ Against the runner's limits:
 - **Current:** the ff 85 °C 1.32 V 3.1 GHz case exceeds 0.45 mA after layout (0.475 mA). Pre-layout it was 0.401 mA.
   - Cause: the extra 75 µA ≈ (c + clkb + CLK ≈ 18.5 fF) × 1.32 V × 3.1 GHz, and CLK's 12.5 fF is two thirds of that.
   - The compact study had already flagged this corner as circuit-limited: 0.44 mA at 10 fF and 0.48 mA at 20 fF.
+  - Measured variant, not committed: the same layout with CLK pinned on the right edge at the bus height (y 58.85),
+    without the riser down to y 0.95. CLK falls to 8.79 fF. ff 85 °C 1.32 V 0.6 V 3.1 GHz reads **0.461 mA**, duty
+    50.15 %; ss −40 °C reads 51.38 %, 0.318 mA.
+  - So the pin position costs about 14 µA, and even without it the case stays above 0.45 mA. About 3.8 µA per fF on
+    c/clkb/CLK at that corner.
 - **Tank load:** it fails the runner's ≤ 10 fF per side limit already before layout (16.6 / 15.9 fF at tt). Layout adds
   about 3.8 fF on TANKP and 2.4 fF on TANKN.
   - The imbalance grows from 0.8 to 2.2 fF, because TANKP carries its caps' plate fringe: 0.8 fF ∥MIM, plus 0.40 fF to a.
