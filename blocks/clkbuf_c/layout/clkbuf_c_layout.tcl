@@ -939,7 +939,7 @@ lay::pin CLK metal3 [expr {$W-0.6}] [expr {$y_clk-$w_m3/2}] $W [expr {$y_clk+$w_
 lay::pin VDD metal2 0 $yT0 $W $yT1 5 power
 lay::pin VSS metal2 0 0 $W $ring_w 6 ground
 
-puts [format "clkbuf_c: cell %.2f x %.2f um = %.5f mm2; path %.2f x %.2f um (x 0..%.2f, y %.2f..%.2f); stage pitch %.2f um" \
+puts [format "clkbuf_c: cell %.3f x %.3f um = %.5f mm2; path %.2f x %.2f um (x 0..%.2f, y %.2f..%.2f); stage pitch %.2f um" \
     $W $H [expr {$W*$H*1e-6}] $Wp [expr {$Hp-$Y0}] $Wp $Y0 $Hp $pitch]
 puts [format "clkbuf_c: resistors %s" [join [lmap d $RES {format "%s %dx%s" $d [dict get $DEV($d) nseg] [dict get $DEV($d) lseg]}] ", "]]
 puts [format "clkbuf_c: TANKP y %.3f, TANKN y %.3f (%.2f um each, VSS shield y %.3f), EN y %.3f (left edge); CLK y %.3f (right edge); VDD rail y %.2f..%.2f" \

@@ -148,7 +148,8 @@ Conclusion (for the circuit owner / lead; issue 5): candidate D is the best foun
 matrix and the MC at 5 fF per node — but it sits on a cliff at 6 fF, its current at the i_active corner (0.46–0.50 mA
 at ≈ 3 GHz) uses all of what i_active leaves (3.0 − 2.33 mA i_core − ≈ 0.21 mA bias/sequencer/mirror input ≈ 0.46 mA),
 and it still skips some 3.2 GHz toggle cases. To make it a sign-off design: (1) a floorplan that holds every signal
-node to ≤ 4 fF (the rev B layout gives 8–15 fF; a compact-layout measurement is in progress on a study branch);
+node to ≤ 4 fF (the rev B layout gives 8–15 fF; the compact layout of docs/clkbuf_compact_study.md gives 2.6–5.8 fF, and
+it is now blocks/clkbuf_c, rev C, signed off as a block);
 (2) a comparator/loop back end that cannot lose toggling (the loop's authority limited so that c always crosses the
 inverter threshold); (3) current: the CLK load restated from the counter's real input — the kit's sg13g2_dfrbp_1 CLK
 pin is 2.80 fF (2.72–3.17 fF, liberty typ 1.20 V 25 °C), so 10 fF covers it plus ≈ 20 µm of wire — and ≈ 55 µA freed

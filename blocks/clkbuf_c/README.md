@@ -1,4 +1,4 @@
-# blocks/clkbuf_c — clock buffer, rev C (schematic and benches; layout in progress; not yet in ablo_top)
+# blocks/clkbuf_c — clock buffer, rev C (schematic, benches, layout signed off; post-layout current over budget at ff 85 °C 1.32 V 3.1 GHz; not yet in ablo_top)
 
 Rev C of the clock buffer: candidate D of the rev C study (`blocks/clkbuf/README.md`, "Rev C study, part 5"), drawn
 as a block of its own so that it can be laid out and signed off while ablo_top still uses rev B (`blocks/clkbuf`).
@@ -46,11 +46,143 @@ tank load ≤ 18.43 fF and ≥ 7.26 kΩ per side, EN-low 18.35 nA, MC seed 1 re-
 The study deck with an ideal 5 fF on every internal node (the compact-layout estimate) gave, over 45 PVT corners ×
 {0.15 V 2.6 GHz, 0.6 V 2.6 GHz, 0.15 V 2.25 GHz}: no skipped cycle, duty 50.28–52.18 %, ≤ 0.454 mA; 30 MC seeds mean
 50.96 % σ 0.55 %; it skips cycles from 6–7 fF per node at the slow 1.08 V corners (blocks/clkbuf/README.md, part 5).
-A compact layout of the signal path alone (study branch `clkc-study`, docs/clkbuf_compact_study.md there) extracted
+A compact layout of the signal path alone (docs/clkbuf_compact_study.md) extracted
 2.8–6.2 fF per node and toggles at every stress corner with those figures (margin: ×1.5 on all nodes still toggles).
 
+## Layout (`layout/clkbuf_c_layout.tcl`; `make layout BLOCK=clkbuf_c`; test `tclsh tests/run_tests.tcl layout_clkbuf_c`)
+Generator: `blocks/clkbuf_c/layout/clkbuf_c_layout.tcl`. Sign-off: `tclsh scripts/signoff_block.tcl -block clkbuf_c`.
+Every size (W, L, ng, m, cap and rppd sizes) is read from `xschem/clkbuf_c.sch` with `lay::sch_devices`. All 51 devices are
+drawn with the kit's generators. The generator stops if a schematic device has no place in the floorplan.
+
+### Cell
+**80.70 × 97.48 µm = 0.00787 mm²**, outer p+ ring included. Rev B is 90.50 × 99.28 µm (0.00898 mm²), so the cell
+fits in rev B's 90 × 99 µm slot.
+
+Pins keep rev B's edges and layers (`.subckt clkbuf_c TANKP TANKN EN CLK VDD VSS`):
+
+| pin | edge | layer | position |
+|---|---|---|---|
+| TANKP | left | metal3 | y 70.15 |
+| TANKN | left | metal3 | y 61.00 |
+| EN | left | metal3 | y 58.15 |
+| CLK | right | metal3 | y 0.95 |
+| VDD | full width | metal2 rail | y 79.93–80.53 |
+| VSS | full width | metal2 rail | y 0–0.6 |
+
+TANKP and TANKN are equal metal3 lines, 7.39 µm from the left edge to the first landing. A VSS metal3 shield of the same
+length runs between them, tied to the ring.
+
+### Floorplan (x right, y up)
+- **Bottom band.** The seven slow rppd sit here, as rev B's gencells: 50 µm series segments, with both ends at the top.
+  - Rin, Rin2 and Rv sit under the signal path.
+  - Rf, Rd, Rrt and Rrb sit under the slow section.
+- **Bus strip** above the band: six metal3 lines at a 0.7 µm pitch, bottom to top vs, g, nv, vc, EN, CLK.
+  - vs, g and nv carry the resistor ends that lie under the path over to the slow section.
+  - vc comes from Rc3, on a metal4 drop.
+  - EN is the left-edge pin. Mco's gate is also fed down to this line on metal4.
+  - CLK comes from Mi4's drain strap. It runs to a metal4 riser at the right edge, which goes down to the pin line at
+    y 0.95. Rf's CLK end taps this line from below.
+  - Each bus net enters the slow channel on a metal4 riser at the channel's left end.
+- **Signal path (left, 43.6 × 24.1 µm, in its own p+ ring).** This is the floorplan of the compact study
+  (docs/clkbuf_compact_study.md). One column per stage, no routing channel:
+  - the path: TANKP → Cn1/Cp1 → stage 1 (Mn1/Mp1, with Mfb1/Mpb1) → Cn2/Cp2 → stage 2 → Cn3/Cp3 → comparator (Mn3/Mp3,
+    Rc3 as 4 × 5 µm segments under Cn3, Mco) → Mi3 → Mi4;
+  - each coupling-cap pair sits beside the gates it feeds, and its Metal5 tabs land at the gate-pad heights;
+  - the top plates reach the previous stage's drain strap through a TopMetal2 T onto a TopMetal1 landing;
+  - Cd (TANKN) sits in the lower left;
+  - rows, bottom to top: N row | p+ tap strip | n-well ring (stage PMOS, Mfb, Mco) | top strip (pass NMOS Mpb, and the pb
+    line, which is carried right to the slow channel).
+  - **Difference from the study.** The schematic has ng = 1, so the stage devices are drawn with one finger, not folded.
+    To hold the stage-output capacitance, the N drain has its via1 only at the column's top end and the P drain only at
+    its bottom end. The metal2 output strap therefore spans only the gap between the rows. This took a/b from 6.73/6.55
+    to 5.77/5.63 fF, and c from 3.80 to 3.22 fF.
+- **Slow section (right).** This is rev B's table-driven generator, with the same track router:
+  - NMOS row in a p+ ring, then the channel (9 of 11 tracks used), then the PMOS row in an n-well tap ring, then the cap
+    band (Cpb, Cf | Cr, Cc, with TopMetal2 bridges);
+  - section A is the bias (Mei M1 M1b Mo Mob / Meip Mbs Mbp Mbpo);
+  - section B is the duty-loop OTA (Mma Mmb Mvo Msw / Mt2 Mea Meb).
+- **Rails and rings.** Both n-well rings share one top-side y, so the VDD metal2 rail is one straight strip. Guard rings:
+  the outer p+ ring (VSS), the path's p+ ring, the slow NMOS p+ ring, the two n-well tap rings (VDD), and each rppd in
+  its gencell p+ ring, tied to the outer or path ring.
+
+### Sign-off (`tclsh scripts/signoff_block.tcl -block clkbuf_c`, taskset 3 cores, 2026-12-16)
+
+| step | result | time |
+|---|---|---|
+| gen | PASS | 4.9 s |
+| KLayout full DRC (kit deck, no density) | **PASS, 0 violations** | 48.1 s (background) |
+| Magic DRC(full) | **PASS, 0 errors** | 2.6 s |
+| KLayout LVS (deep) | **PASS, netlists match** | 11.7 s |
+| Netgen LVS | **PASS, circuits match uniquely, no property error** (51 devices, 27 nets; rppd 60 → 8) | 1.1 s |
+| PEX | **PASS**, `build/clkbuf_c/pex/clkbuf_c_pex.spice` | 4.5 s |
+
+PEX details: 103 devices, 1322 R, 602 C. The net C agrees with Magic's .ext to within 0.06 %. Total time: 53.3 s.
+
+### Node capacitance, from the PEX netlist (fF)
+Method:
+- Each value is the sum of every C element that touches any node of the net: to VSS, to VDD and to other nets.
+  Coupling inside the net is not counted.
+- Magic names the internal nets after a device terminal. The nets were identified by their connections: the cap
+  bottoms on nmos/pmos gates, and the drains of the stage NMOS.
+- The values are wiring plus MIM-plate parasitics. The device capacitances are in the models.
+- "∥MIM" is the part that goes to the other plate of the net's own coupling cap.
+
+| node | total | to VSS | to VDD | largest to other nets | target |
+|---|---|---|---|---|---|
+| xn1 | **2.64** | 1.30 | 0.24 | TANKP 0.43 (∥MIM), xp1 0.33, a 0.27 | ≤ ~3 |
+| xp1 | **2.67** | 0.79 | 1.02 | TANKP 0.36 (∥MIM), xn1 0.33 | ≤ ~3 |
+| a (stage-1 out) | **5.77** | 2.05 | 1.71 | xn2 0.47, b 0.40, TANKP 0.40 | ≤ ~6 |
+| xn2 | **2.64** | 1.05 | 0.38 | a 0.47 (∥MIM), xp2 0.33, b 0.27 | ≤ ~3 |
+| xp2 | **2.74** | 0.38 | 1.29 | a 0.38 (∥MIM), xn2 0.33, pb 0.14 | ≤ ~3 |
+| b (stage-2 out) | **5.63** | 2.21 | 1.76 | xn3 0.47, a 0.40, xp3 0.39 | ≤ ~6 |
+| xn3 | **2.71** | 1.23 | 0.28 | b 0.47 (∥MIM), xp3 0.33 | ≤ ~3 |
+| xp3 | **2.80** | 0.50 | 1.31 | b 0.39 (∥MIM), xn3 0.33, pb 0.13 | ≤ ~3 |
+| c | **3.22** | 0.91 | 1.70 | clkb 0.31, EN 0.17 | ≤ ~3.5 |
+| clkb | **2.75** | 0.74 | 1.25 | CLK 0.36, c 0.31 | ≤ ~3.5 |
+| CLK | 12.52 | 7.44 | 1.68 | EN 1.48, fp 0.74, clkb 0.36 | – |
+| TANKP | 3.59 | 2.15 | 0.11 | xn1 0.43, a 0.40, xp1 0.36 | – |
+| TANKN | 2.28 | 2.01 | 0.00 | EN 0.13, TANKP 0.12 | – |
+
+CLK is long because of where its pin sits: the output stage is at the top left, and the pin is at the bottom right
+(y 0.95, rev B's position). The route is a 38 µm metal3 bus plus a 57 µm metal4 riser.
+
+### Post-layout duty bench
+How it was run:
+- `tclsh scripts/run_clkbuf_benches.tcl --block clkbuf_c --cases "..." -j 3` gave the pre-layout `tb_duty.spice` in the
+  out folder.
+- For post-layout, a copy of that netlist had the schematic's `.subckt clkbuf_c … .ends` replaced by
+  `.include clkbuf_c_pex.spice` (as `scripts/postlayout_clkbuf.tcl` does for rev B), and was run with `--netlist`.
+- The bench has a 10 fF CLK load. CLK toggled on every cycle in every case, with no skipped cycles.
+
+| case | duty pre % | duty post % | I pre mA | I post mA | tank Cp/Cn pre fF | tank Cp/Cn post fF |
+|---|---|---|---|---|---|---|
+| tt 27 °C 1.2 V 0.15 V 2.4 GHz | 48.80 | **49.96** | 0.315 | 0.367 | 16.64 / 15.88 | 20.45 / 18.28 |
+| ss −40 °C 1.08 V 0.15 V 2.6 GHz | 49.54 | **51.43** | 0.287 | 0.327 | 15.90 / 15.88 | 20.11 / 18.28 |
+| sf 85 °C 1.08 V 0.15 V 2.6 GHz | 48.55 | **50.90** | 0.277 | 0.313 | 14.57 / 15.88 | 19.09 / 18.29 |
+| fs −40 °C 1.08 V 0.15 V 2.6 GHz | 49.79 | **51.16** | 0.297 | 0.342 | 16.21 / 15.88 | 20.30 / 18.28 |
+| ff 85 °C 1.32 V 0.6 V 3.1 GHz | 49.80 | **50.18** | 0.401 | **0.475** | 13.19 / 15.89 | 17.73 / 18.29 |
+| MC seed 1, tt 27 °C 1.2 V 0.15 V 2.4 GHz | 48.37 | **51.58** | 0.330 | 0.350 | 17.07 / 15.88 | 20.09 / 18.37 |
+
+Against the duty rows and the block budgets (`scripts/lib/clkbuf_budgets.tcl`):
+- **Duty:** every case is inside 47–53 % after layout.
+- **Current:** the ff 85 °C 1.32 V 3.1 GHz case exceeds 0.45 mA after layout (0.475 mA). Pre-layout it was 0.401 mA.
+  - Cause: the extra 75 µA ≈ (c + clkb + CLK ≈ 18.5 fF) × 1.32 V × 3.1 GHz, and CLK's 12.5 fF is two thirds of that.
+  - The compact study had already flagged this corner as circuit-limited: 0.44 mA at 10 fF and 0.48 mA at 20 fF.
+  - Measured variant, not committed: the same layout with CLK pinned on the right edge at the bus height (y 58.85),
+    without the riser down to y 0.95. CLK falls to 8.79 fF. ff 85 °C 1.32 V 0.6 V 3.1 GHz reads **0.461 mA**, duty
+    50.15 %; ss −40 °C reads 51.38 %, 0.318 mA.
+  - So the pin position costs about 14 µA, and even without it the case stays above 0.45 mA. About 3.8 µA per fF on
+    c/clkb/CLK at that corner.
+- **Tank load:** 13.2–17.1 fF per side before layout, 17.7–20.5 fF after (budget 25 fF per side, see Budgets). Layout
+  adds about 3.8 fF on TANKP (its caps' plate fringe: 0.8 fF in parallel with the MIM, 0.40 fF to a) and 2.4 fF on
+  TANKN, so the sides differ by 2.2 fF after layout (0.8 fF before); Cd (3.2 µm) was sized on schematic figures.
+- **Tank R:** the parallel loss resistance Rp/Rn stays above the 5 kΩ floor (post: Rp 7.9–13.8 kΩ, Rn > 2 MΩ).
+
 ## Open
-- Layout of the whole block (compact signal path + rev B's bias, loop and resistors), sign-off, post-layout bench.
-- Full block matrix (436 runs) of this schematic: not yet in this README.
-- Into ablo_top: replace `x_clk` (rev B) by this block in the schematic, the layout (same pin edges; the cell must fit
-  rev B's 90.50 × 99.28 µm slot) and the benches' CLK load (20 → 10 fF), then re-run the datasheet.
+- **Current after layout** at ff 85 °C 1.32 V 0.6 V 3.1 GHz: 0.475 mA against the 0.45 mA budget (known-open check in
+  tests/test_layout_clkbuf_c.tcl, issue 5). Most of the extra is CLK's routing to rev B's pin position; the rest is
+  the circuit's (stage currents rise from 61–67 µA at 1.08 V to 93–101 µA at ff 1.32 V: PMOS channel-length modulation
+  at L 0.13 µm). Whether i_active (≤ 3.0 mA) holds is decided at ablo_top; the budget is an estimate from rev B's run.
+- Full block matrix (436 runs) of this schematic: see Results when run.
+- Into ablo_top: replace `x_clk` (rev B) by this block in the schematic, the layout (same pin edges; 80.70 × 97.48 µm
+  fits rev B's 90.50 × 99.28 µm slot) and the benches' CLK load (20 → 10 fF), then re-run the datasheet.
