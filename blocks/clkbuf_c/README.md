@@ -186,3 +186,9 @@ Against the duty rows and the block budgets (`scripts/lib/clkbuf_budgets.tcl`):
 - Full block matrix (436 runs) of this schematic: see Results when run.
 - Into ablo_top: replace `x_clk` (rev B) by this block in the schematic, the layout (same pin edges; 80.70 × 97.48 µm
   fits rev B's 90.50 × 99.28 µm slot) and the benches' CLK load (20 → 10 fF), then re-run the datasheet.
+  Measured first step (schematic view; a copy of blocks/ with `x_clk` = clkbuf_c, the top benches' CLK load still
+  20 fF; `run_top_benches.tcl --short --sets static_current,static_typ --blocks COPY`): the i_active corner
+  (ff/bcs/bcs/1.32 V/85 °C, code 0: tank 3.19 GHz, 1.57 Vpp) reads **i_active 2.9785 mA** (rev B: 2.7926), i_core
+  2.3315 mA, CLK 24/24 edges, duty 48.79 %; typical codes 7/8 (2.43 GHz) duty 47.43 %, i_active 2.18 mA. So the
+  chip's active current keeps 0.7 % margin before layout; after layout this block draws about 0.07 mA more at that
+  corner (block bench above), which would use it up: the stage currents' rise at 1.32 V has to come down first.
