@@ -30,6 +30,8 @@
 # LAYOUT_FAULT: none defined for this block (any name is refused).
 
 set root [file normalize [file join [file dirname [info script]] .. .. ..]]
+set GEN clkbuf_c_layout
+source [file join $root scripts lib rowchan.tcl]   ;# shared procs of the row-and-channel generators, chan::route
 set fault [expr {[info exists ::env(LAYOUT_FAULT)] ? $::env(LAYOUT_FAULT) : ""}]
 if {$fault ne ""} { error "clkbuf_c_layout: unknown LAYOUT_FAULT '$fault' (this block defines none)" }
 set sch [lay::sch_devices [file join $root blocks clkbuf_c xschem clkbuf_c.sch]]
@@ -50,11 +52,6 @@ set seg_max  50.0   ;# longest rppd segment
 set sep      0.61   ;# centre distance below which two verticals with 0.4 um via pads touch (0.4 + 0.21)
 set w_narrow 0.5    ;# slow devices narrower than this: gate contact moved out (M1.b) to gate_to_polycont g2pc
 set g2pc     0.32
-proc mos {d type x y o gate} {
-    set xp {}
-    if {[P $d w_um] < $::w_narrow} { set xp [list gate_to_polycont $::g2pc] }
-    return [lay::mos $d $type $x $y $o w [P $d w_um] l [P $d l_um] gate $gate xp $xp]
-}
 
 # ---- slow section connectivity (the schematic's): MOS {D G S}, rppd {end1 end2} (body VSS), cap_cmim {top bottom}
 set NETS [dict create \
@@ -96,37 +93,11 @@ lay::begin clkbuf_c
 # registries for the spacing checks and the channel
 # ---------------------------------------------------------------------------------------------------
 set REG(m2) {}; set REG(m3) {}; set REG(m4) {}
-proc reg {m x0 y0 x1 y1 net} {
-    lappend ::REG($m) [list [expr {min($x0,$x1)}] [expr {min($y0,$y1)}] [expr {max($x0,$x1)}] [expr {max($y0,$y1)}] $net]
-}
-proc reg_check {m} {
-    set L $::REG($m); set n [llength $L]; set bad {}
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $L $i] a0 b0 a1 b1 an
-        for {set j [expr {$i+1}]} {$j < $n} {incr j} {
-            lassign [lindex $L $j] c0 d0 c1 d1 cn
-            if {$an eq $cn} continue
-            if {$a0 < $c1+0.209 && $c0 < $a1+0.209 && $b0 < $d1+0.209 && $d0 < $b1+0.209} {
-                lappend bad "$an {$a0 $b0 $a1 $b1} / $cn {$c0 $d0 $c1 $d1}"
-            }
-        }
-    }
-    if {[llength $bad]} { error "clkbuf_c_layout: $m of different nets closer than 0.21 um:\n[join [lrange $bad 0 20] \n]" }
-}
 set PINS {}
-proc pin {net x layer side} { lappend ::PINS [list $net $x $layer $side] }
 
 # ---------------------------------------------------------------------------------------------------
 # bottom band: resistors
 # ---------------------------------------------------------------------------------------------------
-proc rsegs {d} {
-    set L [expr {double([P $d l_um])}]
-    for {set n 2} {$n <= 200} {incr n 2} {
-        set ls [expr {$L/$n}]
-        if {$ls <= $::seg_max + 1e-9 && abs($ls/0.005 - round($ls/0.005)) < 1e-6} { return [list $n [format %g $ls]] }
-    }
-    error "clkbuf_c_layout: $d l = $L um cannot be cut into an even number of grid-aligned segments <= $::seg_max um"
-}
 # series segments of one rppd gencell joined by metal1/metal2 jumpers; end pads widened (CntB.h1)
 proc res_jumpers {R n} {
     for {set i 0} {$i < $n-1} {incr i} {
@@ -599,15 +570,6 @@ set rx1 [expr {$W - $ring_w - 0.6}]
 set x_r [expr {$W - 1.0}]                            ;# CLK riser to the pin line
 
 # ---- MOS terminals (rev B's rows)
-proc collab {D i} {
-    set cx [lindex [dict get [lindex [dict get $D cols] $i] pt] 0]
-    set best ""; set bd 1e9
-    foreach lab {D S} {
-        set lx [lindex [dict get [dict get $D term] $lab pt] 0]
-        if {abs($lx-$cx) < $bd} { set bd [expr {abs($lx-$cx)}]; set best $lab }
-    }
-    return $best
-}
 foreach row {N P} {
     set rail [expr {$row eq "N" ? "VSS" : "VDD"}]
     set other [expr {$row eq "N" ? "VDD" : "VSS"}]
@@ -781,122 +743,10 @@ foreach n {pb vs g nv vc EN} {
 lay::rect metal3 [expr {$xd(1)-0.2}] [expr {$ypb-0.15}] [expr {$xpb+0.2}] [expr {$ypb+0.15}]
 
 # ---- rail taps for gates tied to the other rail (none expected in the slow rows; kept general)
-foreach {rn tside ytap} [list VSS below [expr {$nr1 - $ring_w/2}] VDD above [expr {$pr0 + $ring_w/2}]] {
-    if {![info exists RAILG($rn)]} continue
-    set x0 [tcl::mathfunc::min {*}$RAILG($rn)]
-    set found ""
-    for {set k 0} {$k < 400 && $found eq ""} {incr k} {
-        foreach xt [list [expr {$x0 - 0.6 - $k*0.05}] [expr {$x0 + 0.6 + $k*0.05}]] {
-            if {$xt < $rx0 + 1.0 || $xt > $rx1 - 1.0} continue
-            set ok 1
-            foreach p $PINS {
-                lassign $p n x m sd
-                if {$m ne "m2" || $n eq $rn} continue
-                if {($sd eq $tside || $sd eq "thru") && abs($x-$xt) < $sep} { set ok 0; break }
-            }
-            if {$ok} { set found $xt; break }
-        }
-    }
-    if {$found eq ""} { error "clkbuf_c_layout: no free x for the $rn tap in the channel" }
-    lay::via 1 2 $found $ytap
-    reg m2 [expr {$found-0.2}] [expr {$ytap-0.2}] [expr {$found+0.2}] [expr {$ytap+0.2}] $rn
-    pin $rn $found m2 $tside
-    set COLDROP($rn,$found) [list $ytap $tside]
-}
+chan::rail_taps $nr1 $pr0 $ring_w $rx0 $rx1 $sep
 
 # ---- channel: track assignment (left edge with vertical constraints), then verticals and tracks
-set XS [dict create]
-foreach p $PINS {
-    lassign $p n x m s
-    if {$s eq "thru"} continue
-    dict lappend XS $n $x
-}
-dict for {n xs_} $XS { if {[llength $xs_] < 2} { error "clkbuf_c_layout: net $n has a single point in the channel ($xs_)" } }
-set PRED [dict create]
-dict for {n xs_} $XS { dict set PRED $n {} }
-foreach p $PINS {
-    lassign $p na xa ma sa
-    foreach q $PINS {
-        lassign $q nb xb mb sb
-        if {$na eq $nb || $ma ne $mb || $ma eq "m3"} continue
-        if {abs($xa-$xb) >= $sep} continue
-        if {$sa eq "thru" || $sb eq "thru"} {
-            error "clkbuf_c_layout: $ma vertical of $na at x $xa ($sa) within $sep um of $nb at x $xb ($sb), one crosses the channel"
-        }
-        if {$sa eq "below" && $sb eq "above"} {
-            if {$na ni [dict get $PRED $nb]} { dict lappend PRED $nb $na }
-        }
-    }
-}
-set TRK [dict create]
-set left [dict keys $XS]
-set k 0
-while {[llength $left]} {
-    if {$k >= $NT} { error "clkbuf_c_layout: the channel needs more than NT = $NT tracks (left: $left)" }
-    set cand {}
-    foreach n $left {
-        set ok 1
-        foreach p [dict get $PRED $n] { if {![dict exists $TRK $p]} { set ok 0; break } }
-        if {$ok} { lappend cand [list $n [expr {[tcl::mathfunc::min {*}[dict get $XS $n]] - 0.2}] [expr {[tcl::mathfunc::max {*}[dict get $XS $n]] + 0.2}]] }
-    }
-    if {![llength $cand]} { error "clkbuf_c_layout: cyclic vertical constraints among $left" }
-    set xend -1e9; set placedk {}
-    foreach c [lsort -real -index 1 $cand] {
-        lassign $c n a b
-        if {$a >= $xend + 0.3} { dict set TRK $n $k; lappend placedk $n; set xend $b }
-    }
-    set rest {}
-    foreach n $left { if {$n ni $placedk} { lappend rest $n } }
-    set left $rest
-    incr k
-}
-puts [format "clkbuf_c: channel uses %d of NT = %d tracks" $k $NT]
-set V2AT {}; set M4R [dict create]
-foreach p [lsort -real -index 1 $PINS] {
-    lassign $p n x m s
-    if {$s eq "thru" || $m eq "m3"} continue
-    set y [ty [dict get $TRK $n]]
-    if {$m eq "m2"} {
-        lassign $COLDROP($n,$x) y0
-        lay::rect metal2 [expr {$x-0.1}] [expr {min($y0,$y)}] [expr {$x+0.1}] [expr {max($y0,$y)}]
-        reg m2 [expr {$x-0.1}] [expr {min($y0,$y)}] [expr {$x+0.1}] [expr {max($y0,$y)}] $n
-        set near ""
-        foreach v $V2AT { lassign $v vn vx; if {$vn eq $n && abs($vx-$x) < 0.45} { set near $vx } }
-        if {$near ne ""} {
-            lay::rect metal2 [expr {min($x,$near)-0.2}] [expr {$y-0.2}] [expr {max($x,$near)+0.2}] [expr {$y+0.2}]
-            reg m2 [expr {min($x,$near)-0.2}] [expr {$y-0.2}] [expr {max($x,$near)+0.2}] [expr {$y+0.2}] $n
-        } else {
-            lay::via 2 3 $x $y
-            reg m2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] $n
-            lappend V2AT [list $n $x]
-        }
-    } elseif {$m eq "m4"} {
-        lassign $RISER($n,$x) y0
-        lay::rect metal4 [expr {$x-0.15}] [expr {min($y0,$y)}] [expr {$x+0.15}] [expr {max($y0,$y)}]
-        lay::via 3 4 $x $y
-        reg m4 [expr {$x-0.15}] [expr {min($y0,$y)}] [expr {$x+0.15}] [expr {max($y0,$y)}] $n
-        reg m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] $n
-        foreach r [expr {[dict exists $M4R $n] ? [dict get $M4R $n] : {}}] {
-            lassign $r rx ra rb
-            set a [expr {max($ra, min($y0,$y)-0.2)}]; set b [expr {min($rb, max($y0,$y)+0.2)}]
-            if {abs($rx-$x) < $sep && $b > $a} { lay::rect metal4 [expr {min($rx,$x)}] $a [expr {max($rx,$x)}] $b }
-        }
-        dict lappend M4R $n [list $x [expr {min($y0,$y)-0.2}] [expr {max($y0,$y)+0.2}]]
-    }
-    dict lappend PADX $n $x
-}
-dict for {n xs_} $PADX {
-    set xs_ [lsort -real $xs_]; set y [ty [dict get $TRK $n]]
-    for {set i 1} {$i < [llength $xs_]} {incr i} {
-        set a [lindex $xs_ [expr {$i-1}]]; set b [lindex $xs_ $i]
-        if {$b - $a < 0.7 && $b > $a} { lay::rect metal3 [expr {$a-0.2}] [expr {$y-0.2}] [expr {$b+0.2}] [expr {$y+0.2}] }
-    }
-}
-dict for {n xs_} $XS {
-    set y [ty [dict get $TRK $n]]
-    set a [expr {[tcl::mathfunc::min {*}$xs_] - 0.2}]; set b [expr {[tcl::mathfunc::max {*}$xs_] + 0.2}]
-    lay::rect metal3 $a [expr {$y-$w_m3/2}] $b [expr {$y+$w_m3/2}]
-}
+set TRK [chan::route clkbuf_c_layout clkbuf_c $NT $sep $w_m3 {}]
 
 # ---- bus lines; CLK on to the right edge: metal4 riser down to the pin line at y 0.95
 set y_clk [expr {$ring_w + 0.35}]

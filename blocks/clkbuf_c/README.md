@@ -43,6 +43,13 @@ Short form (`tclsh tests/run_tests.tcl clkbuf_c`, 8 checks, ~70 s on 2 jobs): du
 7 corner cases, duty_mc 5 seeds mean 49.00 % σ 0.76 %, toggle fs −40 °C 1.08 V 0.35 V 2.95 GHz 8/8, current ≤ 0.366 mA,
 tank load ≤ 18.43 fF and ≥ 7.26 kΩ per side, EN-low 18.35 nA, MC seed 1 re-run bit for bit: 8 passed, 0 failed.
 
+Full form (`tclsh scripts/run_clkbuf_benches.tcl --block clkbuf_c --out build/clkbuf_c/full -j 3`, 436 runs, 27 min on a
+loaded machine): duty_corner 225 runs (45 PVT corners × 0.15 V at 2.25/2.40/2.60 GHz and 0.6 V at 2.25/2.60 GHz)
+**47.71 … 50.64 %**, every cycle counted; duty_mc 30 seeds mean 49.03 %, σ 0.65 %, 47.58 … 50.06 %; toggle outside
+the band (0.35 and 0.6 V at 2.85 and 2.95 GHz, 45 corners) 180 of 180 without a skipped cycle (duty for information
+49.20 … 51.02 %); current ≤ 0.4069 mA; tank load ≤ 18.97 / 15.97 fF and ≥ 6.55 kΩ per side; EN-low 18.35 nA. The
+schematic's duty sits low in the window (47.7 % at worst); after layout it moves up by 0.4–3.2 % (Layout).
+
 The study deck with an ideal 5 fF on every internal node (the compact-layout estimate) gave, over 45 PVT corners ×
 {0.15 V 2.6 GHz, 0.6 V 2.6 GHz, 0.15 V 2.25 GHz}: no skipped cycle, duty 50.28–52.18 %, ≤ 0.454 mA; 30 MC seeds mean
 50.96 % σ 0.55 %; it skips cycles from 6–7 fF per node at the slow 1.08 V corners (blocks/clkbuf/README.md, part 5).
@@ -183,7 +190,6 @@ Against the duty rows and the block budgets (`scripts/lib/clkbuf_budgets.tcl`):
   tests/test_layout_clkbuf_c.tcl, issue 5). Most of the extra is CLK's routing to rev B's pin position; the rest is
   the circuit's (stage currents rise from 61–67 µA at 1.08 V to 93–101 µA at ff 1.32 V: PMOS channel-length modulation
   at L 0.13 µm). Whether i_active (≤ 3.0 mA) holds is decided at ablo_top; the budget is an estimate from rev B's run.
-- Full block matrix (436 runs) of this schematic: see Results when run.
 - Into ablo_top: replace `x_clk` (rev B) by this block in the schematic, the layout (same pin edges; 80.70 × 97.48 µm
   fits rev B's 90.50 × 99.28 µm slot) and the benches' CLK load (20 → 10 fF), then re-run the datasheet.
   Measured first step (schematic view; a copy of blocks/ with `x_clk` = clkbuf_c, the top benches' CLK load still
