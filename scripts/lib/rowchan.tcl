@@ -189,3 +189,87 @@ proc chan::rail_taps {nr1 pr0 ring_w rx0 rx1 sep} {
         set COLDROP($rn,$found) [list $ytap $tside]
     }
 }
+
+# chan::mos_terms LOCAL: the terminals of the caller's NMOS and PMOS rows (ROWN/ROWP, DEV, nets by `net`): source/drain
+# columns on the row's rail go to its ring, the others drop onto their channel track (COLDROP), nets in LOCAL are
+# joined by a metal1 bridge between their two abutting columns; each gate gets a via1 beside its pad on a column of
+# the same net, of the rail or of a local net (or its own x), and drops into the channel; gates tied to the other
+# rail are collected in RAILG for chan::rail_taps
+proc chan::mos_terms {LOCAL} {
+    global ROWN ROWP DEV LOC COLDROP RAILG nr0 pr1 ring_w gjog
+    foreach row {N P} {
+        set rail [expr {$row eq "N" ? "VSS" : "VDD"}]
+        set other [expr {$row eq "N" ? "VDD" : "VSS"}]
+        set side [expr {$row eq "N" ? "below" : "above"}]
+        set dir [expr {$row eq "N" ? 1 : -1}]
+        foreach s [set ROW$row] { foreach dd $s {
+            set d [lindex $dd 0]; set D $DEV($d)
+            set cn {}
+            for {set i 0} {$i < 2} {incr i} {
+                set lab [collab $D $i]
+                set n [net $d [expr {$lab eq "D" ? 0 : 2}]]
+                lappend cn $n
+                set c2 [lay::col $D $i m2]
+                reg m2 {*}$c2 $n
+                set c1 [lay::col $D $i m1]
+                lassign $c1 a0 b0 a1 b1
+                if {($a1-$a0)*($b1-$b0) < 0.09} {
+                    set need [expr {0.095/($a1-$a0) - ($b1-$b0)}]
+                    if {$row eq "N"} { lay::rect metal1 $a0 [expr {$b0-$need}] $a1 $b1 } else { lay::rect metal1 $a0 $b0 $a1 [expr {$b1+$need}] }
+                }
+                if {$n eq $rail} {
+                    set c [lay::col $D $i m1]
+                    if {$row eq "N"} {
+                        lay::rect metal1 [lindex $c 0] [expr {$nr0 + $ring_w - 0.05}] [lindex $c 2] [lindex $c 3]
+                    } else {
+                        lay::rect metal1 [lindex $c 0] [lindex $c 1] [lindex $c 2] [expr {$pr1 - $ring_w + 0.05}]
+                    }
+                } elseif {$n in $LOCAL} {
+                    lappend LOC($n) [list $d $i]
+                } else {
+                    pin $n [lay::cx $c2] m2 $side
+                    set COLDROP($n,[lay::cx $c2]) [list [lay::cy $c2] $side]
+                }
+            }
+            # gate: via1 beside the pad, on a column of the same net, of the rail, of a local net, or at the gate
+            set g [net $d 1]
+            set gp [lay::gate $D 0 m1]
+            set gx [lay::cx $gp]; set gy [lay::cy $gp]
+            set yv [expr {$gy + $dir*$gjog}]
+            set xv ""
+            if {[P $d l_um] >= 0.5} { set xv $gx }
+            foreach want [list $g $rail {*}$LOCAL] {
+                if {$xv ne ""} break
+                set i [lsearch $cn $want]
+                if {$i >= 0} { set xv [lay::cx [lay::col $D $i m2]] }
+            }
+            if {$xv eq ""} { error "$::GEN: no place for the gate via of $d (columns $cn)" }
+            lay::rect metal1 [expr {$gx-0.13}] [expr {min($gy,$yv)}] [expr {$gx+0.13}] [expr {max($gy,$yv)}]
+            lay::rect metal1 [expr {min($gx,$xv)-0.13}] [expr {$yv-0.13}] [expr {max($gx,$xv)+0.13}] [expr {$yv+0.13}]
+            lay::via 1 2 $xv $yv
+            reg m2 [expr {$xv-0.2}] [expr {$yv-0.2}] [expr {$xv+0.2}] [expr {$yv+0.2}] $g
+            set ig [lsearch $cn $g]
+            if {$ig >= 0 && abs($xv - [lay::cx [lay::col $D $ig m2]]) < 1e-6} {
+                # diode with the via on its own column: the column's drop passes the via
+            } elseif {$g eq $other} {
+                # gate tied to the other rail: a short track of that rail, tapped from its ring (below)
+                pin $g $xv m2 $side
+                set COLDROP($g,$xv) [list $yv $side]
+                lappend RAILG($g) $xv
+            } else {
+                pin $g $xv m2 $side
+                set COLDROP($g,$xv) [list $yv $side]
+            }
+        } }
+    }
+    # local nets: metal1 bridge between the two abutting columns, at the middle of the shorter column
+    foreach n $LOCAL {
+        if {![info exists LOC($n)] || [llength $LOC($n)] != 2} { error "$::GEN: local net $n needs exactly two columns" }
+        lassign $LOC($n) a b
+        set ca [lay::col $DEV([lindex $a 0]) [lindex $a 1] m1]; set cb [lay::col $DEV([lindex $b 0]) [lindex $b 1] m1]
+        if {[lindex $ca 0] > [lindex $cb 0]} { lassign [list $ca $cb] cb ca }
+        set y0 [expr {max([lindex $ca 1], [lindex $cb 1])}]; set y1 [expr {min([lindex $ca 3], [lindex $cb 3])}]
+        set ym [expr {($y0+$y1)/2.0}]
+        lay::rect metal1 [lindex $ca 0] [expr {$ym-0.2}] [lindex $cb 2] [expr {$ym+0.2}]
+    }
+}

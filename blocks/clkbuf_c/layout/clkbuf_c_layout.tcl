@@ -570,67 +570,7 @@ set rx1 [expr {$W - $ring_w - 0.6}]
 set x_r [expr {$W - 1.0}]                            ;# CLK riser to the pin line
 
 # ---- MOS terminals (rev B's rows)
-foreach row {N P} {
-    set rail [expr {$row eq "N" ? "VSS" : "VDD"}]
-    set other [expr {$row eq "N" ? "VDD" : "VSS"}]
-    set side [expr {$row eq "N" ? "below" : "above"}]
-    set dir [expr {$row eq "N" ? 1 : -1}]
-    foreach s [set ROW$row] { foreach dd $s {
-        set d [lindex $dd 0]; set Dv $DEV($d)
-        set cn {}
-        for {set i 0} {$i < 2} {incr i} {
-            set lab [collab $Dv $i]
-            set n [net $d [expr {$lab eq "D" ? 0 : 2}]]
-            lappend cn $n
-            set c2 [lay::col $Dv $i m2]
-            reg m2 {*}$c2 $n
-            set c1 [lay::col $Dv $i m1]
-            lassign $c1 a0 b0 a1 b1
-            if {($a1-$a0)*($b1-$b0) < 0.09} {
-                set need [expr {0.095/($a1-$a0) - ($b1-$b0)}]
-                if {$row eq "N"} { lay::rect metal1 $a0 [expr {$b0-$need}] $a1 $b1 } else { lay::rect metal1 $a0 $b0 $a1 [expr {$b1+$need}] }
-            }
-            if {$n eq $rail} {
-                set c [lay::col $Dv $i m1]
-                if {$row eq "N"} {
-                    lay::rect metal1 [lindex $c 0] [expr {$nr0 + $ring_w - 0.05}] [lindex $c 2] [lindex $c 3]
-                } else {
-                    lay::rect metal1 [lindex $c 0] [lindex $c 1] [lindex $c 2] [expr {$pr1 - $ring_w + 0.05}]
-                }
-            } else {
-                pin $n [lay::cx $c2] m2 $side
-                set COLDROP($n,[lay::cx $c2]) [list [lay::cy $c2] $side]
-            }
-        }
-        set g [net $d 1]
-        set gp [lay::gate $Dv 0 m1]
-        set gxx [lay::cx $gp]; set gyy [lay::cy $gp]
-        set yv [expr {$gyy + $dir*$gjog}]
-        set xv ""
-        if {[P $d l_um] >= 0.5} { set xv $gxx }
-        foreach want [list $g $rail] {
-            if {$xv ne ""} break
-            set i [lsearch $cn $want]
-            if {$i >= 0} { set xv [lay::cx [lay::col $Dv $i m2]] }
-        }
-        if {$xv eq ""} { error "clkbuf_c_layout: no place for the gate via of $d (columns $cn)" }
-        lay::rect metal1 [expr {$gxx-0.13}] [expr {min($gyy,$yv)}] [expr {$gxx+0.13}] [expr {max($gyy,$yv)}]
-        lay::rect metal1 [expr {min($gxx,$xv)-0.13}] [expr {$yv-0.13}] [expr {max($gxx,$xv)+0.13}] [expr {$yv+0.13}]
-        lay::via 1 2 $xv $yv
-        reg m2 [expr {$xv-0.2}] [expr {$yv-0.2}] [expr {$xv+0.2}] [expr {$yv+0.2}] $g
-        set ig [lsearch $cn $g]
-        if {$ig >= 0 && abs($xv - [lay::cx [lay::col $Dv $ig m2]]) < 1e-6} {
-        } elseif {$g eq $other} {
-            pin $g $xv m2 $side
-            set COLDROP($g,$xv) [list $yv $side]
-            lappend RAILG($g) $xv
-        } else {
-            pin $g $xv m2 $side
-            set COLDROP($g,$xv) [list $yv $side]
-        }
-    } }
-}
-
+chan::mos_terms {}
 # ---- resistor terminals: under the path onto their bus line; under the slow section up into the channel
 set EXTRA4 [list $x_r]            ;# metal4 verticals that are no channel pins (the channel entries keep clear of them)
 foreach d $RES {
