@@ -82,8 +82,11 @@ The datasheet and `docs/signoff.md` print every failing row; in short:
   CS stages; `blocks/clkbuf/README.md`, decks in `blocks/clkbuf/explore/`) all skip cycles at ss −40 °C 1.08 V
   with 10 fF per node within the 0.45 mA left in the 3 mA budget. A fifth study (part 5, `explore/revc_split.tcl`)
   found a candidate that passes the whole block matrix (135 runs, duty 50.3–52.2 %) and 30 MC seeds (σ 0.55 %) at
-  5 fF per node, but fails at 6–7 fF and needs 0.46–0.50 mA at the i_active corner. Open decision: a floorplan
-  holding those nodes to ≤ 4 fF plus a back end that cannot lose toggling, more current, or another clock scheme.
+  5 fF per node, but fails at 6–7 fF. That candidate is now the block **`clkbuf_c`** (rev C): a compact floorplan holds
+  its signal nodes to 2.6–5.8 fF; KLayout/Magic DRC 0, KLayout and Netgen LVS match; after extraction CLK toggles every
+  cycle with duty 49.96–51.58 % at typical, ss/sf/fs 1.08 V 2.6 GHz and MC; schematic full block matrix 47.71–50.64 %
+  (225 runs), 30 MC σ 0.65 %. Open: its current at ff 85 °C 1.32 V 3.1 GHz after layout (0.475 mA, budget 0.45 mA:
+  i_active keeps 0.7 % margin with it before layout, 2.9785 mA) and the swap into ablo_top (blocks/clkbuf_c/README.md).
 - **swing** below 0.6 Vpp at code 15 at the slow corner (ss/wcs/85 °C/L −5 %, tank at ~2.09 GHz, below the band
   of use): schematic and post-layout; the tail cannot grow (i_core at ff 85 °C is at 2.33 of 2.4 mA). The tank study
   (`docs/tank_study.md`) finds no tank sizing that closes it without current or area (the tail's 1.45:1 corner spread
@@ -110,6 +113,7 @@ The datasheet and `docs/signoff.md` print every failing row; in short:
 | spec checker (every figure, measured vs limit) | `scripts/check_spec.tcl` |
 | spiral: model, π-model, Y11 bench, layout with centre tap, DRC, LVS as the kit's `inductor3` | `blocks/spiral/README.md`, `scripts/spiral_model.tcl` |
 | blocks: core, bank, bias, seq (XSPICE reference + transistor level), clkbuf | `blocks/<block>/README.md`: schematic, benches, layout, pre vs post layout |
+| clock buffer rev C (`clkbuf_c`): schematic, full block matrix, layout signed off, post-layout bench; not yet in ablo_top | `blocks/clkbuf_c/README.md`, `tests/test_clkbuf_c.tcl`, `tests/test_layout_clkbuf_c.tcl` |
 | ablo_top: schematic, benches of record (static, start-up, off), plain-ngspice and CACE runners | `blocks/ablo_top/README.md`, `cace/ablo_top.yaml`, `cace/templates/tb_top_*.sch` |
 | phase noise (`.noise`, trnoise check, Leeson) | `docs/phase_noise.md`, `cace/templates/tb_noise.sch` |
 | layout flow, extraction | `docs/layout_flow.md`, `docs/pex.md`, `scripts/signoff_block.tcl`, `scripts/signoff_top.tcl` |
