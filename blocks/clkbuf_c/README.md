@@ -192,9 +192,31 @@ Against the duty rows and the block budgets (`scripts/lib/clkbuf_budgets.tcl`):
   at L 0.13 µm). Whether i_active (≤ 3.0 mA) holds is decided at ablo_top; the budget is an estimate from rev B's run.
 - Into ablo_top: replace `x_clk` (rev B) by this block in the schematic, the layout (same pin edges; 80.70 × 97.48 µm
   fits rev B's 90.50 × 99.28 µm slot) and the benches' CLK load (20 → 10 fF), then re-run the datasheet.
-  Measured first step (schematic view; a copy of blocks/ with `x_clk` = clkbuf_c, the top benches' CLK load still
-  20 fF; `run_top_benches.tcl --short --sets static_current,static_typ --blocks COPY`): the i_active corner
-  (ff/bcs/bcs/1.32 V/85 °C, code 0: tank 3.19 GHz, 1.57 Vpp) reads **i_active 2.9785 mA** (rev B: 2.7926), i_core
-  2.3315 mA, CLK 24/24 edges, duty 48.79 %; typical codes 7/8 (2.43 GHz) duty 47.43 %, i_active 2.18 mA. So the
-  chip's active current keeps 0.7 % margin before layout; after layout this block draws about 0.07 mA more at that
-  corner (block bench above), which would use it up: the stage currents' rise at 1.32 V has to come down first.
+  **Trial swap, measured** (2026-12-16, on a branch, not in main): x_clk = clkbuf_c in ablo_top.sch (and in its
+  xschemrc), the block name in the top generator and in scripts/signoff_top.tcl, the top benches' CLK load 10 fF.
+  The top generator needed no other change (the smaller cell moves bias and seq up 1.80 µm); top sign-off: KLayout
+  and Magic DRC 0, KLayout LVS match, Netgen match (no property error), area unchanged 0.11993 mm². Short sets:
+
+  | row | main (rev B) schematic / post | rev C before layout | rev C after layout | worst corner |
+  |---|---|---|---|---|
+  | i_active | 2.7926 / 2.6179 mA | 2.9363 | **2.9958** (limit 3.0) | ff/bcs/bcs/1.32 V/85 °C code 0 |
+  | i_avg | 27.20 / 28.02 µA | **42.45** | **46.77** (limit 32) | ff/bcs/bcs/1.32 V/85 °C code 15 |
+  | duty_corner | CLK skips / CLK does not toggle | **45.55 %** | **45.41 %** | sf/typ/typ/1.08 V/85 °C code 8 |
+  | duty_mc | 0 % (skips) / 0 % | **46.44 %** | **46.45 %** | MC seeds 2/4, code 8 |
+  | t_settle_f / _a | 194 / 214 ns schematic | 178.0 / 181.0 ns | 183.4 / 185.9 ns | sf/wcs/wcs/1.08 V/−40 °C code 15 |
+  | band_lo / band_hi | 2.2972 / 2.9328 GHz | 2.2866 / 2.9586 | 2.1947 / 2.6454 | (as main) |
+  | swing, band_step | fail (tank, docs/tank_study.md) | 0.4918 Vpp, 74.3 MHz | 0.4326 Vpp | (as main) |
+
+  CLK counts 24 of 24 edges in every static run before and after layout (rev B did not toggle after layout). What
+  fails and why (measured):
+  - **duty**: the static bench reads CLK 28–42 ns after its kick, and rev C's duty loop has not settled by then: the
+    same run (sf/typ/typ/1.08 V/85 °C code 8, after layout) reads 45.54 % at 28–42 ns, 47.62 % at 46–60 ns and
+    49.91 % at 86–100 ns. Either the loop gets faster (Cc, OTA current) or the duty rows are read after it settles;
+    the block bench reads after 50 ns, which hid it.
+  - **i_avg**: the bench bounds the off-time current by the current 20–25 ns after EN falls, charged for the rest of
+    the 40 µs period; rev C still draws 12.7–19.0 µA (before layout) then, decaying to ~0.4 µA in 300 ns: the stage
+    PMOS gates (xp1, xp2, xp3) are pulled toward VDD only through the NMOS pass devices from pb (VDD − Vt), where rev B's
+    EN-gated limiters cut the stages at once. Candidate: an EN-gated PMOS pull-up on each xp node (tried in the block
+    bench with the tank still driven: 23 → 12 µA at 20–25 ns at ff 85 °C 1.32 V, but a driven tank is not the chip's
+    off state; to be judged in the top start-up bench).
+  - **i_active** passes by 4.2 µA after layout: the stage currents' rise at 1.32 V has to come down.
