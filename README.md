@@ -85,8 +85,10 @@ The datasheet and `docs/signoff.md` print every failing row; in short:
   5 fF per node, but fails at 6–7 fF. That candidate is now the block **`clkbuf_c`** (rev C): a compact floorplan holds
   its signal nodes to 2.6–5.8 fF; KLayout/Magic DRC 0, KLayout and Netgen LVS match; after extraction CLK toggles every
   cycle with duty 49.96–51.58 % at typical, ss/sf/fs 1.08 V 2.6 GHz and MC; schematic full block matrix 47.71–50.64 %
-  (225 runs), 30 MC σ 0.65 %. Open: its current at ff 85 °C 1.32 V 3.1 GHz after layout (0.475 mA, budget 0.45 mA:
-  i_active keeps 0.7 % margin with it before layout, 2.9785 mA) and the swap into ablo_top (blocks/clkbuf_c/README.md).
+  (225 runs), 30 MC σ 0.65 %. A trial swap into ablo_top (branch, measured; blocks/clkbuf_c/README.md) signs off
+  (DRC 0, LVS match, same area) and CLK toggles every cycle before and after layout, but the duty rows read 45.4–46.5 %
+  because rev C's duty loop settles in ~100 ns and the static bench reads at 28–42 ns (49.9 % at 86–100 ns), i_avg
+  reads 46.8 µA (> 32: an off-time current tail) and i_active 2.9958 mA (limit 3.0). Those three are the open work.
 - **swing** below 0.6 Vpp at code 15 at the slow corner (ss/wcs/85 °C/L −5 %, tank at ~2.09 GHz, below the band
   of use): schematic and post-layout; the tail cannot grow (i_core at ff 85 °C is at 2.33 of 2.4 mA). The tank study
   (`docs/tank_study.md`) finds no tank sizing that closes it without current or area (the tail's 1.45:1 corner spread
