@@ -210,9 +210,14 @@ Against the duty rows and the block budgets (`scripts/lib/clkbuf_budgets.tcl`):
   CLK counts 24 of 24 edges in every static run before and after layout (rev B did not toggle after layout). What
   fails and why (measured):
   - **duty**: the static bench reads CLK 28–42 ns after its kick, and rev C's duty loop has not settled by then: the
-    same run (sf/typ/typ/1.08 V/85 °C code 8, after layout) reads 45.54 % at 28–42 ns, 47.62 % at 46–60 ns and
-    49.91 % at 86–100 ns. Either the loop gets faster (Cc, OTA current) or the duty rows are read after it settles;
-    the block bench reads after 50 ns, which hid it.
+    same run (sf/typ/typ/1.08 V/85 °C code 8, before layout) reads 45.54 % at 28–42 ns, 47.62 % at 46–60 ns and
+    49.91 % at 86–100 ns; the block bench reads after 50 ns, which hid it. Measured lever: Cc 8 × 8 → 4 × 4 µm (the
+    same schematic ablo_top runs at 28–42 ns): MC seeds 1–5 code 8 46.4–48.0 % → 48.9–51.8 %, tt code 8 47.29 → 50.45 %,
+    tt code 0 47.59 → 50.67 %, sf/typ/typ/1.08 V/85 °C code 8 45.54 → 49.79 % (3 µm: 50.29 %). The block re-generated
+    with Cc 4 µm signs off (DRC 0, LVS match, cell 76.74 × 94.48 µm), but its extracted ss −40 °C run logs a singular
+    matrix at the operating point (node inside Rc3; ngspice recovers by gmin stepping), which the runner counts as a
+    failed run; so the block stays at 8 µm until that is understood (and the loop's stability is re-checked over the
+    block matrix).
   - **i_avg**: the bench bounds the off-time current by the current 20–25 ns after EN falls, charged for the rest of
     the 40 µs period; rev C still draws 12.7–19.0 µA (before layout) then, decaying to ~0.4 µA in 300 ns: the stage
     PMOS gates (xp1, xp2, xp3) are pulled toward VDD only through the NMOS pass devices from pb (VDD − Vt), where rev B's
