@@ -22,15 +22,15 @@ CACE 2.13.0 and its dependencies pinned in `requirements.txt`). `make help` list
   (DRC per tool and rule, LVS by both tools, extraction, spec rows schematic vs post-layout, Monte Carlo
   statistics, planted faults) and the table below. It prints which run of how many it is at and the time
   taken. It exits non-zero when a step fails **or a spec row fails**: see "Open" below.
-  Measured on the shared 8-core machine on 2026-12-16, step by step: top sign-off 182 s, post-layout short set
-  1277 s (15 runs, 2 at a time; an extracted start-up run alone takes ~14 min of one core), full-matrix datasheet
-  4320 s plain ngspice (1302 runs, 6 at a time) + CACE short set 141 s + noise 48 s, sign-off report ~1000 s
-  (block sign-offs and the 11 planted faults): about 2 h in all.
-- `make test` on 2 cores (`taskset -c 0,1 bash .ci/run` from a clean clone of de57cee, 2026-12-16): **36 min 49 s**,
-  269 passed, 0 failed, 6 known-open (printed as OPEN, listed by name; each turns into a FAIL the day it passes).
-  The machine was shared (load ~8 on 8 cores) while it ran; the longest stages: test_top 460 s, test_faults 414 s
-  (every planted fault), test_spiral_layout 247 s, test_layout_top 227 s, test_core 179 s. The runner prints
-  every stage's time at the end.
+  Measured from a clean clone (43d2b51, 2026-12-16) as one command: **118 min 28 s** wall, main job 7080 s (top
+  sign-off, post-layout short set, full-matrix datasheet 5812 s with its plain-ngspice matrix 5634 s for 1 302 runs and
+  CACE short set 126 s, sign-off report 573 s), on the 8-core machine shared with other work (6 cores for its last
+  hour); it exits 1 because spec rows fail (the table below), every step ran.
+- `make test` on 2 cores (`CI=true taskset -c 0,1 bash .ci/run` from a clean clone of 2d73b23, 2026-12-16, while a
+  `make` used the other 6 cores): **36 min 7 s**, 306 passed, 0 failed, 7 known-open (printed as OPEN, listed by
+  name; each turns into a FAIL the day it passes). Longest stages: test_faults 479 s (every planted fault),
+  test_top 377 s, test_layout_top 202 s, test_core 163 s, test_spiral_layout 163 s, test_layout_clkbuf_c 136 s.
+  The runner prints every stage's time at the end.
 
 ## Layout
 
@@ -68,8 +68,8 @@ rendered from the GDS by KLayout in batch (`make layout-png`). Floorplan, symmet
 | t_settle_f | <= 250 ns | <= 250 ns | 194.42 ns (ss_wcs_wcs_1.08V_-40C_L1_c15 (55 values)) | **PASS** | 182.84 ns at sf_wcs_wcs_1.08V_-40C_L1_c15 (PASS) |
 | t_settle_a | <= 250 ns | <= 250 ns | 213.98 ns (ss_wcs_wcs_1.08V_-40C_L1_c15 (55 values)) | **PASS** | 185.37 ns at sf_wcs_wcs_1.08V_-40C_L1_c15 (PASS) |
 | swing | >= 0.6 Vpp | >= 0.6 Vpp | 0.4957 Vpp (ss_wcs_wcs_1.08V_85C_L0.95_c15 (997 values)) | **FAIL** | 0.4364 Vpp at ss_wcs_wcs_1.08V_85C_L0.95_c15 (FAIL) |
-| duty_mc | 47 .. 53 % | 50 +/- 3 % | 0 % (mc_seed30_c8 (35 values)) | **FAIL** | 0 % at mc_seed1_c8 (FAIL) |
-| duty_corner | 47 .. 53 % | (not in brief) | 0 % (tt_bcs_wcs_1.08V_-40C_L1.05_c0 (187 values)) | **FAIL** | 0 % at tt_typ_typ_1.2V_27C_L1_c0 (FAIL) |
+| duty_mc | 47 .. 53 % | 50 +/- 3 % | 46.671 % (mc_seed20_c8 (35 values)) | **FAIL** | 0 % at mc_seed1_c8 (FAIL) |
+| duty_corner | 47 .. 53 % | (not in brief) | 0 % (tt_bcs_wcs_1.08V_-40C_L1.05_c0 (187 values)) | **FAIL** | 0 % at ff_bcs_bcs_1.32V_-40C_L0.95_c15 (FAIL) |
 | pn_1m | <= -100 dBc/Hz | <= -100 dBc/Hz | -121.83 dBc/Hz (ss_typ_wcs_1.08V_85C_c15 (3 values)) | **PASS** | not run post-layout |
 | area | <= 0.12 mm2 | <= 0.12 mm2 | 0.11993 mm2 (ablo_top (1 values)) | **PASS** | 0.11993 mm2 at ablo_top (PASS) |
 <!-- datasheet:end -->
@@ -103,9 +103,11 @@ The datasheet and `docs/signoff.md` print every failing row; in short:
   ≤ 66 MHz in both views. Decision for the spec owner.
 - The bank's loss term at ss/85 °C post-layout (0.0171 against its 0.016 hand budget), a block budget, not a spec row.
 - **CLK before layout**: the full matrix finds CLK skipping cycles at code 0 (tank at 2.94–3.15 GHz, above the band
-  of use, where the spec still asks CLK to toggle) at 11 corners, all at 1.08 V, mostly −40 °C; and one Monte
-  Carlo seed (30, tt 27 °C, code 8) counts 24 CLK rises in 23 tank cycles (an extra edge). Duty in the band of
-  use is otherwise 47–53 %. The clock buffer's own bench also misses at ff −40 °C 1.08 V, 0.6 V, 2.6 GHz (44.85 %).
+  of use, where the spec still asks CLK to toggle) at 11 corners, all at 1.08 V, mostly −40 °C; over 30 Monte Carlo
+  seeds duty_mc reads 46.67 … 52.65 % (seed 20 below 47 %). Seed 30's earlier "24 CLK rises in 23 tank cycles" was the
+  bench (a tank crossing sampled on its window edge; tb_top_static now counts each edge kind from half a period
+  before its first edge): it reads 24/24. The clock buffer's own bench also misses at ff −40 °C 1.08 V, 0.6 V,
+  2.6 GHz (44.85 %).
 - band_lo passes the schematic full matrix by 2.8 MHz (2.2972 GHz at ss/bcs/bcs/1.32 V/−40 °C/L −5 %).
 
 ## Status of the parts

@@ -24,8 +24,8 @@ Post-layout column: from build/postlayout_top/results.tsv (2026-12-16).
 | t_settle_f | EN to within 0.1 % of final frequency | EN rising, final = mean over the last 100 ns of the window | <= 250 ns | <= 250 ns | 194.42 ns | ss_wcs_wcs_1.08V_-40C_L1_c15 (55 values) | 55.58 ns | **PASS** | 182.84 ns at sf_wcs_wcs_1.08V_-40C_L1_c15 (PASS) | [cace/templates/tb_top_startup.sch](../cace/templates/tb_top_startup.sch) |
 | t_settle_a | EN to within 10 % of final amplitude | EN rising, envelope of TANKP-TANKN | <= 250 ns | <= 250 ns | 213.98 ns | ss_wcs_wcs_1.08V_-40C_L1_c15 (55 values) | 36.02 ns | **PASS** | 185.37 ns at sf_wcs_wcs_1.08V_-40C_L1_c15 (PASS) | [cace/templates/tb_top_startup.sch](../cace/templates/tb_top_startup.sch) |
 | swing | differential swing | TANKP-TANKN peak-to-peak, every code and corner | >= 0.6 Vpp | >= 0.6 Vpp | 0.4957 Vpp | ss_wcs_wcs_1.08V_85C_L0.95_c15 (997 values) | -0.1043 Vpp | **FAIL** | 0.4364 Vpp at ss_wcs_wcs_1.08V_85C_L0.95_c15 (FAIL) | [cace/templates/tb_top_static.sch](../cace/templates/tb_top_static.sch) |
-| duty_mc | clock duty over Monte Carlo | CLK, 30 fixed-seed mismatch runs, tt 27 C 1.2 V, 2.4 GHz | 47 .. 53 % | 50 +/- 3 % | 0 % | mc_seed30_c8 (35 values) | -47 % | **FAIL** | 0 % at mc_seed1_c8 (FAIL) | [cace/templates/tb_top_static.sch](../cace/templates/tb_top_static.sch) |
-| duty_corner | clock duty at corners | CLK, MOS tt/ss/ff/sf/fs, VDD, temperature; tank 2.25-2.60 GHz (the 2.30-2.55 GHz band of use with margin), 0.15-0.6 V; CLK must toggle on every cycle at every code (checked, not a duty row) | 47 .. 53 % | (not in brief) | 0 % | tt_bcs_wcs_1.08V_-40C_L1.05_c0 (187 values) | -47 % | **FAIL** | 0 % at tt_typ_typ_1.2V_27C_L1_c0 (FAIL) | [cace/templates/tb_top_static.sch](../cace/templates/tb_top_static.sch) |
+| duty_mc | clock duty over Monte Carlo | CLK, 30 fixed-seed mismatch runs, tt 27 C 1.2 V, 2.4 GHz | 47 .. 53 % | 50 +/- 3 % | 46.671 % | mc_seed20_c8 (35 values) | -0.329 % | **FAIL** | 0 % at mc_seed1_c8 (FAIL) | [cace/templates/tb_top_static.sch](../cace/templates/tb_top_static.sch) |
+| duty_corner | clock duty at corners | CLK, MOS tt/ss/ff/sf/fs, VDD, temperature; tank 2.25-2.60 GHz (the 2.30-2.55 GHz band of use with margin), 0.15-0.6 V; CLK must toggle on every cycle at every code (checked, not a duty row) | 47 .. 53 % | (not in brief) | 0 % | tt_bcs_wcs_1.08V_-40C_L1.05_c0 (187 values) | -47 % | **FAIL** | 0 % at ff_bcs_bcs_1.32V_-40C_L0.95_c15 (FAIL) | [cace/templates/tb_top_static.sch](../cace/templates/tb_top_static.sch) |
 | pn_1m | Leeson phase noise at 1 MHz offset | Leeson from tank Q, measured swing, noise factor from .noise | <= -100 dBc/Hz | <= -100 dBc/Hz | -121.83 dBc/Hz | ss_typ_wcs_1.08V_85C_c15 (3 values) | 21.83 dBc/Hz | **PASS** | not run post-layout | [cace/templates/tb_noise.sch](../cace/templates/tb_noise.sch) |
 | area | area | bounding box of ablo_top incl. guard rings | <= 0.12 mm2 | <= 0.12 mm2 | 0.11993 mm2 | ablo_top (1 values) | 7e-05 mm2 | **PASS** | 0.11993 mm2 at ablo_top (PASS) | [blocks/ablo_top/layout/ablo_top_layout.tcl](../blocks/ablo_top/layout/ablo_top_layout.tcl) |
 
@@ -45,23 +45,22 @@ Corner names are MOS_CAP_RES_VDD_T_Lx (Lx: spiral inductance x, the +/-5 % model
 - **B** all 16 codes at the corners that bound each row in A (highest f(15), lowest f(0), least Vpp, duty farthest from 50 %) and at typical: band_step and the swing at every code.
 - **MC** 30 fixed seeds: static codes 0, 8, 15 and start-up code 15. **S** start-up (settling, i_avg) at typical and at every MOS corner x {wcs 1.08 V, bcs 1.32 V} x {-40, 85 C}. **O** off current at all 135 corners, 27 C (the row) and 85 C (information).
 
-Run time of this datasheet: plain ngspice full set 9 s, CACE short set 145 s (8 parallel ngspice jobs).
+Run time of this datasheet: plain ngspice full set 5634 s, CACE short set 126 s (8 parallel ngspice jobs).
 
-### Runs that forced a row to fail (14)
+### Runs that forced a row to fail (13)
 
 ```
 tt_bcs_wcs_1.08V_-40C_L1.05_c0: CLK skipped cycles (17 CLK rises for 24 tank cycles in 24 periods, f 3.1394 GHz)
 ss_bcs_wcs_1.08V_-40C_L1.05_c0: CLK skipped cycles (20 CLK rises for 24 tank cycles in 24 periods, f 3.1513 GHz)
 ff_typ_wcs_1.08V_-40C_L1.05_c0: CLK skipped cycles (7 CLK rises for 24 tank cycles in 24 periods, f 3.0293 GHz)
 ff_bcs_typ_1.08V_-40C_L1.05_c0: CLK skipped cycles (14 CLK rises for 24 tank cycles in 24 periods, f 3.1190 GHz)
-ff_bcs_wcs_1.08V_-40C_L1.05_c0: CLK skipped cycles (4 CLK rises for 24 tank cycles in 24 periods, f 3.1235 GHz)
+ff_bcs_wcs_1.08V_-40C_L1.05_c0: CLK skipped cycles (5 CLK rises for 24 tank cycles in 24 periods, f 3.1235 GHz)
 ff_wcs_wcs_1.08V_-40C_L1.05_c0: CLK skipped cycles (12 CLK rises for 24 tank cycles in 24 periods, f 2.9435 GHz)
 sf_typ_wcs_1.08V_-40C_L1.05_c0: CLK skipped cycles (5 CLK rises for 24 tank cycles in 24 periods, f 3.0505 GHz)
-sf_bcs_typ_1.08V_-40C_L1.05_c0: CLK skipped cycles (3 CLK rises for 24 tank cycles in 24 periods, f 3.1417 GHz)
-sf_bcs_wcs_1.08V_-40C_L1.05_c0: CLK skipped cycles (2 CLK rises for 24 tank cycles in 24 periods, f 3.1466 GHz)
+sf_bcs_typ_1.08V_-40C_L1.05_c0: CLK skipped cycles (6 CLK rises for 24 tank cycles in 24 periods, f 3.1417 GHz)
+sf_bcs_wcs_1.08V_-40C_L1.05_c0: CLK skipped cycles (4 CLK rises for 24 tank cycles in 24 periods, f 3.1466 GHz)
 sf_bcs_wcs_1.08V_27C_L1.05_c0: CLK skipped cycles (14 CLK rises for 24 tank cycles in 24 periods, f 3.1456 GHz)
 sf_wcs_wcs_1.08V_-40C_L1.05_c0: CLK skipped cycles (9 CLK rises for 24 tank cycles in 24 periods, f 2.9628 GHz)
-mc_seed30_c8: CLK skipped cycles (24 CLK rises for 23 tank cycles in 24 periods, f 2.4641 GHz)
 ff_typ_wcs_1.08V_-40C_L1.05_c0: CLK skipped cycles (7 CLK rises for 24 tank cycles in 24 periods, f 3.0293 GHz)
 ff_typ_wcs_1.08V_-40C_L1.05_c1: CLK skipped cycles (14 CLK rises for 24 tank cycles in 24 periods, f 2.9251 GHz)
 ```
