@@ -273,3 +273,30 @@ proc chan::mos_terms {LOCAL} {
         lay::rect metal1 [lindex $ca 0] [expr {$ym-0.2}] [lindex $cb 2] [expr {$ym+0.2}]
     }
 }
+
+# chan::place_nrow GX YN -> {SX ROWN_END YV_MAX}: places the caller's NMOS row sections (ROWN: {{device orient} ...}
+# per section) left to right from the inner ring (rx0 + ring_w + 0.8), each section starting no left of its cap group's
+# x (list GX), devices dgap apart, sections sgap apart, at y YN with the gate pads on top; fills the caller's DEV and
+# ORI. Returns the sections' x, the row's right end and the highest gate via y (pad + gjog).
+proc chan::place_nrow {gx yN} {
+    global ROWN DEV ORI rx0 ring_w dgap sgap gjog
+    set x [expr {$rx0 + $ring_w + 0.8}]
+    set sx {}
+    for {set s 0} {$s < [llength $ROWN]} {incr s} {
+        set x [expr {max($x, [lindex $gx $s])}]
+        lappend sx $x
+        foreach dd [lindex $ROWN $s] {
+            lassign $dd d o
+            set D [mos $d nmos $x $yN $o top]
+            set DEV($d) $D; set ORI($d) $o
+            set x [expr {[lindex [dict get $D bbox] 2] + $dgap}]
+        }
+        set x [expr {$x - $dgap + $sgap}]
+    }
+    set yv_max 0
+    foreach s $ROWN { foreach dd $s {
+        set d [lindex $dd 0]
+        set yv_max [expr {max($yv_max, [lay::cy [lay::gate $DEV($d) 0]] + $gjog)}]
+    } }
+    return [list $sx $x $yv_max]
+}

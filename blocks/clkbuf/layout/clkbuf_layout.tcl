@@ -166,29 +166,11 @@ foreach grp $CAPG {
     lappend gx $x
     foreach d $grp { set CX($d) $x; set x [expr {$x + [P $d w_um] + 1.2 + 2.4}] }
 }
-set x [expr {$rx0 + $ring_w + 0.8}]
-set sx {}
-for {set s 0} {$s < [llength $ROWN]} {incr s} {
-    set x [expr {max($x, [lindex $gx $s])}]
-    lappend sx $x
-    foreach dd [lindex $ROWN $s] {
-        lassign $dd d o
-        set D [mos $d nmos $x $yN $o top]
-        set DEV($d) $D; set ORI($d) $o
-        set x [expr {[lindex [dict get $D bbox] 2] + $dgap}]
-    }
-    set x [expr {$x - $dgap + $sgap}]
-}
-set rowN_end $x
+lassign [chan::place_nrow $gx $yN] sx rowN_end yv_max
 
 # ---------------------------------------------------------------------------------------------------
 # vertical plan above the NMOS row: NMOS ring top, channel, n-well ring, PMOS row
 # ---------------------------------------------------------------------------------------------------
-set yv_max 0
-foreach s $ROWN { foreach dd $s {
-    set d [lindex $dd 0]
-    set yv_max [expr {max($yv_max, [lay::cy [lay::gate $DEV($d) 0]] + $gjog)}]
-} }
 set nr1 [expr {$yv_max + 0.2 + 0.25 + $ring_w}]     ;# NMOS ring, outer edge of its top side
 set ych [expr {$nr1 + 0.55}]                         ;# track 0
 proc ty {k} { return [expr {$::ych + $k*$::TP}] }

@@ -316,25 +316,7 @@ foreach grp $CAPG {
         set CX($d) $x; set x [expr {$x + [P $d w_um] + 1.2 + 2.4}]
     }
 }
-set x [expr {$rx0 + $ring_w + 0.8}]
-set sx {}
-for {set s 0} {$s < [llength $ROWN]} {incr s} {
-    set x [expr {max($x, [lindex $gxs $s])}]
-    lappend sx $x
-    foreach dd [lindex $ROWN $s] {
-        lassign $dd d o
-        set Dv [mos $d nmos $x $yN $o top]
-        set DEV($d) $Dv; set ORI($d) $o
-        set x [expr {[lindex [dict get $Dv bbox] 2] + $dgap}]
-    }
-    set x [expr {$x - $dgap + $sgap}]
-}
-set rowN_end $x
-set yv_max 0
-foreach s $ROWN { foreach dd $s {
-    set d [lindex $dd 0]
-    set yv_max [expr {max($yv_max, [lay::cy [lay::gate $DEV($d) 0]] + $gjog)}]
-} }
+lassign [chan::place_nrow $gxs $yN] sx rowN_end yv_max
 set nr1 [expr {$yv_max + 0.2 + 0.25 + $ring_w}]
 set ych [expr {$nr1 + 0.55}]
 proc ty {k} { return [expr {$::ych + $k*$::TP}] }
