@@ -1,8 +1,8 @@
 #!/usr/bin/env tclsh
 # docs/tank_study/ts.tcl — scratch variants of the top static bench of record (tank study, branch tank-study).
-# The deck is cace/templates/tb_top_static.sch as netlisted by scripts/run_top_benches.tcl (copied here as
-# tb_top_static_tmpl.spice: the study's record of the deck at 3d2fc47, before the bench counted edges from half a
-# period before the window, see the template's header), substituted with scripts/lib/top_bench.tcl's own procs; the DUT is the xschem
+# The deck is cace/templates/tb_top_static.sch, netlisted as scripts/run_top_benches.tcl does (topb::netlist_template;
+# the study ran it at 3d2fc47, before the bench counted CLK/tank edges from half a period before its window: only
+# nclk/nin differ), substituted with scripts/lib/top_bench.tcl's own procs; the DUT is the xschem
 # netlist of blocks/ablo_top (or -dut FILE, e.g. the extracted netlist) with text edits per variant.
 # Usage: tclsh docs/tank_study/ts.tcl OUTDIR PLAN.tcl [-j 4] [-dut FILE]
 #   PLAN.tcl calls:  v NAME {mos cap res vdd temp lscale code} {regsub-pairs on the DUT netlist} {extra deck lines}
@@ -23,7 +23,7 @@ if {$dut eq ""} {
     set dut [file join $out netlist ablo_top.spice]
 }
 set f [open $dut]; set dut_text [read $f]; close $f
-set f [open [file join $here tb_top_static_tmpl.spice]]; set tmpl [read $f]; close $f
+set tmpl [topb::netlist_template [file join $root blocks] tb_top_static [file join $out tmpl]]
 set V {}
 proc v {name cond mods {extra {}}} { global V; lappend V [list $name $cond $mods $extra] }
 source $plan

@@ -26,7 +26,7 @@ laid out and measured in both views, then reverted: see (c)). Every figure below
 All runs use ngspice 45 with the kit `.spiceinit` (`scripts/lib/spiceinit.tcl`), `PDK_ROOT=/opt/pdk`, and at most 4 jobs at a time.
 - **Top static bench of record** `cace/templates/tb_top_static.sch`: 42 ns, f over 24 periods, Vpp, centre-tap (tail) current.
   - `tclsh docs/tank_study/baseline.tcl` (= `scripts/run_top_benches.tcl --short --yaml` with a 3-parameter set): all 16 codes at ss/wcs/wcs/1.08 V/85 C at L0.95 and at L1.05, plus ff/bcs/bcs/1.32 V/-40 C/L0.95 codes 13-15. It reproduces the datasheet figures exactly: 0.4957 Vpp / 2.09478 GHz / 1.6061 mA, band_step 74.600 MHz, band_lo 2.28885 GHz.
-  - Scratch variants: `docs/tank_study/ts.tcl OUT PLAN.tcl [-dut NETLIST]` uses the same deck (`tb_top_static_tmpl.spice`, the netlisted template), the same substitution and the same spiral models (`scripts/lib/top_bench.tcl`), with text edits of the DUT netlist per variant. Plans: `plan_a.tcl`, `plan_b.tcl`, `plan_spread.tcl`, `plan_bias.tcl`, `plan_xc.tcl`, `plan_cand.tcl`.
+  - Scratch variants: `docs/tank_study/ts.tcl OUT PLAN.tcl [-dut NETLIST]` uses the same deck (the template netlisted as `scripts/run_top_benches.tcl` does), the same substitution and the same spiral models (`scripts/lib/top_bench.tcl`), with text edits of the DUT netlist per variant. Plans: `plan_a.tcl`, `plan_b.tcl`, `plan_spread.tcl`, `plan_bias.tcl`, `plan_xc.tcl`, `plan_cand.tcl`.
 - **Post-layout:** `tclsh scripts/signoff_top.tcl -steps blocks,gen,pex` in the worktree gives `build/ablo_top/pex/ablo_top_pex.spice` (Magic R/C, spiral = our model). The same static deck runs on it.
   - It reproduces the datasheet's post-layout figures: swing 0.4364 Vpp at 2.02066 GHz, band_hi 2.64818 GHz, band_lo 2.19620 GHz.
   - Plans: `plan_post.tcl`, `plan_post_b.tcl`, `plan_post_c.tcl`, `plan_xc_post.tcl`, `plan_cand_post.tcl`. One extracted static run takes about 75-125 s.
@@ -223,7 +223,6 @@ With 10-15 MHz coverage margins the best is 70.7 MHz (S 1.5) / 72.1 MHz (S 1).
 | file | what |
 |---|---|
 | ts.tcl | static-bench variant runner (template, substitution and spiral models as the runner of record; text edits of the DUT) |
-| tb_top_static_tmpl.spice | the netlisted template it uses |
 | plan_*.tcl | the variants above |
 | baseline.tcl | the baseline set through scripts/run_top_benches.tcl --yaml (writes build/ts_base.yaml) |
 | ac_tank.tcl | small-signal loss split of the tank |
