@@ -139,6 +139,7 @@ tclsh scripts/spiral_bench.tcl                                     # Y11 bench a
 tclsh scripts/check_spec.tcl build/spiral/results.tsv --rows spiral_L,spiral_Q,spiral_SRF
 make spiral-layout                                                 # GDS, both DRCs, layout check, LVS, extraction
 make layout BLOCK=seq                                              # a block's layout sign-off (docs/layout_flow.md)
+tclsh scripts/run_clkbuf_benches.tcl --block clkbuf_c --short       # clock buffer rev C's short-form benches (--block clkbuf: rev B)
 make faults                                                        # every planted fault must be caught
 tclsh tests/run_tests.tcl spiral                                   # the tests whose file name contains "spiral"
 ```
