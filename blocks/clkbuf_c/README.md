@@ -30,7 +30,8 @@ Everything else (Vt-referenced bias, pass-device self-bias, duty loop, EN gating
 - **Supply current ≤ 0.45 mA** (rev B: 0.30). What the i_active row (≤ 3.0 mA) leaves: its worst run with rev B is
   2.7926 mA (ff/bcs/bcs/1.32 V/85 °C, code 0, docs/datasheet.md); at that corner (ff 85 °C 1.32 V, 0.6 V, 2.9–3.1 GHz)
   rev C draws 0.3846–0.4006 mA and rev B 0.2579–0.2706 mA (this bench, schematic), so i_active with rev C is about
-  2.79 + 0.13 = 2.92 mA. 0.45 mA is the most the block may draw before i_active would pass only by the rounding.
+  2.79 + 0.13 = 2.92 mA (the trial swap below measured 2.9363 mA before layout and 2.9958 mA after). 0.45 mA is the
+  most the block may draw before i_active would pass only by the rounding.
 - **Tank load ≤ 25 fF per side** (rev B: 10 fF; rev B's extracted layout put 22 fF on TANKP). A tank side holds about
   3.7 pF at 2.55 GHz (L 2.13 nH: 1.83 pF differential); 25 fF is 0.7 % of it, −0.34 % in frequency (−9 MHz at the band
   top), inside band_hi's post-layout margin (98 MHz). Rev C's inputs load 13–18 fF per side before layout.
