@@ -300,3 +300,28 @@ proc chan::place_nrow {gx yN} {
     } }
     return [list $sx $x $yv_max]
 }
+
+# chan::place_prow SX YP PR0 -> {ROWP_END PTOP}: places the caller's PMOS row sections (ROWP) left to right, each
+# section starting no left of its NMOS section (list SX), at y YP with the gate pads at the bottom; each gate via
+# (pad - gjog) must clear the n-well ring whose bottom side's outer edge is PR0; fills DEV and ORI. Returns the row's
+# right end and the highest device top.
+proc chan::place_prow {sx yP pr0} {
+    global ROWP DEV ORI ring_w dgap sgap gjog
+    set x [lindex $sx 0]
+    for {set s 0} {$s < [llength $ROWP]} {incr s} {
+        set x [expr {max($x, [lindex $sx $s])}]
+        foreach dd [lindex $ROWP $s] {
+            lassign $dd d o
+            set D [mos $d pmos $x $yP $o bottom]
+            set DEV($d) $D; set ORI($d) $o
+            set gv [expr {[lay::cy [lay::gate $D 0]] - $gjog}]
+            if {$gv - 0.2 - 0.18 < $pr0 + $ring_w} { error "$::GEN: $d gate via at y $gv comes too close to the n-well ring" }
+            set x [expr {[lindex [dict get $D bbox] 2] + $dgap}]
+        }
+        set x [expr {$x - $dgap + $sgap}]
+    }
+    set rowP_end $x
+    set ptop 0
+    foreach s $ROWP { foreach dd $s { set ptop [expr {max($ptop, [lindex [dict get $DEV([lindex $dd 0]) bbox] 3])}] } }
+    return [list $x $ptop]
+}

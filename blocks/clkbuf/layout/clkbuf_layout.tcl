@@ -176,22 +176,7 @@ set ych [expr {$nr1 + 0.55}]                         ;# track 0
 proc ty {k} { return [expr {$::ych + $k*$::TP}] }
 set pr0 [expr {[ty [expr {$NT-1}]] + 0.55}]          ;# n-well ring, outer edge of its bottom side
 set yP  [expr {$pr0 + $ring_w + 0.85}]
-set x [lindex $sx 0]
-for {set s 0} {$s < [llength $ROWP]} {incr s} {
-    set x [expr {max($x, [lindex $sx $s])}]
-    foreach dd [lindex $ROWP $s] {
-        lassign $dd d o
-        set D [mos $d pmos $x $yP $o bottom]
-        set DEV($d) $D; set ORI($d) $o
-        set gv [expr {[lay::cy [lay::gate $D 0]] - $gjog}]
-        if {$gv - 0.2 - 0.18 < $pr0 + $ring_w} { error "clkbuf_layout: $d gate via at y $gv comes too close to the n-well ring" }
-        set x [expr {[lindex [dict get $D bbox] 2] + $dgap}]
-    }
-    set x [expr {$x - $dgap + $sgap}]
-}
-set rowP_end $x
-set ptop 0
-foreach s $ROWP { foreach dd $s { set ptop [expr {max($ptop, [lindex [dict get $DEV([lindex $dd 0]) bbox] 3])}] } }
+lassign [chan::place_prow $sx $yP $pr0] rowP_end ptop
 set pr1 [expr {$ptop + 0.6 + $ring_w}]               ;# n-well ring, outer edge of its top side (VDD rail)
 
 # ---------------------------------------------------------------------------------------------------

@@ -332,22 +332,7 @@ set yT1 $pr1
 set yT0 [expr {$yT1 - $rw}]
 
 # ---- slow PMOS row
-set x [lindex $sx 0]
-for {set s 0} {$s < [llength $ROWP]} {incr s} {
-    set x [expr {max($x, [lindex $sx $s])}]
-    foreach dd [lindex $ROWP $s] {
-        lassign $dd d o
-        set Dv [mos $d pmos $x $yP $o bottom]
-        set DEV($d) $Dv; set ORI($d) $o
-        set gv [expr {[lay::cy [lay::gate $Dv 0]] - $gjog}]
-        if {$gv - 0.2 - 0.18 < $pr0 + $ring_w} { error "clkbuf_c_layout: $d gate via at y $gv comes too close to the n-well ring" }
-        set x [expr {[lindex [dict get $Dv bbox] 2] + $dgap}]
-    }
-    set x [expr {$x - $dgap + $sgap}]
-}
-set rowP_end $x
-set ptop 0
-foreach s $ROWP { foreach dd $s { set ptop [expr {max($ptop, [lindex [dict get $DEV([lindex $dd 0]) bbox] 3])}] } }
+lassign [chan::place_prow $sx $yP $pr0] rowP_end ptop
 if {$ptop + 0.6 + $ring_w > $pr1 + 1e-6} { foreach s $ROWP { foreach dd $s { set d [lindex $dd 0]; puts "clkbuf_c: $d w [P $d w_um] l [P $d l_um] bbox [dict get $DEV($d) bbox]" } }; error "clkbuf_c_layout: slow PMOS top $ptop above the n-well ring top side (yP $yP hPmax $hPmax)" }
 
 # ===================================================================================================
