@@ -26,8 +26,8 @@ CACE 2.13.0 and its dependencies pinned in `requirements.txt`). `make help` list
   sign-off, post-layout short set, full-matrix datasheet 5812 s with its plain-ngspice matrix 5634 s for 1 302 runs and
   CACE short set 126 s, sign-off report 573 s), on the 8-core machine shared with other work (6 cores for its last
   hour); it exits 1 because spec rows fail (the table below), every step ran.
-- `make test` on 2 cores (`CI=true taskset -c 0,1 bash .ci/run` from a clean clone of 00c1851, 2026-12-16, the
-  other cores idle): **31 min 55 s**, 306 passed, 0 failed, 7 known-open (printed as OPEN, listed by name; each turns
+- `make test` on 2 cores (`CI=true taskset -c 0,1 bash .ci/run` from a clean clone of 2ec5323, 2026-12-16, the
+  other cores idle): **31 min 28 s**, 306 passed, 0 failed, 7 known-open (printed as OPEN, listed by name; each turns
   into a FAIL the day it passes); 36 min 7 s from a clean clone of 2d73b23 while a `make` used the other 6 cores.
   The runner prints every stage's time at the end.
 
